@@ -1,0 +1,32 @@
+CONFIG := signoff/hakus.toml
+CORNER ?= tt
+BENCHES := lowrange highrange clamp threshold iq burst loop startup
+PYTHON ?= python3
+
+.PHONY: all bench $(addprefix bench-,$(BENCHES)) tune pce-sweep test signoff \
+	layout extract model coldstart datasheet clean
+
+all: bench
+
+bench: $(addprefix bench-,$(BENCHES))
+
+$(addprefix bench-,$(BENCHES)): bench-%:
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+tune:
+	$(PYTHON) tools/tune_match.py
+
+pce-sweep:
+	$(PYTHON) tools/pce_sweep.py --corner $(CORNER) --out runs/pce_sweep_$(CORNER).csv
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+layout extract model coldstart datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

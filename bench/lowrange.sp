@@ -1,0 +1,9 @@
+low range, storage voltage into 1 Mohm
+.param pin_dbm=-17 rload=1e6 range_high=0
+.param vguess=0.85 vhold=0.85 rhold=1
+.param held_periods=300 settle_periods=300 window_periods=100
+.control
+set rawfile = lowrange.raw
+.endc
+.include bench/rf_steady.inc
+.end

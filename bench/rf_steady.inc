@@ -1,0 +1,103 @@
+* steady state of the storage node under rf: search with the node held, then a free run from there
+
+.include bench/match.inc
+.include spice/hakus_top.spice
+
+xtop rfp rfn vstore vout en range vref 0 hakus_top
+vvref vref 0 {vref}
+erange range 0 vstore 0 {range_high}
+xcstore vstore 0 cap_cmim w=81.5u l=81.5u
+rload vstore 0 {rload}
+
+* held through rhold while searching, released (rhold = 1 Tohm) for the final run
+rhold vstore hold {rhold}
+vhold hold 0 {vhold}
+.ic v(vstore)={vhold}
+
+.csparam period = {1 / freq}
+.csparam held_periods = {held_periods}
+.csparam settle_periods = {settle_periods}
+.csparam window_periods = {window_periods}
+.csparam vguess = {vguess}
+.csparam iload_unit = {1 / rload}
+
+.save v(vstore) v(en) v(src_p) v(src_n) i(vsp) i(vsn) i(vhold)
+.control
+set num_threads=1
+
+* times as strings, since vectors do not outlive a plot
+let value = period / 40
+set tmax = "$&value"
+let value = held_periods * period
+set held_stop = "$&value"
+let value = (held_periods - window_periods) * period
+set held_from = "$&value"
+let value = (settle_periods + window_periods) * period
+set free_stop = "$&value"
+let value = settle_periods * period
+set free_from = "$&value"
+let value = (settle_periods + 1) * period
+set first_to = "$&value"
+let value = (settle_periods + window_periods - 1) * period
+set last_from = "$&value"
+let value = 0.005 * iload_unit
+set tolerance_unit = "$&value"
+set vtry = "$&vguess"
+
+* secant on the surplus current inside a bracket, at most six held runs
+set vlow = 0.3
+set vhigh = 1.3
+set runs = 0
+while $runs < 6
+  alterparam vhold = $vtry
+  reset
+  tran $tmax $held_stop 0 $tmax
+  meas tran surplus avg i(vhold) from=$held_from to=$held_stop
+  echo "held $vtry V: surplus $&surplus A"
+  if abs(surplus) < $tolerance_unit * $vtry
+    break
+  end
+  if surplus > 0
+    set vlow = $vtry
+  else
+    set vhigh = $vtry
+  end
+  let direction = 2 * (surplus gt 0) - 1
+  let step = $vtry + 0.1 * direction
+  if $runs > 0
+    let slope = (surplus - $sprev) / ($vtry - $vprev)
+    if slope < 0
+      let step = $vtry - surplus / slope
+    end
+  end
+  let outside = (step le $vlow) + (step ge $vhigh)
+  if outside > 0
+    let step = ($vlow + $vhigh) / 2
+  end
+  if abs(step - $vtry) < 1e-4
+    break
+  end
+  set vprev = $vtry
+  set sprev = "$&surplus"
+  set vtry = "$&step"
+  let count = $runs + 1
+  set runs = "$&count"
+end
+
+* free run from the found voltage
+alterparam vhold = $vtry
+alterparam rhold = 1e12
+reset
+tran $tmax $free_stop 0 $tmax
+meas tran vstore_v avg v(vstore) from=$free_from to=$free_stop
+meas tran vstore_first avg v(vstore) from=$free_from to=$first_to
+meas tran vstore_last avg v(vstore) from=$last_from to=$free_stop
+meas tran en_end find v(en) at=$free_stop
+let en = en_end / vstore_v
+let drift_pct = 100 * (vstore_last - vstore_first) / vstore_v
+echo "vpreset_v = $vtry"
+echo "vstore_v = $&vstore_v"
+echo "en = $&en"
+echo "drift_pct = $&drift_pct"
+write $rawfile v(vstore) v(en) v(src_p) v(src_n) i(vsp) i(vsn)
+.endc

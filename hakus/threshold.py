@@ -1,0 +1,45 @@
+import argparse
+import sys
+
+import numpy as np
+
+from hakus.raw import MeasureError, crossings, load
+
+
+def enable_edges(waves, supply, enable):
+    # EN is judged against half of its own supply
+    level = waves[enable] - 0.5 * waves[supply]
+    return crossings(waves["time"], level, 0.0)
+
+
+def measure(waves, supply, enable):
+    edges = enable_edges(waves, supply, enable)
+    rising = [t for t, sense in edges if sense > 0]
+    falling = [t for t, sense in edges if sense < 0]
+    if len(rising) != 1 or len(falling) != 1:
+        raise MeasureError(f"EN rises {len(rising)} and falls {len(falling)} times, expected once each")
+    time = waves["time"]
+    vth_rise = float(np.interp(rising[0], time, waves[supply]))
+    vth_fall = float(np.interp(falling[0], time, waves[supply]))
+    return {"vth_rise_v": vth_rise, "vth_fall_v": vth_fall, "hyst_v": vth_rise - vth_fall}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="enable thresholds from a supply ramp in an ngspice raw file")
+    parser.add_argument("raw")
+    parser.add_argument("--supply", default="v(vstore)")
+    parser.add_argument("--enable", default="v(en)")
+    args = parser.parse_args(argv)
+    try:
+        waves = load(args.raw, [args.supply, args.enable])
+        figures = measure(waves, args.supply, args.enable)
+    except MeasureError as error:
+        print(f"threshold: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
