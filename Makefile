@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := lowrange highrange clamp threshold iq burst loop startup
 PYTHON ?= python3
 
-.PHONY: all bench $(addprefix bench-,$(BENCHES)) tune pce-sweep test signoff \
+.PHONY: all bench $(addprefix bench-,$(BENCHES)) div tune pce-sweep test signoff \
 	layout extract model coldstart datasheet clean
 
 all: bench
@@ -12,6 +12,9 @@ bench: $(addprefix bench-,$(BENCHES))
 
 $(addprefix bench-,$(BENCHES)): bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+div:
+	$(PYTHON) tools/gen_div.py
 
 tune:
 	$(PYTHON) tools/tune_match.py

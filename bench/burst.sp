@@ -11,12 +11,12 @@ rvout vout 0 100k
 cvout vout 0 1p
 
 .csparam period = {1 / freq}
-.save v(vstore) v(en) v(vout)
+.save v(vstore) v(en) v(vout) v(xtop.xdet.tap) v(vref)
 .control
 set num_threads=1
 let value = period / 40
 set tmax = "$&value"
 tran $tmax 6u 0 $tmax
-write burst.raw v(vstore) v(en) v(vout)
+write burst.raw v(vstore) v(en) v(vout) v(xtop.xdet.tap) v(vref)
 .endc
 .end

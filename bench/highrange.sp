@@ -3,7 +3,7 @@ high range, conversion efficiency into a resistor
 * first guess at 25% efficiency
 .param vguess={min(1.2, sqrt(0.25 * 1e-3 * 10 ** (pin_dbm / 10) * rload))}
 .param vhold=0.85 rhold=1
-.param held_periods=300 settle_periods=300 window_periods=100
+.param held_periods=150 held_window=50 settle_periods=200 window_periods=100
 .control
 set rawfile = highrange.raw
 .endc

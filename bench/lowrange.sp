@@ -1,7 +1,7 @@
 low range, storage voltage into 1 Mohm
 .param pin_dbm=-17 rload=1e6 range_high=0
-.param vguess=0.85 vhold=0.85 rhold=1
-.param held_periods=300 settle_periods=300 window_periods=100
+.param vguess=1.0 vhold=1.0 rhold=1
+.param held_periods=150 held_window=50 settle_periods=200 window_periods=100
 .control
 set rawfile = lowrange.raw
 .endc

@@ -1,4 +1,6 @@
 * steady state of the storage node under rf: search with the node held, then a free run from there
+* The figure comes from the held runs, since a positive surplus current at a held voltage proves the
+* steady state above it. The free run checks EN and the drift, and feeds the efficiency script.
 
 .include bench/match.inc
 .include spice/hakus_top.spice
@@ -18,6 +20,7 @@ vhold hold 0 {vhold}
 .csparam held_periods = {held_periods}
 .csparam settle_periods = {settle_periods}
 .csparam window_periods = {window_periods}
+.csparam held_window = {held_window}
 .csparam vguess = {vguess}
 .csparam iload_unit = {1 / rload}
 
@@ -30,7 +33,7 @@ let value = period / 40
 set tmax = "$&value"
 let value = held_periods * period
 set held_stop = "$&value"
-let value = (held_periods - window_periods) * period
+let value = (held_periods - held_window) * period
 set held_from = "$&value"
 let value = (settle_periods + window_periods) * period
 set free_stop = "$&value"
@@ -44,33 +47,45 @@ let value = 0.005 * iload_unit
 set tolerance_unit = "$&value"
 set vtry = "$&vguess"
 
-* secant on the surplus current inside a bracket, at most six held runs
+* secant on the surplus current inside a bracket, at most seven held runs
 set vlow = 0.3
 set vhigh = 1.3
 set runs = 0
-while $runs < 6
+set converged = 0
+set vproven = 0
+set vlowest = 2
+while $runs < 7
+  let count = $runs + 1
+  set runs = "$&count"
   alterparam vhold = $vtry
   reset
   tran $tmax $held_stop 0 $tmax
   meas tran surplus avg i(vhold) from=$held_from to=$held_stop
   echo "held $vtry V: surplus $&surplus A"
+  if $vtry < $vlowest
+    set vlowest = $vtry
+  end
   if abs(surplus) < $tolerance_unit * $vtry
+    set converged = 1
     break
   end
   if surplus > 0
     set vlow = $vtry
+    set vproven = $vtry
   else
     set vhigh = $vtry
   end
   let direction = 2 * (surplus gt 0) - 1
   let step = $vtry + 0.1 * direction
-  if $runs > 0
+  if $runs > 1
     let slope = (surplus - $sprev) / ($vtry - $vprev)
     if slope < 0
       let step = $vtry - surplus / slope
     end
   end
-  let outside = (step le $vlow) + (step ge $vhigh)
+  * bisect where the secant leaves the bracket or hugs one end of it, as at the shunt's knee
+  let margin = 0.1 * ($vhigh - $vlow)
+  let outside = (step le $vlow + margin) + (step ge $vhigh - margin)
   if outside > 0
     let step = ($vlow + $vhigh) / 2
   end
@@ -80,8 +95,6 @@ while $runs < 6
   set vprev = $vtry
   set sprev = "$&surplus"
   set vtry = "$&step"
-  let count = $runs + 1
-  set runs = "$&count"
 end
 
 * free run from the found voltage
@@ -95,8 +108,17 @@ meas tran vstore_last avg v(vstore) from=$last_from to=$free_stop
 meas tran en_end find v(en) at=$free_stop
 let en = en_end / vstore_v
 let drift_pct = 100 * (vstore_last - vstore_first) / vstore_v
+let steady = $vtry
+if $converged = 0
+  let steady = $vproven
+  if $vproven = 0
+    let steady = min(vstore_v, $vlowest)
+  end
+end
+echo "held_runs = $runs"
 echo "vpreset_v = $vtry"
-echo "vstore_v = $&vstore_v"
+echo "vfree_v = $&vstore_v"
+echo "vstore_v = $&steady"
 echo "en = $&en"
 echo "drift_pct = $&drift_pct"
 write $rawfile v(vstore) v(en) v(src_p) v(src_n) i(vsp) i(vsn)

@@ -9,14 +9,16 @@ xtop rfp rfn vstore vout en range vref 0 hakus_top
 vrange range 0 0
 vvref vref 0 {vref}
 
-* 1 mV/us, so the detector's delay adds under 0.3 mV
-vramp ramp 0 pwl(0 0.6 720u 1.32 1440u 0.6)
+* 2 mV/us, so 0.3 us of detector delay adds 0.6 mV; the storage capacitor
+* takes the switch's charge when EN turns it on
+vramp ramp 0 pwl(0 0.6 360u 1.32 720u 0.6)
 rsource ramp vstore 10k
+xcstore vstore 0 cap_cmim w=81.5u l=81.5u
 
 .save v(vstore) v(en)
 .control
 set num_threads=1
-tran 100n 1440u
+tran 100n 720u
 write threshold.raw v(vstore) v(en)
 .endc
 .end

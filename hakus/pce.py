@@ -15,7 +15,7 @@ def period_rms(time, wave, edges):
 
 
 def measure(waves, load_node, rload, sources, pin_dbm, freq, periods,
-            drift_pct=1.0, cstore=None, settle_pct=1.0):
+            drift_pct=1.0, cstore=None, settle_pct=1.0, rising_ok=False):
     time = waves["time"]
     period = 1 / freq
     stop = time[-1]
@@ -59,7 +59,8 @@ def measure(waves, load_node, rload, sources, pin_dbm, freq, periods,
         icap = cstore * slope
         iload = figures["vout_v"] / rload
         figures["icap_pct"] = 100 * icap / iload
-        if abs(figures["icap_pct"]) > settle_pct:
+        # a node still rising toward its steady state gives a lower bound, which a minimum may take
+        if figures["icap_pct"] < -settle_pct or (figures["icap_pct"] > settle_pct and not rising_ok):
             raise MeasureError(f"storage current is {figures['icap_pct']:.2f}% of the load current "
                                f"(limit {settle_pct}%): not settled")
     return figures
@@ -84,6 +85,8 @@ def main(argv=None):
     parser.add_argument("--drift-pct", type=float, default=1.0)
     parser.add_argument("--cstore", type=float)
     parser.add_argument("--settle-pct", type=float, default=1.0)
+    parser.add_argument("--rising-ok", action="store_true",
+                        help="accept a node still rising, whose figures are then lower bounds")
     parser.add_argument("--prefix", default="")
     args = parser.parse_args(argv)
 
@@ -91,7 +94,7 @@ def main(argv=None):
     try:
         waves = load(args.raw, dict.fromkeys(names))
         figures = measure(waves, args.load, args.rload, args.source, args.pin_dbm, args.freq,
-                          args.periods, args.drift_pct, args.cstore, args.settle_pct)
+                          args.periods, args.drift_pct, args.cstore, args.settle_pct, args.rising_ok)
     except MeasureError as error:
         print(f"pce: error: {error}", file=sys.stderr)
         return 1

@@ -94,3 +94,22 @@ def test_truncated_raw_fails(simulate, capsys, tmp_path, script, arguments):
 
 def test_missing_raw_fails(tmp_path, capsys):
     assert threshold.main([str(tmp_path / "none.raw")]) != 0
+
+
+RC = ["--load", "v(out)", "--rload", "200", "--source", "v(src_p):i(vsp)", "--pin-dbm", "10",
+      "--freq", "100e6", "--periods", "2", "--cstore", "1e-9", "--drift-pct", "100"]
+
+
+def test_pce_rising_node_is_a_lower_bound(simulate, capsys):
+    raw = simulate("rc_rising.sp")
+    assert pce.main([str(raw)] + RC) != 0
+    assert pce.main([str(raw)] + RC + ["--rising-ok"]) == 0
+    result = figures(capsys)
+    assert result["icap_pct"] == pytest.approx(9.2, abs=1.0)
+    assert result["vout_v"] < 0.4
+
+
+def test_pce_falling_node_fails(simulate, capsys):
+    raw = simulate("rc_falling.sp")
+    assert pce.main([str(raw)] + RC + ["--rising-ok"]) != 0
+    assert "pce_pct" not in capsys.readouterr().out

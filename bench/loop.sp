@@ -1,0 +1,59 @@
+shunt regulator loop gain and feed step
+.param cstore=220p ifeed=2u
+.param lbreak=1e12 cinj=1
+
+X1 VSTORE tap t_rise t_fall 0 hakus_div
+X2 VSTORE pb nb 0 hakus_bias
+X3 VSTORE vref loop pb 0 hakus_reg
+vref vref 0 {vref}
+
+* storage node, ideal feed
+ifeed 0 VSTORE dc {ifeed}
+istep 0 VSTORE dc 0 pwl(0 0 20u 0 20.1u 498u)
+cstore VSTORE 0 {cstore}
+
+* The shunt gate lies inside the block, so the loop is broken at the ota
+* input instead. That input is a gate, so the break does not load the tap.
+lbreak tap loop {lbreak}
+cinj loop inject {cinj}
+vinject inject 0 dc 0 ac 1
+
+* the self-biased core has a zero-current operating point too
+.nodeset v(pb)=0.9 v(nb)=0.25 v(VSTORE)=1.25
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+
+op
+let vreg = v(VSTORE)
+echo "vstore_reg_v = $&vreg"
+
+ac dec 40 1 100meg
+let gain = -v(tap)/v(loop)
+let gain_db = db(gain)
+let phase = 180/pi*cph(gain)
+meas ac gain_dc_db find gain_db at=1
+meas ac phase_dc find phase at=1
+meas ac f_cross when gain_db=0 fall=1
+meas ac phase_cross find phase when gain_db=0 fall=1
+let pm_deg = 180 + phase_cross - 360*floor(phase_dc/360 + 0.5)
+echo "f_cross_hz = $&f_cross"
+echo "gain_dc_db = $&gain_dc_db"
+echo "pm_deg = $&pm_deg"
+
+* feed step 2 uA to 500 uA on 10 pF, loop closed
+alterparam lbreak=1e-12
+alterparam cinj=1e-18
+alterparam cstore=10p
+alterparam ifeed=2u
+reset
+tran 20n 100u
+meas tran v_before avg v(VSTORE) from=15u to=20u
+meas tran v_peak max v(VSTORE) from=20u to=100u
+meas tran v_settled avg v(VSTORE) from=90u to=100u
+let ringing_pct = 100*(v_peak - v_settled)/v_settled
+echo "ringing_pct = $&ringing_pct"
+echo "vstore_peak_v = $&v_peak"
+echo "vstore_settled_v = $&v_settled"
+.endc
+.end

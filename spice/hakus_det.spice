@@ -1,0 +1,51 @@
+.subckt hakus_det VSTORE VREF T_RISE T_FALL PB NB EN VSS
+* junctions of one finger: as=ad=w*0.29u, ps=pd=2*(w+0.29u)
+* PB and NB set 20 nA in a unit device, pmos or nmos w=4u l=4u
+
+* tap select, t_fall while EN is high
+XM1 tap enable_bar T_RISE VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; small, only gate charge passes
+XM2 tap EN T_RISE VSTORE sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM3 tap EN T_FALL VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM4 tap enable_bar T_FALL VSTORE sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* input pair in its own well on the common source
+XM5 common PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; tail, two units, 40 nA
+XM6 common PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM7 mirror tap common common sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u ; deep weak inversion for headroom, area for matching
+XM8 first VREF common common sg13_lv_pmos w=10u l=0.5u as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XM9 mirror mirror VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; long and narrow, holds its gate above leakage at ff
+XM10 first mirror VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* clamps, a quarter of the mirror's w/l on each side, bound the swing of first
+* so that a 20 mV overdrive crosses the second stage quickly
+XM11 mirror mirror VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; clamp
+XM12 first first VSS VSS sg13_lv_nmos w=0.15u l=8u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; clamp
+
+* second stage
+XM13 second first VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; two mirror copies, 20 nA at balance
+XM14 second first VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM15 second PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; load, unit
+
+* first inverter, starved from PB
+XM16 third second VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; crowbar held to one unit
+XM17 third PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit
+XM18 third unready VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; holds EN low until the bias runs
+
+* bias ready
+* PB sits low before the bias core runs, so every PB copy pulls up at start.
+* A quarter unit against a whole NB unit leaves unready high until NB conducts.
+XM19 ready1 PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; four units in series
+XM20 ready2 PB ready1 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM21 ready3 PB ready2 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM22 unready PB ready3 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM23 unready NB VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit
+
+* output
+XM24 enable_bar third VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; balanced, so a floating third does not read high
+XM25 enable_bar third VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM26 EN enable_bar VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM27 EN enable_bar VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* Below about 0.3 V every device leaks less than these caps carry on a
+* rising store, so they hold enable_bar up and EN down until the logic works.
+XC1 VSTORE enable_bar cap_cmim w=4u l=4u ; about 25 fF
+XC2 EN VSS cap_cmim w=4u l=4u
+.ends hakus_det
