@@ -16,7 +16,7 @@ cvout vout 0 1p
 set num_threads=1
 let value = period / 40
 set tmax = "$&value"
-tran $tmax 6u 0 $tmax
+tran $tmax 2u 0 $tmax
 write burst.raw v(vstore) v(en) v(vout) v(xtop.xdet.tap) v(vref)
 .endc
 .end

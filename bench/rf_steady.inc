@@ -102,22 +102,22 @@ alterparam vhold = $vtry
 alterparam rhold = 1e12
 reset
 tran $tmax $free_stop 0 $tmax
-meas tran vstore_v avg v(vstore) from=$free_from to=$free_stop
+meas tran vfree avg v(vstore) from=$free_from to=$free_stop
 meas tran vstore_first avg v(vstore) from=$free_from to=$first_to
 meas tran vstore_last avg v(vstore) from=$last_from to=$free_stop
 meas tran en_end find v(en) at=$free_stop
-let en = en_end / vstore_v
-let drift_pct = 100 * (vstore_last - vstore_first) / vstore_v
+let en = en_end / vfree
+let drift_pct = 100 * (vstore_last - vstore_first) / vfree
 let steady = $vtry
 if $converged = 0
   let steady = $vproven
   if $vproven = 0
-    let steady = min(vstore_v, $vlowest)
+    let steady = min(vfree, $vlowest)
   end
 end
 echo "held_runs = $runs"
 echo "vpreset_v = $vtry"
-echo "vfree_v = $&vstore_v"
+echo "vfree_v = $&vfree"
 echo "vstore_v = $&steady"
 echo "en = $&en"
 echo "drift_pct = $&drift_pct"

@@ -1,0 +1,32 @@
+whole macro output current against a held storage node
+.param pin_dbm=-12 vhold=1.0
+.include bench/match.inc
+.include spice/hakus_top.spice
+
+xtop rfp rfn vstore vout en 0 vref 0 hakus_top
+vvref vref 0 {vref}
+vhold vstore 0 {vhold}
+
+.csparam period = {1 / freq}
+.save i(vhold) v(src_p) v(src_n) i(vsp) i(vsn)
+.control
+set num_threads=1
+let value = period / 40
+set tmax = "$&value"
+let value = 150 * period
+set stop = "$&value"
+let value = 100 * period
+set start = "$&value"
+foreach volt 0.3 0.5 0.7 0.86 1.0 1.1
+  alterparam vhold = $volt
+  reset
+  tran $tmax $stop 0 $tmax
+  let delivered = -(v(src_p) * i(vsp) + v(src_n) * i(vsn))
+  meas tran ihold avg i(vhold) from=$start to=$stop
+  meas tran pin avg delivered from=$start to=$stop
+  let iout_ua = 1e6 * ihold
+  let pin_uw = 1e6 * pin
+  echo "point $volt $&iout_ua $&pin_uw"
+end
+.endc
+.end
