@@ -10,6 +10,7 @@ xcstore vstore 0 cap_cmim w=81.5u l=81.5u
 rload vstore 0 {rload}
 
 * only the storage node is preset; the field is on from t = 0
+* the peak comes within 200 ns, so 600 ns covers it with the last 100 ns as the settled window
 .ic v(vstore)=1.20
 
 .csparam period = {1 / freq}
@@ -18,10 +19,10 @@ rload vstore 0 {rload}
 set num_threads=1
 let value = period / 40
 set tmax = "$&value"
-tran $tmax 2u 0 $tmax
+tran $tmax 600n 0 $tmax
 meas tran vstore_max_v max v(vstore)
-meas tran vstore_end_v avg v(vstore) from=1.9u to=2u
-meas tran gate_v avg v(xtop.xreg.gate) from=1.9u to=2u
+meas tran vstore_end_v avg v(vstore) from=500n to=600n
+meas tran gate_v avg v(xtop.xreg.gate) from=500n to=600n
 meas tran gate_max_v max v(xtop.xreg.gate)
 echo "vstore_max_v = $&vstore_max_v"
 echo "vstore_end_v = $&vstore_end_v"

@@ -2,8 +2,9 @@ quiescent current, rf off, supply approached from below
 .param vdd=1.0
 .include spice/hakus_top.spice
 
-rsp rfp 0 25
-rsn rfn 0 25
+* rf off: the match grounds both inputs at dc
+vrfp rfp 0 0
+vrfn rfn 0 0
 xtop rfp rfn vstore vout en range vref 0 hakus_top
 vrange range 0 0
 vvref vref 0 {vref}

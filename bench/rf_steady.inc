@@ -7,7 +7,9 @@
 
 xtop rfp rfn vstore vout en range vref 0 hakus_top
 vvref vref 0 {vref}
-erange range 0 vstore 0 {range_high}
+* range strapped to the storage node or to ground
+rstrap_high range vstore {1 + (1 - range_high) * 1e12}
+rstrap_low range 0 {1 + range_high * 1e12}
 xcstore vstore 0 cap_cmim w=81.5u l=81.5u
 rload vstore 0 {rload}
 

@@ -1,9 +1,9 @@
 enable threshold, storage node ramped through 10 kohm
 .include spice/hakus_top.spice
 
-* rf off: each input held by its source half
-rsp rfp 0 25
-rsn rfn 0 25
+* rf off: the match grounds both inputs at dc
+vrfp rfp 0 0
+vrfn rfn 0 0
 
 xtop rfp rfn vstore vout en range vref 0 hakus_top
 vrange range 0 0
@@ -18,7 +18,8 @@ xcstore vstore 0 cap_cmim w=81.5u l=81.5u
 .save v(vstore) v(en)
 .control
 set num_threads=1
-tran 100n 720u
+* steps of at most 20 ns, since longer ones stall at the trips in some mismatch samples
+tran 100n 720u 0 20n
 write threshold.raw v(vstore) v(en)
 .endc
 .end

@@ -31,7 +31,18 @@ No burst at -12 dBm
    The burst bench (10 pF at 0.95 V, -12 dBm, low range, 100 kohm on VOUT) gave no burst: EN rose
    once and VSTORE then sat at the regulator's 1.25 V. The rectifier delivers 17 to 23 uA at a
    held 1.0 V from -12 dBm, about twice the 10 uA that the load takes, so the tag is powered
-   continuously. A burst needs the supply at 0.86 V below the load's 8.6 uA less housekeeping.
+   continuously. A burst needs the supply at 0.86 V below the load's 8.6 uA less housekeeping,
+   which is under 11.5% efficiency at -12 dBm.
+
+   Three resizings were tried on the rectifier alone, each with the match tuned again at -17 dBm
+   (held storage node, tt). Devices at 0.3u/0.6u gave 15.0 uA at 0.86 V and -12 dBm; devices at
+   0.15u/0.3u gave 14.0 uA; the same with 30 fF coupling capacitors gave 13.7 uA. Once the match
+   is tuned again the output is limited by the source, not by the devices, and the rectifier
+   converts 21 to 35% whatever its size. The smallest version also drops the high range's
+   efficiency at -3 dBm from 14.8% to 6.5%. Removing 1 uA at -12 dBm costs about 1.1, 1.8 and 2.6
+   points of high-range efficiency at -3, -6 and -9 dBm. The burst row and the high-range rows
+   cannot both hold with this topology and one match, so the first-cut sizing is kept and the
+   burst rows stay pending.
 
 Regulator and bias
 ------------------
@@ -63,7 +74,29 @@ Loop-break inductor
 Field arrival outruns the regulator
    The clamp bench reached 1.56 V at tt: the 40 nA OTA and the Miller capacitor cannot turn the
    shunt on as fast as the high range charges 10 pF at 0 dBm, and a feed step of 2 to 500 uA on
-   10 pF overshoots to 1.48 to 1.55 V. Still open.
+   10 pF overshoots to 1.48 to 1.55 V. At 0 dBm the rectifier is a current source of 113 to
+   128 uA, so 10 pF rises at about 11 mV/ns and crosses 1.20 to 1.32 V in about 11 ns. With 2 pF
+   of Miller capacitance the shunt gate needs about 0.5 pC in that time (about 50 uA), while a
+   device driven only by the 0.12 V rise of VSTORE raises its resting current 16 to 30 times.
+
+   Fast paths tried on a copy of the regulator, none kept:
+
+   * a stack of two or three pMOS diodes from VSTORE to the shunt gate: the three-stack reaches
+     100 uA at 1.29 V at tt, 0.92 V at ff_70C and not by 1.5 V at ss_0C, a spread far wider than
+     the 70 mV window;
+   * a rate detector with a gain chain (5 to 10 nA at rest): it fires at 1.37 to 1.44 V, then
+     latches and pulls VSTORE down to 0.55 to 0.9 V;
+   * a separate fast comparator on VREF and T_REG with a self-biased tail and a 3 um shunt:
+     1.335 V at tt and 1.367 V at ss_0C, but 146 nA more quiescent current, and regulation at
+     1.13 V at ff_70C where its tail reaches 2.8 uA;
+   * a slew booster on the OTA's tail with no static current: the peak stays at 1.55 V.
+
+   The clamp row stays pending. A fast comparator biased from PB with about 150 nA near regulation
+   only, or more storage capacitance on chip, are the candidates for the next attempt.
+
+Clamp bench length
+   The 2 us clamp run took 4.4 minutes at tt. The peak comes within 200 ns, so the bench now runs
+   600 ns and averages its settled values over the last 100 ns.
 
 Detector and switch
 -------------------
@@ -105,6 +138,14 @@ Steady state at regulation
    point falls by 2% in 0.3 us while the slow loop settles, so it cannot confirm the figure within
    the run budget. The RF benches therefore take their figure from held runs: a positive surplus
    current at a held voltage proves the steady state above it.
+
+Threshold runs that stop at a trip
+   In 1 to 9 of the 30 mismatch samples at tt, ngspice stopped with 'timestep too small' as the
+   first inverter's output flipped at a trip. The node it named changed from run to run (an RF
+   input, a coupling capacitor's inner node, the divider's first node), and it happened with the
+   rectifier left out as well. Neither the trapezoidal method, 1 Tohm shunts to ground, trtol = 1
+   nor reltol = 1e-3 cured it. A largest step of 20 ns did: all 30 samples ran. The run then takes
+   about 50 s a sample instead of 10 s.
 
 Timestep too small
    ngspice stopped with 'timestep too small' at ff_70C and in 3 of 30 samples of the detector's

@@ -66,14 +66,13 @@ def main():
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=7200)
     runs = ROOT / "build" / "signoff" / "hakus.sim.lowrange" / "spec" / "lowrange"
     for pin in PINS_DBM:
-        folder = runs / f"{args.corner}_pin_dbm_{float(pin)}"
-        logs = {name: (folder / name).read_text() if (folder / name).exists() else "" for name in ("run.log", "post.log")}
-        vstore = re.search(r"^vstore_v = (\S+)$", logs["run.log"], re.M)
-        pce = re.search(r"^free_pce_pct = (\S+)$", logs["post.log"], re.M)
-        if vstore and pce:
+        log = runs / f"{args.corner}_pin_dbm_{float(pin)}" / "run.log"
+        vstore = re.search(r"^vstore_v = (\S+)$", log.read_text(), re.M) if log.exists() else None
+        if vstore:
+            volts = float(vstore.group(1))
             # into 1 Mohm the output current in uA equals the storage voltage in V
-            rows.append(("power", args.corner, float(pin), float(vstore.group(1)), float(vstore.group(1)), "",
-                         float(pce.group(1))))
+            pce = 100 * volts ** 2 / 1e6 / (1e-3 * 10 ** (pin / 10))
+            rows.append(("power", args.corner, float(pin), volts, volts, "", pce))
 
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
