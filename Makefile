@@ -1,6 +1,6 @@
 CONFIG := signoff/hakus.toml
 CORNER ?= tt
-BENCHES := lowrange highrange clamp threshold iq burst loop startup
+BENCHES := lowrange highrange clamp threshold iq burst loop startup wake
 PYTHON ?= python3
 
 .PHONY: all bench $(addprefix bench-,$(BENCHES)) div tune pce-sweep test signoff \
