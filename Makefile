@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := lowrange highrange clamp threshold iq burst loop startup wake
 PYTHON ?= python3
 
-.PHONY: all bench $(addprefix bench-,$(BENCHES)) div tune pce-sweep test signoff \
+.PHONY: all bench $(addprefix bench-,$(BENCHES)) div tune pce-sweep plots test signoff \
 	layout extract model coldstart datasheet clean
 
 all: bench
@@ -21,6 +21,9 @@ tune:
 
 pce-sweep:
 	$(PYTHON) tools/pce_sweep.py --corner $(CORNER) --out runs/pce_sweep_$(CORNER).csv
+
+plots:
+	$(PYTHON) tools/plots.py runs/pce_sweep_tt.csv $(THRESHOLD_RAW)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -137,7 +137,9 @@ Steady state at regulation
    At -17 dBm and tt the low range is held by the regulator. A free run preset at the found
    point falls by 2% in 0.3 us while the slow loop settles, so it cannot confirm the figure within
    the run budget. The RF benches therefore take their figure from held runs: a positive surplus
-   current at a held voltage proves the steady state above it.
+   current at a held voltage proves the steady state above it. The low range's free run still
+   prints EN and its drift (1.8% at ss_0C and -17 dBm, where the regulator holds the node), but
+   the PCE script no longer judges it, since no figure of that bench comes from it.
 
 Threshold runs that stop at a trip
    In 1 to 9 of the 30 mismatch samples at tt, ngspice stopped with 'timestep too small' as the

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from hakus.raw import MeasureError, crossings, load
+from hakus.raw import MeasureError, crossings, load, report
 from hakus.threshold import enable_edges
 
 
@@ -51,15 +51,8 @@ def main(argv=None):
     if bool(args.tap) != bool(args.reference):
         parser.error("--tap and --reference go together")
     names = [args.supply, args.enable] + ([args.tap, args.reference] if args.tap else [])
-    try:
-        waves = load(args.raw, names)
-        figures = measure(waves, args.supply, args.enable, args.floor, args.tap, args.reference)
-    except MeasureError as error:
-        print(f"bursts: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("bursts", lambda: measure(load(args.raw, names), args.supply, args.enable, args.floor,
+                                            args.tap, args.reference))
 
 
 if __name__ == "__main__":

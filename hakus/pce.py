@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from hakus.raw import MeasureError, load, window_mean
+from hakus.raw import MeasureError, load, report, window_mean
 
 
 def available_power(pin_dbm):
@@ -91,16 +91,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     names = [args.load] + [name for pair in args.source for name in pair]
-    try:
-        waves = load(args.raw, dict.fromkeys(names))
-        figures = measure(waves, args.load, args.rload, args.source, args.pin_dbm, args.freq,
-                          args.periods, args.drift_pct, args.cstore, args.settle_pct, args.rising_ok)
-    except MeasureError as error:
-        print(f"pce: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{args.prefix}{name} = {value:.6g}")
-    return 0
+    return report("pce", lambda: measure(load(args.raw, dict.fromkeys(names)), args.load, args.rload, args.source,
+                                         args.pin_dbm, args.freq, args.periods, args.drift_pct, args.cstore,
+                                         args.settle_pct, args.rising_ok), args.prefix)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 from spicelib import RawRead
 
@@ -58,3 +60,15 @@ def crossings(time, wave, level):
         fraction = (level - wave[i]) / (wave[i + 1] - wave[i])
         found.append((time[i] + fraction * (time[i + 1] - time[i]), 1 if above[i + 1] else -1))
     return found
+
+
+def report(tool, compute, prefix=""):
+    # print figures as name = value, or one error line and a non-zero exit
+    try:
+        figures = compute()
+    except MeasureError as error:
+        print(f"{tool}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}")
+    return 0

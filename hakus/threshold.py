@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from hakus.raw import MeasureError, crossings, load
+from hakus.raw import MeasureError, crossings, load, report
 
 
 def enable_edges(waves, supply, enable):
@@ -30,15 +30,7 @@ def main(argv=None):
     parser.add_argument("--supply", default="v(vstore)")
     parser.add_argument("--enable", default="v(en)")
     args = parser.parse_args(argv)
-    try:
-        waves = load(args.raw, [args.supply, args.enable])
-        figures = measure(waves, args.supply, args.enable)
-    except MeasureError as error:
-        print(f"threshold: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("threshold", lambda: measure(load(args.raw, [args.supply, args.enable]), args.supply, args.enable))
 
 
 if __name__ == "__main__":
