@@ -130,6 +130,12 @@ Values lost between runs
    is gone after the next analysis, and deck parameters are not visible there. Values are carried
    in ``set`` variables, and parameters reach the control section through ``.csparam``.
 
+A measurement printed twice
+   ``meas`` prints its result as ``name = value``, which signoff reads as a figure. The free run's
+   ``meas`` of the storage voltage was named like the bench's figure, so the low range printed
+   two values for one row, the lower one from the unsettled free run. Measurements that are not
+   figures now carry other names.
+
 Comparisons read as redirection
    ``<`` and ``>`` in a ``let`` line are taken as output redirection. ``lt`` and ``gt`` are used.
 
