@@ -45,7 +45,8 @@ in ngspice.
 ## Results
 
 Every row of the specification's locked limits and of the project's own rows, from one run of
-`bash .ci/run` on a clean clone (`signoff run signoff/hakus.toml`, verdict SIGNOFF OPEN), on the
+`bash .ci/run` on a clean clone (`signoff run signoff/hakus.toml`, verdict SIGNOFF OPEN with 15 of
+20 spec items met, 634 s of wall time on 8 cores), on the
 transistor schematics with junction areas but no wire loads and no extracted layout. Each cell gives the
 worst figure at that corner, with the range where a row has several points (its `at` values or
 30 mismatch samples). "not run" means the row names fewer corners; "no figure" means the bench or
@@ -72,15 +73,15 @@ model is not built.
 | iq_peak | iq.iq_peak_na | ≤ 350 nA | 214.2 | not run | not run |
 | wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.104 | 0.1228 | 1.121 |
 | wake_enable | wake.vth_rise_v | ≥ 0.92 and ≤ 1.08 V | 1.007 (1.007 to 1.007) | 1.007 (1.007 to 1.007) | 1.003 (1.003 to 1.004) |
+| threshold_rising_corners | threshold.vth_rise_v | ≥ 0.92 and ≤ 1.08 V | 0.9856 | 0.9911 | 0.9804 |
+| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1394 | 0.1442 | 0.1385 |
 
 Notes on the figures:
 
 - The low range at -17 dBm is held by the regulator at tt, so 1.256 V is a lower bound from the
   bench's held runs (design notes, steady state at regulation).
 - The threshold rows with 30 mismatch samples run at tt only; the project's rows
-  `threshold_rising_corners` and `hysteresis_corners` hold the nominal threshold at every corner
-  (0.991 V and 0.144 V at ss_0C, 0.980 V and 0.139 V at ff_70C, from `signoff sim` on the same
-  netlists).
+  `threshold_rising_corners` and `hysteresis_corners` hold the nominal threshold at every corner.
 - Rows that miss their limit stand in `signoff/pending` with the reason: the storage clamp (no
   fast path in the regulator yet), the burst rows (the rectifier outdrives the 100 kohm load at
   -12 dBm, so EN never falls) and the two model rows (model not built).
