@@ -15,7 +15,8 @@ vsupply vstore 0 pwl(0 {0.9*vdd} 100u {vdd} 400u {vdd} 401u 0.9 1401u 1.1)
 .save v(vstore) v(en) i(vsupply)
 .control
 set num_threads=1
-tran 200n 1401u
+* steps of at most 20 ns, since longer ones stall at the detector's trip
+tran 200n 1401u 0 20n
 meas tran iq_avg avg i(vsupply) from=300u to=400u
 meas tran en_end find v(en) at=400u
 meas tran vstore_end find v(vstore) at=400u

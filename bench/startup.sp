@@ -27,7 +27,8 @@ let value = 2 * ramp_time + 40e-6
 set tend = "$&value"
 let value = ramp_time / 200
 set tstep = "$&value"
-tran $tstep $tstop
+* steps of at most 20 ns, since longer ones stall at the detector's trip
+tran $tstep $tstop 0 20n
 
 * the switch must stay off while the storage node is below the lowest legal threshold
 let below = v(vstore) lt 0.92

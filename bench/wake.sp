@@ -22,7 +22,8 @@ let value = 1.2 * ramp_time
 set tstop = "$&value"
 let value = ramp_time / 500
 set tstep = "$&value"
-tran $tstep $tstop
+* steps of at most 20 ns, since longer ones stall at the detector's trip
+tran $tstep $tstop 0 20n
 
 let below = v(vstore) lt 0.92
 let vout_early_mv = 1000 * vecmax(v(vout) * below)

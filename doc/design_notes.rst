@@ -18,6 +18,11 @@ Low range barely above the high range
    (1.372 V against 1.408 V at -17 dBm, rectifier alone). The high range's higher input resistance
    raises the drive across the tank and cancels the bypasses' lower on-resistance. Still open.
 
+Sign of the held current
+   The rectifier's block bench first read the output current with the wrong sign in its held
+   runs. It was corrected, and the RF benches take the surplus as the current into the hold
+   source.
+
 Match tuner oscillated
    The first estimate from the input admittance oscillated because the input resistance moves from
    6 to 80 kohm with drive. Fixed with damped steps, at most four, and a 3 x 3 grid after them.
@@ -117,6 +122,12 @@ EN chatter at the rising trip
    VSTORE by charge sharing before the tap moves to T_FALL. The tap switch must stay faster than
    the load switch turns on (0.5u/0.5u).
 
+Pull-up of the switch's gate
+   An always-on weak pull-up on the switch's gate drew 370 nA with EN high at 1.32 V. A version
+   gated by EN only doubled the driver's pMOS, so it was removed. The 40 fF capacitor from VSTORE
+   to the gate keeps the switch off on a 1 us ramp, and the driver holds it off once EN is a
+   valid low.
+
 Double EN edge in the threshold bench
    Without a storage capacitor the 10 kohm source let the load switch's turn-on dip VSTORE by
    60 mV, and EN crossed back through half its supply for a few nanoseconds in 12 of 30 samples at
@@ -153,7 +164,10 @@ Threshold runs that stop at a trip
    input, a coupling capacitor's inner node, the divider's first node), and it happened with the
    rectifier left out as well. Neither the trapezoidal method, 1 Tohm shunts to ground, trtol = 1
    nor reltol = 1e-3 cured it. A largest step of 20 ns did: all 30 samples ran. The run then takes
-   about 50 s a sample instead of 10 s.
+   about 50 s a sample instead of 10 s. The start-up bench then stalled the same way at ff_70C on
+   its 1 ms ramp, once the switch's driver had lost a device, so every bench that crosses the
+   trip slowly (threshold, iq, start-up, wake) now holds its steps to 20 ns. The 1 ms start-up run
+   takes 2.7 minutes.
 
 Timestep too small
    ngspice stopped with 'timestep too small' at ff_70C and in 3 of 30 samples of the detector's

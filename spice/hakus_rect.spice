@@ -11,7 +11,7 @@ XCV1 v1 VSS cap_cmim w=20u l=20u ; middle rail, 0.6 pF against 2f ripple
 
 * stage 1, VSS to v1
 * stacks of two near minimum l: each blocks half the reverse voltage in the high range
-XMN1PA a1p a1n n1p VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMN1PA a1p a1n n1p VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 2u keeps 14.8% at -3 dBm high range
 XMN1PB n1p a1n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMP1PA p1p a1n a1p v1 sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; twice the nmos width for equal drive
 XMP1PB v1 a1n p1p v1 sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u

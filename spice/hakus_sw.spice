@@ -4,7 +4,6 @@
 * driver
 XM1 gate EN VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; turns the switch off within tens of ns
 XM2 gate EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; turns the switch on
-XM3 gate EN VSTORE VSTORE sg13_lv_pmos w=0.15u l=1u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u ; weak pull-up
 XC1 VSTORE gate cap_cmim w=5u l=5u ; gate follows a fast rise
 
 * switch
