@@ -64,4 +64,5 @@ The whole CI run (tests, then ``signoff run signoff/hakus.toml``) took 576 s of 
 65 minutes of CPU time, against the aim of 30 minutes on 8 cores. The highrange point at ss_0C
 and -9 dBm ran 172 s, the nearest to the 3-minute budget. The threshold runs take 50 to 80 s each
 because their steps are held to 20 ns (design notes). A later CI run, with the nominal threshold
-runs at all three corners added, took 634 s of wall time and 73 minutes of CPU time.
+runs at all three corners added, took 634 s of wall time and 73 minutes of CPU time. The last one,
+with the iq, start-up and wake benches also held to 20 ns steps, took 645 s and 82 minutes.

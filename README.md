@@ -46,7 +46,7 @@ in ngspice.
 
 Every row of the specification's locked limits and of the project's own rows, from one run of
 `bash .ci/run` on a clean clone (`signoff run signoff/hakus.toml`, verdict SIGNOFF OPEN with 15 of
-20 spec items met, 634 s of wall time on 8 cores), on the
+20 spec items met, 645 s of wall time on 8 cores), on the
 transistor schematics with junction areas but no wire loads and no extracted layout. Each cell gives the
 worst figure at that corner, with the range where a row has several points (its `at` values or
 30 mismatch samples). "not run" means the row names fewer corners; "no figure" means the bench or
@@ -54,27 +54,27 @@ model is not built.
 
 | row | figure | limit | tt | ss_0C | ff_70C |
 |---|---|---|---|---|---|
-| low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.256 | 0.9938 | 1.191 |
+| low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.256 | 1.25 | 1.191 |
 | low_range_vstore_stretch (stretch) | lowrange.vstore_v | ≥ 0.8 V | 1.166 | 0.9 | 0.8235 |
-| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 30.96 | 24.25 | 29.34 |
+| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 30.96 | 26.02 | 29.34 |
 | high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 22.78 | 19.49 | 23.1 |
-| high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 14.35 | 12.61 | 15.08 |
+| high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 14.34 | 12.61 | 15.08 |
 | storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.564 (1.564 to 1.564) | 1.643 | 1.478 (1.478 to 1.478) |
-| enable_threshold_rising | threshold.vth_rise_v | ≥ 0.92 and ≤ 1.08 V | 0.9684 (0.9684 to 1.002) | not run | not run |
-| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.1375 (0.1375 to 0.1417) | not run | not run |
+| enable_threshold_rising | threshold.vth_rise_v | ≥ 0.92 and ≤ 1.08 V | 0.9684 (0.9684 to 1.002) | no figure | no figure |
+| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.1375 (0.1375 to 0.1417) | no figure | no figure |
 | quiescent_current | iq.iq_na | ≤ 350 nA | 203.4 | not run | not run |
 | function_typical | burst.bursts | ≥ 1  | 0 | not run | not run |
 | function | burst.bursts | ≥ 1  | 0 | 0 | 0 |
 | regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 69.77 (69.77 to 89.83) | 77.52 (77.52 to 90.02) | 56.18 (56.18 to 89.76) |
 | bias_startup | startup.ibias_na | ≥ 5 nA | 19.9 (19.9 to 19.9) | 11.68 (11.68 to 11.68) | 38.06 (38.06 to 38.06) |
-| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 6.877 (0.02241 to 6.877) | 5.073 (0.005406 to 5.073) | 8.359 (1.07 to 8.359) |
+| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 6.864 (0.02245 to 6.864) | 5.046 (0.005405 to 5.046) | 8.409 (1.071 to 8.409) |
 | cold_start | model.t_enable_us | ≤ 40 us | no figure | no figure | no figure |
 | model_agreement | model.agree_pct | ≤ 6 % | no figure | no figure | no figure |
 | iq_peak | iq.iq_peak_na | ≤ 350 nA | 214.2 | not run | not run |
-| wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.104 | 0.1228 | 1.121 |
-| wake_enable | wake.vth_rise_v | ≥ 0.92 and ≤ 1.08 V | 1.007 (1.007 to 1.007) | 1.007 (1.007 to 1.007) | 1.003 (1.003 to 1.004) |
-| threshold_rising_corners | threshold.vth_rise_v | ≥ 0.92 and ≤ 1.08 V | 0.9856 | 0.9911 | 0.9804 |
-| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1394 | 0.1442 | 0.1385 |
+| wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1038 | 0.1221 | 1.121 |
+| wake_enable | wake.vth_rise_v | ≥ 0.92 and ≤ 1.08 V | 1.007 (1.007 to 1.007) | 1.007 (1.007 to 1.007) | 1.003 |
+| threshold_rising_corners | threshold.vth_rise_v | ≥ 0.92 and ≤ 1.08 V | 0.9856 | 0.9911 | 0.9805 |
+| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1393 | 0.1442 | 0.1385 |
 
 Notes on the figures:
 
