@@ -1,4 +1,4 @@
-.subckt hakus_reg VSTORE VREF T_REG PB VSS
+.subckt hakus_reg VSTORE VREF T_REG PB EN VSS
 
 * junctions: as=ad=w*0.29u, ps=pd=2*(w+0.29u)
 
@@ -55,4 +55,56 @@ XM27 gate sense stack VSS sg13_lv_nmos w=0.5u l=8u as=0.145p ad=0.145p ps=1.58u 
 XM30 stack sense limit VSS sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; stack, cuts the copies' leakage
 XM19 limit VREF VSS VSS sg13_lv_nmos w=1u l=5u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; limiter on the reference, needs no bias
 XM28 sense gate VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; release, 1/20 of the shunt
+XM31 sense EN VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; hand-over to the fast path
+
+* arming
+* The fast path runs on its own bias of about 0.3 uA at tt, drawn only with EN
+* high and the storage node above about 1.15 V, where a field is paying for
+* it. The tap side of the ota falls below the reference copy there.
+XM32 alarm PB VSTORE VSTORE sg13_lv_pmos w=6.2u l=4u as=1.798p ad=1.798p ps=12.98u pd=12.98u ; reference, 0.78 of the tail
+XM33 alarm mirror VSS VSS sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; tap-side copy
+XM34 hot hot VSTORE VSTORE sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u ; armed bias, weak inversion, low dibl
+XM35 hot EN hoten VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; enable
+XM36 hoten alarm hotsrc VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; arm
+XM37 hotsrc weak VSS VSS sg13_lv_nmos w=8u l=1u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; 64 pull-down units
+
+* fast path
+* The sense capacitor is large against the diodes, so the rate node follows a
+* rise at once and the diode current grows from its rest within 30 mV. The copy
+* carries half the rest against a dead zone of the whole rest, so only a rise
+* of about 25 mV/us or more reaches the pmos mirror.
+XC3 VSTORE rate cap_cmim w=45u l=45u ; 3 pF
+XM40 rate hot VSTORE VSTORE sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u ; rest, one armed unit
+XM41 rate rate VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; sense diode, two halves
+XM42 rate rate VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM43 riseen rate VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; copy, half the rest
+XM44 riseon alarm riseen VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; arm
+XM45 rise EN riseon VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; enable, off until the bias is ready
+XM46 rise hot VSTORE VSTORE sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u ; dead zone, one armed unit
+XM47 rise PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; keeper against leakage while disarmed
+XM48 rise rise VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.3u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; pmos diode
+XM50 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; ten copies, gain 20, l against ff_70C leakage
+XM51 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM52 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM53 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM54 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM55 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM56 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM57 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM58 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM59 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* wire loads
+* Estimated from the floor plan: the shunt's gate line runs along its 40 um,
+* the rest are local nets beside their devices.
+cw1 gate VSS 20f
+cw2 rate VSS 5f
+cw3 rise VSS 5f
+cw4 hot VSS 4f
+cw5 alarm VSS 3f
+cw6 sense VSS 3f
+cw7 tail VSS 3f
+cw8 mirror VSS 2f
+cw9 weak VSS 2f
+cw10 stack VSS 2f
 .ends hakus_reg
