@@ -1,6 +1,7 @@
 arrival of a strong field without rf, regulator with divider, bias and detector
 .param cstore=10p
-.param vpreset={cstore < 100p ? 1.20 : 0.95}
+.param case=0
+.param vpreset={case == 1 ? 0 : (case == 2 ? 0.85 : (cstore < 100p ? 1.20 : 0.95))}
 
 X1 vstore t_reg t_rise t_fall 0 hakus_div
 X2 vstore pb nb 0 hakus_bias
@@ -8,29 +9,45 @@ X3 vstore vref t_reg pb en 0 hakus_reg
 X4 vstore vref t_rise t_fall pb nb en 0 hakus_det
 vvref vref 0 {vref}
 
-* the surplus of a field whose envelope rises linearly in 1 us
-ifeed 0 vstore pwl(0 0 1u 130u)
+* case 0: the surplus of a field whose envelope rises linearly in 1 us
+* case 1: cold start, empty storage and about 6 uA from a weak field
+* case 2: the field returns after a notch that took EN low
+ifeed 0 vstore pwl(0 0 1u {case == 1 ? 0 : 130u})
+icold 0 vstore dc {case == 1 ? 6u : 0}
 cstore vstore 0 {cstore}
 .ic v(vstore)={vpreset}
+.nodeset v(pb)={max(vpreset - 0.3, 0)} v(nb)={case == 1 ? 0 : 0.25}
+* A 1 Tohm shunt on every node lets the operating point converge at ss_0C;
+* it draws 1 pA per volt, far below any current here.
 .option rshunt=1e12
-* the self-biased core has a zero-current operating point too
-.nodeset v(pb)={vpreset - 0.3} v(nb)=0.25
 
-.csparam extras = {cstore > 100p}
+.csparam run_case = {case}
 .save v(vstore) v(en) v(x3.gate)
 .control
 set num_threads=1
-tran 1n 10u 0 2n
-meas tran vstore_max_v max v(vstore)
-meas tran gate_max_v max v(x3.gate)
-meas tran vstore_end_v avg v(vstore) from=9u to=10u
-meas tran gate_end_v avg v(x3.gate) from=9u to=10u
-meas tran en_end find v(en) at=10u
-let en = en_end / vstore_end_v
-echo "vstore_max_v = $&vstore_max_v"
-echo "gate_max_v = $&gate_max_v"
-echo "vstore_end_v = $&vstore_end_v"
-echo "gate_end_v = $&gate_end_v"
-echo "en = $&en"
+if run_case = 1
+  * steps of at most 20 ns, since longer ones stall at the detector's trip
+  tran 20n 80u 0 20n
+  meas tran t_en when v(en)=0.5 rise=1
+  let t_enable_us = 1e6 * t_en
+  meas tran cold_gate_max_v max v(x3.gate)
+  echo "t_enable_us = $&t_enable_us"
+  echo "cold_gate_max_v = $&cold_gate_max_v"
+else
+  tran 1n 10u 0 2n
+  meas tran vstore_max_v max v(vstore)
+  meas tran gate_max_v max v(x3.gate)
+  meas tran vstore_end_v avg v(vstore) from=9u to=10u
+  meas tran gate_end_v avg v(x3.gate) from=9u to=10u
+  meas tran vstore_low_v min v(vstore) from=2u to=10u
+  meas tran en_end find v(en) at=10u
+  let en = en_end / vstore_end_v
+  echo "vstore_max_v = $&vstore_max_v"
+  echo "gate_max_v = $&gate_max_v"
+  echo "vstore_end_v = $&vstore_end_v"
+  echo "vstore_low_v = $&vstore_low_v"
+  echo "gate_end_v = $&gate_end_v"
+  echo "en = $&en"
+end
 .endc
 .end

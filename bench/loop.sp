@@ -1,15 +1,18 @@
 shunt regulator loop gain and feed step
 .param cstore=220p ifeed=2u
 .param lbreak=1e12 cinj=1
+.param istep_a=498u iramp_a=0
 
 X1 VSTORE tap t_rise t_fall 0 hakus_div
 X2 VSTORE pb nb 0 hakus_bias
-X3 VSTORE vref loop pb 0 hakus_reg
+* EN tied high, as the detector holds it in regulation
+X3 VSTORE vref loop pb VSTORE 0 hakus_reg
 vref vref 0 {vref}
 
 * storage node, ideal feed
 ifeed 0 VSTORE dc {ifeed}
-istep 0 VSTORE dc 0 pwl(0 0 20u 0 20.1u 498u)
+istep 0 VSTORE dc 0 pwl(0 0 20u 0 20.1u {istep_a})
+iramp 0 VSTORE dc 0 pwl(0 0 20u 0 21u {iramp_a})
 cstore VSTORE 0 {cstore}
 
 * The shunt gate lies inside the block, so the loop is broken at the ota
@@ -41,9 +44,23 @@ echo "f_cross_hz = $&f_cross"
 echo "gain_dc_db = $&gain_dc_db"
 echo "pm_deg = $&pm_deg"
 
-* feed step 2 uA to 500 uA on 10 pF, loop closed
+* feed ramp of 130 uA in 1 us at this point's storage and feed, loop closed
 alterparam lbreak=1e-12
 alterparam cinj=1e-18
+alterparam istep_a=0
+alterparam iramp_a=130u
+reset
+tran 20n 100u 0 20n
+meas tran ramp_before avg v(VSTORE) from=15u to=20u
+meas tran ramp_peak_v max v(VSTORE) from=20u to=100u
+meas tran ramp_settled avg v(VSTORE) from=90u to=100u
+let ramp_overshoot_mv = 1000*(ramp_peak_v - ramp_settled)
+echo "ramp_peak_v = $&ramp_peak_v"
+echo "ramp_overshoot_mv = $&ramp_overshoot_mv"
+
+* feed step 2 uA to 500 uA on 10 pF
+alterparam istep_a=498u
+alterparam iramp_a=0
 alterparam cstore=10p
 alterparam ifeed=2u
 reset
