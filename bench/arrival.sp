@@ -17,9 +17,9 @@ icold 0 vstore dc {case == 1 ? 6u : 0}
 cstore vstore 0 {cstore}
 .ic v(vstore)={vpreset}
 .nodeset v(pb)={max(vpreset - 0.3, 0)} v(nb)={case == 1 ? 0 : 0.25}
-* A 1 Tohm shunt on every node lets the operating point converge at ss_0C;
-* it draws 1 pA per volt, far below any current here.
-.option rshunt=1e12
+* A 100 Gohm shunt on every node lets the operating point converge at ss_0C;
+* it draws 10 pA per volt, far below any current here.
+.option rshunt=1e11
 
 .csparam run_case = {case}
 .save v(vstore) v(en) v(x3.gate)
