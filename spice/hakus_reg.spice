@@ -59,13 +59,10 @@ XM31 sense EN VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd
 
 * arming
 * The fast path runs on its own bias of about 0.3 uA at tt, drawn only with EN
-* high once the storage node has passed about 1.15 V, where a field is paying
-* for it. The tap side of the ota falls below the reference copy there. A copy
-* of the armed bias then holds the arming until EN falls, because a load can
-* pull the storage node below the trip just before a field arrives.
-XM32 alarm PB VSTORE VSTORE sg13_lv_pmos w=6.2u l=4u as=1.798p ad=1.798p ps=12.98u pd=12.98u ; reference, 0.78 of the tail
+* high and the storage node above about 1.17 V, where a field is paying for
+* it. The tap side of the ota falls below the reference copy there.
+XM32 alarm PB VSTORE VSTORE sg13_lv_pmos w=5.6u l=4u as=1.624p ad=1.624p ps=11.78u pd=11.78u ; reference, 0.7 of the tail
 XM33 alarm mirror VSS VSS sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; tap-side copy
-XM38 alarm hot VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; hold, a quarter of the armed bias
 XM34 hot hot VSTORE VSTORE sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u ; armed bias, weak inversion, low dibl
 XM35 hot EN hoten VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; enable
 XM36 hoten alarm hotsrc VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; arm
