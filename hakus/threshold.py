@@ -12,7 +12,7 @@ def enable_edges(waves, supply, enable):
     return crossings(waves["time"], level, 0.0)
 
 
-def measure(waves, supply, enable):
+def measure(waves, supply, enable, rise_window=None, fall_window=None):
     edges = enable_edges(waves, supply, enable)
     rising = [t for t, sense in edges if sense > 0]
     falling = [t for t, sense in edges if sense < 0]
@@ -21,6 +21,12 @@ def measure(waves, supply, enable):
     time = waves["time"]
     vth_rise = float(np.interp(rising[0], time, waves[supply]))
     vth_fall = float(np.interp(falling[0], time, waves[supply]))
+
+    # a trip outside the slow part of the ramp is read at the wrong rate
+    for name, value, window in (("rising", vth_rise, rise_window), ("falling", vth_fall, fall_window)):
+        if window and not window[0] <= value <= window[1]:
+            raise MeasureError(f"{name} trip at {value:.4f} V lies outside the slow window "
+                               f"{window[0]:g} to {window[1]:g} V")
     return {"vth_rise_v": vth_rise, "vth_fall_v": vth_fall, "hyst_v": vth_rise - vth_fall}
 
 
@@ -29,8 +35,16 @@ def main(argv=None):
     parser.add_argument("raw")
     parser.add_argument("--supply", default="v(vstore)")
     parser.add_argument("--enable", default="v(en)")
+    parser.add_argument("--rise-window", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                        help="storage voltages between which the rising trip must lie")
+    parser.add_argument("--fall-window", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                        help="storage voltages between which the falling trip must lie")
     args = parser.parse_args(argv)
-    return report("threshold", lambda: measure(load(args.raw, [args.supply, args.enable]), args.supply, args.enable))
+    for window in (args.rise_window, args.fall_window):
+        if window and window[0] >= window[1]:
+            parser.error("a window runs from its lower to its higher voltage")
+    return report("threshold", lambda: measure(load(args.raw, [args.supply, args.enable]), args.supply, args.enable,
+                                               args.rise_window, args.fall_window))
 
 
 if __name__ == "__main__":

@@ -48,4 +48,17 @@ XM27 EN enable_bar VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.1
 * rising store, so they hold enable_bar up and EN down until the logic works.
 XC1 VSTORE enable_bar cap_cmim w=4u l=4u ; about 25 fF
 XC2 EN VSS cap_cmim w=4u l=4u
+
+* wire loads until drawn
+* floor plan: 40 x 60 um beside the divider, 0.1 fF/um of metal 1 or 2; the taps'
+* lines are counted in the divider, EN runs 60 um to the switch
+CW1 tap VSS 3f
+CW2 common VSS 3f
+CW3 mirror VSS 2f
+CW4 first VSS 2f
+CW5 second VSS 2f
+CW6 third VSS 2f
+CW7 enable_bar VSS 3f
+CW8 EN VSS 6f
+CW9 unready VSS 2f
 .ends hakus_det

@@ -61,6 +61,22 @@ def test_threshold_of_known_ramp(simulate, capsys, case, rise, fall):
     assert result["hyst_v"] == pytest.approx(rise - fall, abs=3e-3)
 
 
+@pytest.mark.parametrize("windows", [
+    ["--rise-window", "0.90", "0.99", "--fall-window", "0.74", "0.96"],
+    ["--rise-window", "0.90", "1.10", "--fall-window", "0.85", "0.96"],
+])
+def test_threshold_outside_slow_window_fails(simulate, capsys, windows):
+    raw = simulate("ramp_rise_first.sp")
+    assert threshold.main([str(raw)] + windows) != 0
+    assert "vth_rise_v" not in capsys.readouterr().out
+
+
+def test_threshold_inside_slow_window(simulate, capsys):
+    raw = simulate("ramp_rise_first.sp")
+    assert threshold.main([str(raw), "--rise-window", "0.90", "1.10", "--fall-window", "0.74", "0.96"]) == 0
+    assert figures(capsys)["vth_rise_v"] == pytest.approx(1.000, abs=2e-3)
+
+
 def test_threshold_without_crossing_fails(simulate, capsys):
     raw = simulate("sine_resistor.sp")
     assert threshold.main([str(raw), "--supply", "v(src_p)", "--enable", "v(out)"]) != 0

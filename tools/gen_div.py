@@ -15,6 +15,8 @@ COMPENSATION = [
     ("T_FALL", "VSS", "18.8u", "0.53 pF, 0.53 x 1 pF"),
 ]
 
+WIRE_LOADS = [("T_REG", "8f"), ("T_RISE", "10f"), ("T_FALL", "10f"), ("VSTORE", "20f")]
+
 
 def node(index):
     if index == 0:
@@ -44,6 +46,14 @@ def netlist():
     ]
     for index, (top, bottom, size, comment) in enumerate(COMPENSATION, start=1):
         lines.append(f"XC{index} {top} {bottom} cap_cmim w={size} l={size} ; {comment}")
+    lines += [
+        "",
+        "* wire loads until drawn",
+        "* floor plan: string folded into 100 x 100 um; taps run 80 um to the regulator",
+        "* and 100 um to the detector, and the storage rail crosses the block",
+    ]
+    for index, (net, load) in enumerate(WIRE_LOADS, start=1):
+        lines.append(f"CW{index} {net} VSS {load}")
     lines.append(".ends hakus_div")
     return "\n".join(lines) + "\n"
 
