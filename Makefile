@@ -1,9 +1,11 @@
 CONFIG := signoff/hakus.toml
 CORNER ?= tt
 BENCHES := lowrange highrange clamp threshold iq burst loop startup wake
+CROSSINGS := ss_70C ff_0C ff_70C_0v6 ff_wcs ss_bcs
+CROSSING_BENCHES := threshold loop startup lowrange
 PYTHON ?= python3
 
-.PHONY: all bench $(addprefix bench-,$(BENCHES)) div tune pce-sweep plots test signoff \
+.PHONY: all bench $(addprefix bench-,$(BENCHES)) crossings div tune pce-sweep plots test signoff \
 	layout extract model coldstart datasheet clean
 
 all: bench
@@ -12,6 +14,10 @@ bench: $(addprefix bench-,$(BENCHES))
 
 $(addprefix bench-,$(BENCHES)): bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+crossings:
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim tools/crossings.toml $$bench --corner $$corner || exit 1; done; done
 
 div:
 	$(PYTHON) tools/gen_div.py

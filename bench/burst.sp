@@ -1,4 +1,5 @@
 bursts of the whole macro from a weak field
+* rvout draws 1.5 times the harvest at the falling threshold at every corner
 .param pin_dbm=-17 rvout=78k
 .include bench/match.inc
 .include spice/hakus_top.spice
@@ -16,7 +17,29 @@ cvout vout 0 1p
 set num_threads=1
 let value = period / 40
 set tmax = "$&value"
-tran $tmax 4u 0 $tmax
+
+* run in slices of 0.4 us until EN has fallen twice, at most 6 us
+set until = 2.4e-6
+stop when time > $until
+tran $tmax 6u 0 $tmax
+let falls = 0
+while falls lt 2
+  let high = v(en) gt 0.5 * v(vstore)
+  let last = length(high) - 1
+  let falls = mean(high[0,last - 1] gt high[1,last]) * last
+  echo "burst slice to $until s: EN fell $&falls times"
+  if falls ge 2
+    break
+  end
+  let value = $until + 0.4e-6
+  set until = "$&value"
+  if $until gt 6.1e-6
+    break
+  end
+  delete all
+  stop when time > $until
+  resume
+end
 write burst.raw v(vstore) v(en) v(vout) v(xtop.xdet.tap) v(vref)
 .endc
 .end
