@@ -1,0 +1,336 @@
+import os
+import klayout.db as db
+
+# devices: type, w, l (um), drain, gate, source, as in spice/hakus_rect.spice
+DEVICES = {
+    "MN1PA": ("nmos", 2.0, 0.13, "a1p", "a1n", "n1p"),
+    "MN1PB": ("nmos", 2.0, 0.13, "n1p", "a1n", "VSS"),
+    "MP1PA": ("pmos", 4.0, 0.13, "p1p", "a1n", "a1p"),
+    "MP1PB": ("pmos", 4.0, 0.13, "v1", "a1n", "p1p"),
+    "MN1NA": ("nmos", 2.0, 0.13, "a1n", "a1p", "n1n"),
+    "MN1NB": ("nmos", 2.0, 0.13, "n1n", "a1p", "VSS"),
+    "MP1NA": ("pmos", 4.0, 0.13, "p1n", "a1p", "a1n"),
+    "MP1NB": ("pmos", 4.0, 0.13, "v1", "a1p", "p1n"),
+    "MN2PA": ("nmos", 2.0, 0.13, "a2p", "a2n", "n2p"),
+    "MN2PB": ("nmos", 2.0, 0.13, "n2p", "a2n", "v1"),
+    "MP2PA": ("pmos", 4.0, 0.13, "p2p", "a2n", "a2p"),
+    "MP2PB": ("pmos", 4.0, 0.13, "VSTORE", "a2n", "p2p"),
+    "MN2NA": ("nmos", 2.0, 0.13, "a2n", "a2p", "n2n"),
+    "MN2NB": ("nmos", 2.0, 0.13, "n2n", "a2p", "v1"),
+    "MP2NA": ("pmos", 4.0, 0.13, "p2n", "a2p", "a2n"),
+    "MP2NB": ("pmos", 4.0, 0.13, "VSTORE", "a2p", "p2n"),
+    "BN1P": ("nmos", 2.0, 0.13, "n1p", "rangeb", "VSS"),
+    "BN1N": ("nmos", 2.0, 0.13, "n1n", "rangeb", "VSS"),
+    "BP2P": ("pmos", 4.0, 0.13, "p2p", "rangeh", "VSTORE"),
+    "BP2N": ("pmos", 4.0, 0.13, "p2n", "rangeh", "VSTORE"),
+    "BP1P": ("pmos", 4.0, 0.13, "v1", "rangeh", "p1p"),
+    "BP1N": ("pmos", 4.0, 0.13, "v1", "rangeh", "p1n"),
+    "BN2P": ("nmos", 2.0, 0.13, "n2p", "rangeb", "v1"),
+    "BN2N": ("nmos", 2.0, 0.13, "n2n", "rangeb", "v1"),
+    "MRI1": ("nmos", 0.5, 0.5, "rangeb", "RANGE", "VSS"),
+    "MRI2": ("pmos", 1.0, 0.5, "rangeb", "RANGE", "VSTORE"),
+    "MRI3": ("nmos", 0.5, 0.5, "rangeh", "rangeb", "VSS"),
+    "MRI4": ("pmos", 1.0, 0.5, "rangeh", "rangeb", "VSTORE"),
+    "MPD": ("nmos", 0.15, 20.0, "RANGE", "VSTORE", "VSS"),
+}
+
+# capacitors: top plate, bottom plate, w = l (um)
+CAPS = {
+    "C1P": ("RFP", "a1p", 26.0),
+    "C1N": ("RFN", "a1n", 26.0),
+    "C2P": ("RFP", "a2p", 26.0),
+    "C2N": ("RFN", "a2n", 26.0),
+    "CM": ("RFP", "RFN", 8.8),
+    "CV1": ("v1", "VSS", 20.0),
+}
+
+# row order from the centre outward on the P side; the N side is its mirror image
+NMOS_CENTRE = ["MRI1", "MPD", "MRI3"]
+NMOS_HALF = ["BN2P", "MN2PB", "MN2PA", "BN1P", "MN1PB", "MN1PA"]
+PMOS_CENTRE = ["MRI2", "tap:VSTORE", "MRI4"]
+PMOS_HALF = ["BP2P", "MP2PB", "MP2PA", "well", "BP1P", "MP1PB", "MP1PA", "tap:v1"]
+
+# channel tracks from the nmos row up: net, width
+TRACKS = [("VSS", 2.0), ("n1p", 0.4), ("n1n", 0.4), ("n2p", 0.4), ("n2n", 0.4), ("rangeb", 0.4),
+          ("a1p", 0.8), ("a1n", 0.8), ("a2p", 0.8), ("a2n", 0.8), ("v1", 1.2), ("RANGE", 0.4),
+          ("rangeh", 0.4), ("p1p", 0.4), ("p1n", 0.4), ("p2p", 0.4), ("p2n", 0.4), ("VSTORE", 2.0)]
+TRACK_SPACE = 0.5
+RF_WIDTH = 4.0
+DEVICE_GAP = 0.8
+WELL_GAP = 3.0
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+          "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+          "NWell": (31, 0)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("hakus_rect")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def rect(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def via_stack(x, y, low, high, pad=0.3):
+    """Single vias from metal `low` up to metal `high` at (x, y), with pads between."""
+    for index in range(METALS.index(low), METALS.index(high)):
+        rect(VIAS[index], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if index > METALS.index(low):
+            rect(METALS[index], x - 0.13, y - pad, x + 0.13, y + pad)
+
+
+def via_array(name, x0, y0, x1, y1, size, space):
+    count_x = max(1, int((x1 - x0 + space) // (size + space)))
+    count_y = max(1, int((y1 - y0 + space) // (size + space)))
+    start_x = (x0 + x1 - count_x * size - (count_x - 1) * space) / 2
+    start_y = (y0 + y1 - count_y * size - (count_y - 1) * space) / 2
+    for i in range(count_x):
+        for j in range(count_y):
+            x, y = start_x + i * (size + space), start_y + j * (size + space)
+            rect(name, x, y, x + size, y + size)
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", {key: f"{value}u" for key, value in params.items()})
+    if cell is None:
+        raise SystemExit(f"PCell {name} not found: run klayout with KLAYOUT_PATH set to the kit's klayout folder")
+    return cell
+
+
+def boxes(cell, name):
+    return sorted((shape.dbox for shape in cell.shapes(layer[name]).each() if shape.is_box()),
+                  key=lambda box: box.left)
+
+
+# devices in local coordinates: Activ from y = 0 up, terminals at the top end, gate pad below
+class Device:
+    def __init__(self, name):
+        self.name = name
+        kind, w, l, self.drain, self.gate, self.source = DEVICES[name]
+        self.kind = kind
+        self.cell = pcell(kind, w=w, l=l)
+        metal = boxes(self.cell, "Metal1")
+        poly = boxes(self.cell, "GatPoly")[0]
+        self.activ = self.cell.dbbox_per_layer(layer["Activ"])
+        self.terminals = [(self.source, metal[0].center().x, metal[0].top - 0.15),
+                          (self.drain, metal[-1].center().x, metal[-1].top - 0.15)]
+        gate_x, gate_bottom = poly.center().x, poly.bottom
+        self.gate_via = (metal[0].left - 0.44, gate_bottom - 0.24)
+        self.local = [("GatPoly", db.DBox(gate_x - 0.15, gate_bottom - 0.40, gate_x + 0.15, gate_bottom)),
+                      ("Cont", db.DBox(gate_x - 0.08, gate_bottom - 0.32, gate_x + 0.08, gate_bottom - 0.16)),
+                      ("Metal1", db.DBox(self.gate_via[0] - 0.15, gate_bottom - 0.37, gate_x + 0.13, gate_bottom - 0.11))]
+        for net, x, y in self.terminals:
+            self.local.append(("Metal1", db.DBox(x - 0.16, y - 0.145, x + 0.16, y + 0.145)))
+        self.extent = db.DBox(self.gate_via[0] - 0.13, gate_bottom - 0.40, self.activ.right, self.activ.top)
+        self.terminals.append((self.gate, *self.gate_via))
+
+
+class Tap:
+    """Well tie in local coordinates, one column of M1 with its via at the top end."""
+    def __init__(self, net, height):
+        self.name, self.kind = f"tap_{net}", "tap"
+        self.cell = pcell("ntap1", w=1.0, l=height)
+        self.activ = self.cell.dbbox_per_layer(layer["Activ"])
+        self.terminals = [(net, 0.5, height - 0.45)]
+        self.local = []
+        self.extent = db.DBox(self.activ)
+
+
+def place(item, transform):
+    top.insert(db.DCellInstArray(item.cell.cell_index(), transform))
+    for name, box in item.local:
+        top.shapes(layer[name]).insert(transform * box)
+    item.transform = transform
+    item.world = transform * item.extent
+    item.world_activ = transform * item.activ
+    item.points = [(net, transform * db.DPoint(x, y)) for net, x, y in item.terminals]
+
+
+def build_row(centre, half, kind, origin_y):
+    """Place a row symmetric about x = 0: centre items side by side, the P half leftwards, the N half mirrored."""
+    flip_y = kind == "pmos"
+    placed, mirrored = [], []
+    items = [Device(name) if not name.startswith("tap:") else Tap(name[4:], 3.0) for name in centre]
+    width = sum(item.extent.width() for item in items) + DEVICE_GAP * (len(items) - 1)
+    cursor = -width / 2
+    for item in items:
+        offset = cursor - item.extent.left
+        base = db.DTrans(db.DTrans.M0 if flip_y else db.DTrans.R0, db.DVector(offset, origin_y(item)))
+        place(item, base)
+        placed.append(item)
+        cursor += item.extent.width() + DEVICE_GAP
+    cursor = -width / 2 - DEVICE_GAP
+    for name in half:
+        if name == "well":
+            cursor -= WELL_GAP
+            continue
+        if name.startswith("tap:"):
+            item, twin = Tap(name[4:], 3.0), Tap(name[4:], 3.0)
+        else:
+            item, twin = Device(name), Device(name[:-2] + "N" + name[-1] if name[-2] == "P" else name[:-1] + "N")
+        offset = cursor - item.extent.right
+        base = db.DTrans(db.DTrans.M0 if flip_y else db.DTrans.R0, db.DVector(offset, origin_y(item)))
+        place(item, base)
+        place(twin, db.DTrans(db.DTrans.M90) * base)
+        placed.append(item)
+        mirrored.append(twin)
+        cursor = offset + item.extent.left - DEVICE_GAP
+    return placed + mirrored, -cursor
+
+
+# nmos row, Activ bottom at y = 0
+nmos, nmos_half = build_row(NMOS_CENTRE, NMOS_HALF, "nmos", lambda item: 0.0)
+nmos_top = max(item.world_activ.top for item in nmos)
+
+# channel tracks
+track_y, y = {}, nmos_top + 1.0
+for net, width in TRACKS:
+    track_y[net] = (y + width / 2, width)
+    y += width + TRACK_SPACE
+channel_top = y - TRACK_SPACE
+
+# pmos row, terminal ends at row_y facing the channel
+row_y = channel_top + 1.0
+pmos, pmos_half = build_row(PMOS_CENTRE, PMOS_HALF, "pmos", lambda item: row_y + item.activ.top)
+core_half = max(nmos_half, pmos_half)
+track_end = core_half + 3.0
+
+
+def to_track(net, point, metal):
+    """Straight line from a terminal to its track, on Metal2 (nmos) or Metal4 (pmos)."""
+    centre, width = track_y[net]
+    toward = 1 if centre > point.y else -1
+    rect(metal, point.x - 0.13, point.y - toward * 0.15, point.x + 0.13, centre + toward * 0.15)
+    rect({"Metal2": "Via2", "Metal4": "Via3"}[metal], point.x - 0.095, centre - 0.095, point.x + 0.095, centre + 0.095)
+
+
+for item in nmos:
+    for net, point in item.points:
+        via_stack(point.x, point.y, "Metal1", "Metal2")
+        to_track(net, point, "Metal2")
+for item in pmos:
+    for net, point in item.points:
+        via_stack(point.x, point.y, "Metal1", "Metal4")
+        to_track(net, point, "Metal4")
+
+for net, (centre, width) in track_y.items():
+    rect("Metal3", -track_end, centre - width / 2, track_end, centre + width / 2)
+
+# wells: one per group of pmos sharing a bulk, tap included
+groups = {}
+for item in pmos:
+    bulk = item.terminals[0][0] if item.kind == "tap" else ("v1" if item.name[2] == "1" else "VSTORE")
+    side = 0 if bulk == "VSTORE" else (1 if item.world.center().x < 0 else 2)
+    groups[side] = groups.get(side, db.DBox()) + item.world_activ
+for box in groups.values():
+    rect("NWell", box.left - 0.31, box.bottom - 0.31, box.right + 0.31, box.top + 0.31)
+
+# substrate tie under the nmos row, joined to VSS at both ends
+tie_y = -2.3
+tie_length = 2 * nmos_half + 2.0
+tie = pcell("ptap1", w=tie_length, l=0.78)
+top.insert(db.DCellInstArray(tie.cell_index(), db.DTrans(db.DVector(-tie_length / 2, tie_y))))
+for x in (-nmos_half - 0.5, nmos_half + 0.5):
+    point = db.DPoint(x, tie_y + 0.39)
+    via_stack(point.x, point.y, "Metal1", "Metal2")
+    to_track("VSS", point, "Metal2")
+
+# capacitors
+caps = {}
+for name, (_, _, size) in CAPS.items():
+    caps[name] = pcell("cmim", w=size, l=size)
+
+
+def place_cap(name, x, y):
+    """Place by the MIM's lower left corner; returns the MIM box."""
+    top.insert(db.DCellInstArray(caps[name].cell_index(), db.DTrans(db.DVector(x, y))))
+    size = CAPS[name][2]
+    return db.DBox(x, y, x + size, y + size)
+
+
+# coupling capacitors beside the core, the lower one level with the nmos row
+column_gap = 2.0
+lower_y = tie_y - 2.0 - 0.6
+mim = {}
+for side, sign in (("P", -1), ("N", 1)):
+    size_1, size_2 = CAPS["C1" + side][2], CAPS["C2" + side][2]
+    inner = track_end + column_gap + 0.6
+    x1 = -inner - size_1 if sign < 0 else inner
+    x2 = -inner - size_2 if sign < 0 else inner
+    mim["C2" + side] = place_cap("C2" + side, x2, lower_y)
+    mim["C1" + side] = place_cap("C1" + side, x1, lower_y + size_2 + 1.2 + 2.0)
+
+    # bottom plates to the tracks: a Metal4 riser at the track end, a Metal5 tab from the plate
+    for index, cap in enumerate(("C1" + side, "C2" + side)):
+        net = CAPS[cap][1]
+        box = mim[cap]
+        riser_x = sign * (track_end - 0.4 - 1.0 * index)
+        plate_edge = box.right + 0.6 if sign < 0 else box.left - 0.6
+        tab_y = box.center().y
+        track = track_y[net][0]
+        toward = 1 if tab_y > track else -1
+        rect("Via3", riser_x - 0.095, track - 0.095, riser_x + 0.095, track + 0.095)
+        rect("Metal4", riser_x - 0.2, track - toward * 0.25, riser_x + 0.2, tab_y + toward * 0.5)
+        rect("Metal4", riser_x, tab_y - 0.5, plate_edge + sign * 0.2, tab_y + 0.5)
+        rect("Metal5", plate_edge + sign * 0.5, tab_y - 0.6, plate_edge - sign * 1.6, tab_y + 0.6)
+        via_array("Via4", min(plate_edge, plate_edge - sign * 1.4), tab_y - 0.4,
+                  max(plate_edge, plate_edge - sign * 1.4), tab_y + 0.4, 0.19, 0.22)
+
+    # top plates: one TopMetal1 strip along the outer edges, up to the row above the core
+    outer = min(mim["C1" + side].left, mim["C2" + side].left) if sign < 0 else max(mim["C1" + side].right, mim["C2" + side].right)
+    strip_x = outer - 0.01 if sign < 0 else outer + 0.01
+    caps_top = mim["C1" + side].top
+    rect("TopMetal1", strip_x, mim["C2" + side].bottom, strip_x - sign * RF_WIDTH, caps_top)
+
+# Cm above the core, its top plate on the RFP row and its bottom plate tabbed to the RFN row
+core_top = max(item.world.top for item in pmos) + 0.31
+rf_row = max(core_top + 6.0, max(box.top for box in mim.values()) + 3.0)
+size = CAPS["CM"][2]
+cm = place_cap("CM", -size / 2, rf_row + RF_WIDTH / 2 - size / 2)
+left_outer = min(mim["C1P"].left, mim["C2P"].left) - 0.01
+right_outer = max(mim["C1N"].right, mim["C2N"].right) + 0.01
+rect("TopMetal1", left_outer, rf_row, 0.0, rf_row + RF_WIDTH)
+rect("TopMetal1", left_outer, mim["C1P"].top, left_outer + RF_WIDTH, rf_row)
+rfn_start = cm.right + 0.01 + 2.5
+rect("TopMetal1", rfn_start, rf_row, right_outer, rf_row + RF_WIDTH)
+rect("TopMetal1", right_outer - RF_WIDTH, mim["C1N"].top, right_outer, rf_row)
+rect("Metal5", cm.right, rf_row + 0.2, rfn_start + 2.5, rf_row + RF_WIDTH - 0.2)
+via_array("TopVia1", rfn_start + 0.5, rf_row + 0.6, rfn_start + 2.3, rf_row + RF_WIDTH - 0.6, 0.42, 0.42)
+
+# middle rail capacitor below the core: bottom plate to the tie, top plate up to the v1 track
+size = CAPS["CV1"][2]
+cv1 = place_cap("CV1", -size / 2, tie_y - 2.5 - 0.6 - size)
+rect("Metal5", -1.5, cv1.top, 1.5, tie_y + 0.6)
+for x in (-0.6, 0.0, 0.6):
+    via_stack(x, tie_y + 0.39, "Metal1", "Metal5")
+well_gap_x = (groups[1].right + groups[0].left) / 2
+v1_y = track_y["v1"][0]
+rect("TopMetal1", well_gap_x - 1.1, cv1.top - 3.0, -size / 2 + 1.0, cv1.top + 0.01)
+rect("TopMetal1", well_gap_x - 1.1, cv1.top - 3.0, well_gap_x + 1.1, v1_y + 1.1)
+rect("Metal5", well_gap_x - 0.8, v1_y - 0.8, well_gap_x + 0.8, v1_y + 0.8)
+via_array("TopVia1", well_gap_x - 0.7, v1_y - 0.7, well_gap_x + 0.7, v1_y + 0.7, 0.42, 0.42)
+rect("Via4", well_gap_x - 0.095, v1_y - 0.095, well_gap_x + 0.095, v1_y + 0.095)
+rect("Metal4", well_gap_x - 0.3, v1_y - 0.3, well_gap_x + 0.3, v1_y + 0.3)
+rect("Via3", well_gap_x - 0.095, v1_y - 0.095, well_gap_x + 0.095, v1_y + 0.095)
+
+# port labels, on metal in the top cell
+labels = [("RFP", "TopMetal1", db.DBox(left_outer, rf_row, left_outer + RF_WIDTH, rf_row + RF_WIDTH)),
+          ("RFN", "TopMetal1", db.DBox(right_outer - RF_WIDTH, rf_row, right_outer, rf_row + RF_WIDTH))]
+for net in ("VSTORE", "RANGE", "VSS"):
+    centre, width = track_y[net]
+    labels.append((net, "Metal3", db.DBox(-track_end, centre - width / 2, -track_end + 2.0, centre + width / 2)))
+for net, metal, box in labels:
+    number = LAYERS[metal][0]
+    top.shapes(layout.layer(number, 2)).insert(box)
+    top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(box.center().to_v())))
+
+output = os.environ.get("GDS", "build/gds/hakus_rect.gds")
+os.makedirs(os.path.dirname(output), exist_ok=True)
+layout.write(output)
+print(f"hakus_rect: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, written to {output}")
