@@ -40,7 +40,7 @@ CAPS = {
     "C1N": ("RFN", "a1n", 26.0),
     "C2P": ("RFP", "a2p", 26.0),
     "C2N": ("RFN", "a2n", 26.0),
-    "CM": ("RFP", "RFN", 8.8),
+    "CM": ("RFP", "RFN", 7.6),
     "CV1": ("v1", "VSS", 20.0),
 }
 
@@ -51,11 +51,14 @@ PMOS_CENTRE = ["MRI2", "tap:VSTORE", "MRI4"]
 PMOS_HALF = ["BP2P", "MP2PB", "MP2PA", "well", "BP1P", "MP1PB", "MP1PA", "tap:v1"]
 
 # channel tracks from the nmos row up: net, width
-TRACKS = [("VSS", 2.0), ("n1p", 0.4), ("n1n", 0.4), ("n2p", 0.4), ("n2n", 0.4), ("rangeb", 0.4),
-          ("a1p", 0.8), ("a1n", 0.8), ("a2p", 0.8), ("a2n", 0.8), ("v1", 1.2), ("RANGE", 0.4),
-          ("rangeh", 0.4), ("p1p", 0.4), ("p1n", 0.4), ("p2p", 0.4), ("p2n", 0.4), ("VSTORE", 2.0)]
+# the P-phase and N-phase nets in two groups, parted by quiet nets, so that no RF pair runs side by side
+TRACKS = [("VSS", 2.0), ("n1p", 0.4), ("n2p", 0.4), ("a1p", 0.5), ("a2p", 0.5), ("p1p", 0.4), ("p2p", 0.4),
+          ("rangeb", 0.4), ("v1", 1.0), ("RANGE", 0.4), ("rangeh", 0.4), ("n1n", 0.4), ("n2n", 0.4),
+          ("a1n", 0.5), ("a2n", 0.5), ("p1n", 0.4), ("p2n", 0.4), ("VSTORE", 2.0)]
 TRACK_SPACE = 0.5
 RF_WIDTH = 4.0
+CM_GAP = 5.2
+CAP_GAP = 2.0
 DEVICE_GAP = 0.8
 WELL_GAP = 3.0
 
@@ -199,7 +202,7 @@ channel_top = y - TRACK_SPACE
 row_y = channel_top + 1.0
 pmos, pmos_half = build_row(PMOS_CENTRE, PMOS_HALF, "pmos", lambda item: row_y + item.activ.top)
 core_half = max(nmos_half, pmos_half)
-track_end = core_half + 3.0
+reach = {net: [] for net in track_y}
 
 
 def to_track(net, point, metal):
@@ -208,6 +211,7 @@ def to_track(net, point, metal):
     toward = 1 if centre > point.y else -1
     rect(metal, point.x - 0.13, point.y - toward * 0.15, point.x + 0.13, centre + toward * 0.15)
     rect({"Metal2": "Via2", "Metal4": "Via3"}[metal], point.x - 0.095, centre - 0.095, point.x + 0.095, centre + 0.095)
+    reach[net].append(point.x)
 
 
 for item in nmos:
@@ -219,9 +223,6 @@ for item in pmos:
         via_stack(point.x, point.y, "Metal1", "Metal4")
         to_track(net, point, "Metal4")
 
-for net, (centre, width) in track_y.items():
-    rect("Metal3", -track_end, centre - width / 2, track_end, centre + width / 2)
-
 # wells: one per group of pmos sharing a bulk, tap included
 groups = {}
 for item in pmos:
@@ -230,6 +231,7 @@ for item in pmos:
     groups[side] = groups.get(side, db.DBox()) + item.world_activ
 for box in groups.values():
     rect("NWell", box.left - 0.31, box.bottom - 0.31, box.right + 0.31, box.top + 0.31)
+core_top = max(box.top for box in groups.values()) + 0.31
 
 # substrate tie under the nmos row, joined to VSS at both ends
 tie_y = -2.3
@@ -254,54 +256,40 @@ def place_cap(name, x, y):
     return db.DBox(x, y, x + size, y + size)
 
 
-# coupling capacitors beside the core, the lower one level with the nmos row
-column_gap = 2.0
-lower_y = tie_y - 2.0 - 0.6
+# one row above the core: C1P C2P Cm C2N C1N, mirrored about x = 0
+cap_y = core_top + 4.0
+row_centre = cap_y + max(CAPS[name][2] for name in ("C1P", "C2P", "C1N", "C2N")) / 2
+size = CAPS["CM"][2]
+cm = place_cap("CM", -size / 2, row_centre - size / 2)
 mim = {}
 for side, sign in (("P", -1), ("N", 1)):
-    size_1, size_2 = CAPS["C1" + side][2], CAPS["C2" + side][2]
-    inner = track_end + column_gap + 0.6
-    x1 = -inner - size_1 if sign < 0 else inner
-    x2 = -inner - size_2 if sign < 0 else inner
-    mim["C2" + side] = place_cap("C2" + side, x2, lower_y)
-    mim["C1" + side] = place_cap("C1" + side, x1, lower_y + size_2 + 1.2 + 2.0)
+    inner = size / 2 + CM_GAP
+    for index, cap in enumerate(("C2" + side, "C1" + side)):
+        width = CAPS[cap][2]
+        mim[cap] = place_cap(cap, -inner - width if sign < 0 else inner, cap_y)
+        outer = inner + width
 
-    # bottom plates to the tracks: a Metal4 riser at the track end, a Metal5 tab from the plate
-    for index, cap in enumerate(("C1" + side, "C2" + side)):
+        # bottom plate down to the track: a Metal5 tab below the plate, a Metal4 riser clear of the core
         net = CAPS[cap][1]
-        box = mim[cap]
-        riser_x = sign * (track_end - 0.4 - 1.0 * index)
-        plate_edge = box.right + 0.6 if sign < 0 else box.left - 0.6
-        tab_y = box.center().y
+        riser = sign * min(max(core_half + 1.5 + index, inner + 1.5), outer - 1.5)
+        rect("Metal5", riser - 0.8, cap_y - 2.2, riser + 0.8, cap_y - 0.5)
+        via_array("Via4", riser - 0.6, cap_y - 2.0, riser + 0.6, cap_y - 0.8, 0.19, 0.22)
+        rect("Metal4", riser - 0.7, cap_y - 2.1, riser + 0.7, cap_y - 0.7)
         track = track_y[net][0]
-        toward = 1 if tab_y > track else -1
-        rect("Via3", riser_x - 0.095, track - 0.095, riser_x + 0.095, track + 0.095)
-        rect("Metal4", riser_x - 0.2, track - toward * 0.25, riser_x + 0.2, tab_y + toward * 0.5)
-        rect("Metal4", riser_x, tab_y - 0.5, plate_edge + sign * 0.2, tab_y + 0.5)
-        rect("Metal5", plate_edge + sign * 0.5, tab_y - 0.6, plate_edge - sign * 1.6, tab_y + 0.6)
-        via_array("Via4", min(plate_edge, plate_edge - sign * 1.4), tab_y - 0.4,
-                  max(plate_edge, plate_edge - sign * 1.4), tab_y + 0.4, 0.19, 0.22)
+        rect("Metal4", riser - 0.25, track - 0.25, riser + 0.25, cap_y - 1.5)
+        rect("Via3", riser - 0.095, track - 0.095, riser + 0.095, track + 0.095)
+        reach[net].append(riser)
+        inner = outer + CAP_GAP
 
-    # top plates: one TopMetal1 strip along the outer edges, up to the row above the core
-    outer = min(mim["C1" + side].left, mim["C2" + side].left) if sign < 0 else max(mim["C1" + side].right, mim["C2" + side].right)
-    strip_x = outer - 0.01 if sign < 0 else outer + 0.01
-    caps_top = mim["C1" + side].top
-    rect("TopMetal1", strip_x, mim["C2" + side].bottom, strip_x - sign * RF_WIDTH, caps_top)
-
-# Cm above the core, its top plate on the RFP row and its bottom plate tabbed to the RFN row
-core_top = max(item.world.top for item in pmos) + 0.31
-rf_row = max(core_top + 6.0, max(box.top for box in mim.values()) + 3.0)
-size = CAPS["CM"][2]
-cm = place_cap("CM", -size / 2, rf_row + RF_WIDTH / 2 - size / 2)
-left_outer = min(mim["C1P"].left, mim["C2P"].left) - 0.01
-right_outer = max(mim["C1N"].right, mim["C2N"].right) + 0.01
-rect("TopMetal1", left_outer, rf_row, 0.0, rf_row + RF_WIDTH)
-rect("TopMetal1", left_outer, mim["C1P"].top, left_outer + RF_WIDTH, rf_row)
-rfn_start = cm.right + 0.01 + 2.5
-rect("TopMetal1", rfn_start, rf_row, right_outer, rf_row + RF_WIDTH)
-rect("TopMetal1", right_outer - RF_WIDTH, mim["C1N"].top, right_outer, rf_row)
-rect("Metal5", cm.right, rf_row + 0.2, rfn_start + 2.5, rf_row + RF_WIDTH - 0.2)
-via_array("TopVia1", rfn_start + 0.5, rf_row + 0.6, rfn_start + 2.3, rf_row + RF_WIDTH - 0.6, 0.42, 0.42)
+# RF rows across the top plates: RFP joins Cm's top plate, RFN reaches Cm's bottom plate through a tab
+left_outer = mim["C1P"].left - 0.01
+right_outer = mim["C1N"].right + 0.01
+rf_low, rf_high = row_centre - RF_WIDTH / 2, row_centre + RF_WIDTH / 2
+rect("TopMetal1", left_outer, rf_low, 0.0, rf_high)
+rfn_start = cm.right + 0.01 + 2.0
+rect("TopMetal1", rfn_start, rf_low, right_outer, rf_high)
+rect("Metal5", cm.right, rf_low + 0.2, rfn_start + 2.0, rf_high - 0.2)
+via_array("TopVia1", rfn_start + 0.5, rf_low + 0.6, rfn_start + 1.8, rf_high - 0.6, 0.42, 0.42)
 
 # middle rail capacitor below the core: bottom plate to the tie, top plate up to the v1 track
 size = CAPS["CV1"][2]
@@ -318,13 +306,19 @@ via_array("TopVia1", well_gap_x - 0.7, v1_y - 0.7, well_gap_x + 0.7, v1_y + 0.7,
 rect("Via4", well_gap_x - 0.095, v1_y - 0.095, well_gap_x + 0.095, v1_y + 0.095)
 rect("Metal4", well_gap_x - 0.3, v1_y - 0.3, well_gap_x + 0.3, v1_y + 0.3)
 rect("Via3", well_gap_x - 0.095, v1_y - 0.095, well_gap_x + 0.095, v1_y + 0.095)
+reach["v1"].append(well_gap_x)
+
+# tracks, each as long as its farthest connection
+for net, (centre, width) in track_y.items():
+    rect("Metal3", min(reach[net]) - 0.3, centre - width / 2, max(reach[net]) + 0.3, centre + width / 2)
 
 # port labels, on metal in the top cell
-labels = [("RFP", "TopMetal1", db.DBox(left_outer, rf_row, left_outer + RF_WIDTH, rf_row + RF_WIDTH)),
-          ("RFN", "TopMetal1", db.DBox(right_outer - RF_WIDTH, rf_row, right_outer, rf_row + RF_WIDTH))]
+labels = [("RFP", "TopMetal1", db.DBox(left_outer, rf_low, left_outer + RF_WIDTH, rf_high)),
+          ("RFN", "TopMetal1", db.DBox(right_outer - RF_WIDTH, rf_low, right_outer, rf_high))]
 for net in ("VSTORE", "RANGE", "VSS"):
     centre, width = track_y[net]
-    labels.append((net, "Metal3", db.DBox(-track_end, centre - width / 2, -track_end + 2.0, centre + width / 2)))
+    left = min(reach[net]) - 0.3
+    labels.append((net, "Metal3", db.DBox(left, centre - width / 2, left + 1.0, centre + width / 2)))
 for net, metal, box in labels:
     number = LAYERS[metal][0]
     top.shapes(layout.layer(number, 2)).insert(box)
