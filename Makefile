@@ -2,6 +2,8 @@ CONFIG := signoff/hakus.toml
 CORNER ?= tt
 BENCHES := lowrange highrange clamp threshold iq burst loop startup wake
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+GDS := build/gds/hakus_rect.gds
 
 .PHONY: all bench $(addprefix bench-,$(BENCHES)) div tune pce-sweep plots test signoff \
 	layout extract model coldstart datasheet clean
@@ -31,7 +33,14 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-layout extract model coldstart datasheet:
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout GDS=$(GDS) klayout -zz -r layout/hakus_rect.py
+	$(PYTHON) layout/check_rules.py $(GDS) --cell hakus_rect
+
+extract: layout
+	signoff extract signoff/hakus_rect.toml
+
+model coldstart datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
