@@ -1,0 +1,13 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.load_layout(gds)
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 600)
