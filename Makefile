@@ -4,6 +4,8 @@ BENCHES := lowrange highrange clamp threshold iq burst loop startup wake
 CROSSINGS := ss_70C ff_0C ff_70C_0v6 ff_wcs ss_bcs
 CROSSING_BENCHES := threshold loop startup lowrange
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+GDS := build/gds/hakus_rect.gds
 
 .PHONY: all bench $(addprefix bench-,$(BENCHES)) crossings div tune pce-sweep plots test signoff \
 	layout extract model coldstart datasheet clean
@@ -37,7 +39,14 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-layout extract model coldstart datasheet:
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout GDS=$(GDS) klayout -zz -r layout/hakus_rect.py
+	$(PYTHON) layout/check_rules.py $(GDS) --cell hakus_rect
+
+extract: layout
+	signoff extract signoff/hakus_rect.toml
+
+model coldstart datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
