@@ -133,6 +133,22 @@ Double EN edge in the threshold bench
    60 mV, and EN crossed back through half its supply for a few nanoseconds in 12 of 30 samples at
    tt. The bench now carries the 10 pF storage capacitor that every transistor bench uses.
 
+Whole macro
+-----------
+
+One burst in 4 us at ss_0C
+   At -17 dBm with 78 kohm and 1 pF on VOUT, the burst bench gave two bursts at tt and three at
+   ff_70C in 4 us, but one at ss_0C, where the detector's edges take 0.63 to 0.71 us and the
+   rectifier refills 10 pF at about 0.3 V/us. A fixed 4 us run also took about 4 minutes of one
+   thread. The bench now runs in slices of 0.4 us, starting at 2.4 us, and stops once EN has
+   fallen twice, at most 6 us: 2.4 us at ff_70C (2.5 minutes) and about 4.6 us at ss_0C.
+
+Coarser time steps were no faster
+   Holding the burst bench's steps to a twentieth of the RF period instead of a fortieth made
+   the run no faster per simulated microsecond (75 s against 60 s, tt and ss_0C, with other runs
+   sharing the machine) and moved the detector's edge delays at tt from 0.36 to 0.42 us. The
+   fortieth is kept.
+
 Simulator
 ---------
 
