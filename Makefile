@@ -1,5 +1,6 @@
 CONFIG := signoff/hakus.toml
 CORNER ?= tt
+JOBS ?= 1
 BENCHES := lowrange highrange clamp threshold iq burst loop startup wake
 PYTHON ?= python3
 
@@ -20,7 +21,7 @@ tune:
 	$(PYTHON) tools/tune_match.py
 
 pce-sweep:
-	$(PYTHON) tools/pce_sweep.py --corner $(CORNER) --out runs/pce_sweep_$(CORNER).csv
+	$(PYTHON) tools/pce_sweep.py --corner $(CORNER) --out runs/pce_sweep_$(CORNER).csv --jobs $(JOBS)
 
 plots:
 	$(PYTHON) tools/plots.py runs/pce_sweep_tt.csv $(THRESHOLD_RAW)

@@ -1,10 +1,12 @@
 whole macro output current against a held storage node
-.param pin_dbm=-12 vhold=1.0
+* pin_dbm, range_high and vref come from the header that tools/pce_sweep.py puts in front
+.param vhold=1.0
 .include bench/match.inc
 .include spice/hakus_top.spice
 
-xtop rfp rfn vstore vout en 0 vref 0 hakus_top
+xtop rfp rfn vstore vout en range vref 0 hakus_top
 vvref vref 0 {vref}
+vrange range 0 {range_high * vhold}
 vhold vstore 0 {vhold}
 
 .csparam period = {1 / freq}

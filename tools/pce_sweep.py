@@ -1,6 +1,9 @@
-"""Rectifier output current against the storage voltage, and efficiency against input power.
+"""Output current, storage voltage and efficiency of both ranges against input power.
 
-Usage: python3 tools/pce_sweep.py [--corner tt] [--out runs/pce_sweep_tt.csv]
+The output current is taken with the storage node held, and each load's steady state is
+where that current meets the load resistor, as the steady-state benches find it.
+
+Usage: python3 tools/pce_sweep.py [--corner tt] [--out runs/pce_sweep_tt.csv] [--jobs 1]
 """
 import argparse
 import os
@@ -8,6 +11,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,15 +21,20 @@ CORNERS = {
     "ss_0C": ("mos_ss", "res_wcs", "cap_wcs", 0),
     "ff_70C": ("mos_ff", "res_bcs", "cap_bcs", 70),
 }
-PINS_DBM = [-20, -17, -14, -12, -9]
+RANGES = {0: "low", 1: "high"}
+HELD_VOLTS = [0.3, 0.5, 0.7, 0.86, 1.0, 1.1, 1.2, 1.3]
+
+# available power in dBm and the load of each point: 1 Mohm as in the low range's rows,
+# and the high range's locked loads from -9 dBm up
+POINTS = [(-20, 1e6), (-17, 1e6), (-14, 1e6), (-12, 1e6), (-9, 40e3), (-6, 20e3), (-3, 10e3)]
 
 
-def header(corner, pin_dbm):
+def header(corner, pin_dbm, range_high):
     mos, res, cap, temp = CORNERS[corner]
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     lines = [f".lib {models}/cornerMOSlv.lib {mos}", f".lib {models}/cornerRES.lib {res}",
              f".lib {models}/cornerCAP.lib {cap}", f".temp {temp}",
-             ".option method=gear reltol=1e-4", f".param vref=0.4 pin_dbm={pin_dbm}"]
+             ".option method=gear reltol=1e-4", f".param vref=0.4 pin_dbm={pin_dbm} range_high={range_high}"]
     lines += [f".include spice/{leaf}.spice" for leaf in LEAVES]
     return "\n".join(lines)
 
@@ -36,55 +45,73 @@ def spiceinit():
             f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
-def current_sweep(corner, pin_dbm, folder):
+def current_sweep(corner, pin_dbm, range_high, folder):
+    """(held voltage, output current in uA, delivered power in uW) from bench/current_sweep.sp."""
     deck = (ROOT / "bench" / "current_sweep.sp").read_text().splitlines()
-    text = "\n".join([deck[0], header(corner, pin_dbm)] + deck[1:]) + "\n"
+    if any(re.match(r"\s*\.param\s.*\bpin_dbm\s*=", line, re.I) for line in deck):
+        sys.exit("pce_sweep: bench/current_sweep.sp sets pin_dbm itself, which would override the sweep's")
+    loops = [index for index, line in enumerate(deck) if line.startswith("foreach volt ")]
+    if len(loops) != 1:
+        sys.exit("pce_sweep: bench/current_sweep.sp has no single 'foreach volt' line")
+    deck[loops[0]] = "foreach volt " + " ".join(f"{volt:g}" for volt in HELD_VOLTS)
+    folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(text)
+    (folder / "run.sp").write_text("\n".join([deck[0], header(corner, pin_dbm, range_high)] + deck[1:]) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
     points = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("point ")]
-    if result.returncode != 0 or len(points) != 6:
+    if result.returncode != 0 or len(points) != len(HELD_VOLTS):
         sys.exit(f"pce_sweep: ngspice failed in {folder}\n{result.stdout[-2000:]}")
     return [tuple(float(value) for value in point) for point in points]
+
+
+def load_line(points, rload):
+    """Highest voltage where the held output current meets the load's, by linear interpolation."""
+    for (v_low, i_low, _), (v_high, i_high, _) in zip(points[::-1][1:], points[::-1]):
+        surplus_low, surplus_high = i_low - 1e6 * v_low / rload, i_high - 1e6 * v_high / rload
+        if surplus_low >= 0 > surplus_high:
+            return v_low + surplus_low * (v_high - v_low) / (surplus_low - surplus_high)
+    return None
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--out", default="runs/pce_sweep_tt.csv")
+    parser.add_argument("--jobs", type=int, default=1, help="simulations at a time")
     args = parser.parse_args()
 
     folder = Path(tempfile.mkdtemp(prefix="pce_sweep_"))
-    available = 1e-3 * 10 ** (-12 / 10)
-    rows = []
-    for vstore, iout, pin in current_sweep(args.corner, -12, folder):
-        rows.append(("current", args.corner, -12, vstore, iout, pin, 100 * vstore * iout * 1e-6 / available))
+    jobs = [(pin_dbm, rload, range_high) for pin_dbm, rload in POINTS for range_high in RANGES]
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        curves = list(pool.map(lambda job: current_sweep(args.corner, job[0], job[2],
+                                                         folder / f"{RANGES[job[2]]}_{job[0]}"), jobs))
 
-    # efficiency into 1 Mohm against input power, from the lowrange bench's steady state
-    command = ["signoff", "sim", "signoff/hakus.toml", "lowrange", "--corner", args.corner,
-               "--at", "pin_dbm=" + ",".join(str(pin) for pin in PINS_DBM)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=7200)
-    runs = ROOT / "build" / "signoff" / "hakus.sim.lowrange" / "spec" / "lowrange"
-    for pin in PINS_DBM:
-        log = runs / f"{args.corner}_pin_dbm_{float(pin)}" / "run.log"
-        vstore = re.search(r"^vstore_v = (\S+)$", log.read_text(), re.M) if log.exists() else None
-        if vstore:
-            volts = float(vstore.group(1))
-            # into 1 Mohm the output current in uA equals the storage voltage in V
-            pce = 100 * volts ** 2 / 1e6 / (1e-3 * 10 ** (pin / 10))
-            rows.append(("power", args.corner, float(pin), volts, volts, "", pce))
+    rows = []
+    for (pin_dbm, rload, range_high), points in zip(jobs, curves):
+        available = 1e-3 * 10 ** (pin_dbm / 10)
+        for vstore, iout, pin_uw in points:
+            rows.append(("held", RANGES[range_high], pin_dbm, "", vstore, iout, pin_uw, 100 * vstore * iout * 1e-6 / available))
+        vstore = load_line(points, rload)
+        if vstore is None:
+            rows.append(("load", RANGES[range_high], pin_dbm, f"{rload:g}", "", "", "", ""))
+        else:
+            rows.append(("load", RANGES[range_high], pin_dbm, f"{rload:g}", vstore, 1e6 * vstore / rload, "",
+                         100 * vstore ** 2 / rload / available))
 
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
     with out.open("w") as handle:
-        handle.write(f"# made by: python3 tools/pce_sweep.py --corner {args.corner} --out {args.out}\n")
-        handle.write("# current rows: held storage voltage, whole macro, low range, -12 dBm; power rows: lowrange bench, 1 Mohm\n")
-        handle.write("sweep,corner,pin_dbm,vstore_v,iout_ua,pin_uw,pce_pct\n")
+        handle.write(f"# made by: make pce-sweep CORNER={args.corner} JOBS={args.jobs} "
+                     f"(python3 tools/pce_sweep.py --corner {args.corner} --out {args.out} --jobs {args.jobs})\n")
+        handle.write("# whole macro, transistor schematic with wire loads; held: storage node held by a source, "
+                     "pin_uw delivered by the source; load: where the held current meets the load resistor, "
+                     "empty where it does not within the held range\n")
+        handle.write("sweep,range,pin_dbm,rload_ohm,vstore_v,iout_ua,pin_uw,pce_pct\n")
         for row in rows:
             handle.write(",".join(f"{value:.4g}" if isinstance(value, float) else str(value) for value in row) + "\n")
     print(f"wrote {out} ({len(rows)} rows)")
-    if len([row for row in rows if row[0] == "power"]) != len(PINS_DBM):
-        sys.exit("pce_sweep: the lowrange bench gave fewer points than asked; see its output\n" + result.stdout[-3000:])
+    if any(row[0] == "load" and row[4] == "" for row in rows):
+        sys.exit("pce_sweep: some load points found no crossing inside the held range; see the empty rows")
 
 
 if __name__ == "__main__":

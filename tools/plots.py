@@ -17,24 +17,29 @@ sys.path.insert(0, str(ROOT))
 
 def sweep_plot(path):
     rows = [row for row in csv.DictReader(line for line in open(path) if not line.startswith("#"))]
-    current = [row for row in rows if row["sweep"] == "current"]
-    power = [row for row in rows if row["sweep"] == "power"]
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
-    left.plot([float(r["vstore_v"]) for r in current], [float(r["iout_ua"]) for r in current], "o-")
-    left.set_xlabel("VSTORE held (V)")
-    left.set_ylabel("output current (uA)")
-    left.set_title("-12 dBm, low range", fontsize=9)
-    left.set_ylim(bottom=0)
-    left.grid(True, alpha=0.3)
-    right.plot([float(r["pin_dbm"]) for r in power], [float(r["vstore_v"]) for r in power], "o-")
-    right.axhline(0.80, color="gray", linestyle="--", linewidth=0.8)
-    right.set_xlabel("available power (dBm)")
-    right.set_ylabel("VSTORE into 1 Mohm (V)")
-    right.set_title("low range, whole macro", fontsize=9)
-    right.grid(True, alpha=0.3)
-    figure.suptitle(f"{Path(path).name}, transistor schematic, tt", fontsize=9)
+    corner = Path(path).stem.replace("pce_sweep_", "")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3))
+    for name, style in (("low", "o-"), ("high", "s--")):
+        load = [row for row in rows if row["sweep"] == "load" and row["range"] == name and row["pce_pct"]]
+        left.plot([float(row["pin_dbm"]) for row in load], [float(row["pce_pct"]) for row in load], style,
+                  label=f"{name} range")
+        held = [row for row in rows if row["sweep"] == "held" and row["range"] == name and row["pin_dbm"] == "-12"]
+        right.plot([float(row["vstore_v"]) for row in held], [float(row["iout_ua"]) for row in held], style,
+                   label=f"{name} range")
+    left.axhline(12, color="gray", linestyle=":", linewidth=0.8)
+    left.set_xlabel("available power (dBm)")
+    left.set_ylabel("PCE into the load (%)")
+    left.set_title("1 Mohm to -12 dBm, 40/20/10 kohm above", fontsize=8)
+    right.set_xlabel("VSTORE held (V)")
+    right.set_ylabel("output current (uA)")
+    right.set_title("-12 dBm", fontsize=8)
+    right.set_ylim(bottom=0)
+    for axis in (left, right):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle(f"whole macro, transistor schematic with wire loads, {corner}", fontsize=8)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "pce_sweep_tt.png", dpi=90)
+    figure.savefig(ROOT / "doc" / f"pce_sweep_{corner}.png", dpi=80)
 
 
 def threshold_plot(raw):

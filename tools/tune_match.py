@@ -3,7 +3,8 @@
 The rectifier's input admittance is taken from the fundamental of its input
 current under an ideal differential drive, which gives a first L and Cm. A
 3 x 3 grid around that point then picks the pair with the largest output
-current into a storage node held near its working voltage. The result is
+current into a storage node held near its working voltage, and a finer scan
+of Cm at the chosen L follows. The result is
 written to bench/match.inc and to the marked Cm line of spice/hakus_rect.spice.
 
 Usage: python3 tools/tune_match.py
@@ -162,6 +163,19 @@ echo "iout = $&iout"
 """
 
 
+def evaluate_all(header, init, rect_text, workdir, label, points):
+    def evaluate(index):
+        ind, side = points[index]
+        deck = current_deck(header, rect_with_cm(rect_text, side), ind)
+        return run_deck(workdir, f"{label}{index}", deck, init)["iout"]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        currents = list(pool.map(evaluate, range(len(points))))
+    for (ind, side), iout in zip(points, currents):
+        print(f"{label}: L {ind * 1e9:6.1f} nH, Cm {side:5.2f} um side, iout {iout * 1e6:6.3f} uA")
+    return currents
+
+
 def first_estimate(header, init, bare, workdir):
     """Parallel resonance that splits the source, inductor loss and rectifier for the most drive."""
     available = 1e-3 * 10 ** (PIN_DBM / 10)
@@ -197,16 +211,16 @@ def main():
             for c_factor in (0.93, 0.97, 1.01):
                 total = c_factor / (OMEGA ** 2 * ind)
                 points.append((ind, cm_side_um(total - cin)))
+        currents = evaluate_all(header, init, rect_text, workdir, "grid", points)
+        best = max(range(len(points)), key=lambda index: currents[index])
 
-        def evaluate(index):
-            ind, side = points[index]
-            deck = current_deck(header, rect_with_cm(rect_text, side), ind)
-            return run_deck(workdir, f"grid{index}", deck, init)["iout"]
-
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            currents = list(pool.map(evaluate, range(len(points))))
-        for (ind, side), iout in zip(points, currents):
-            print(f"grid: L {ind * 1e9:6.1f} nH, Cm {side:5.2f} um side, iout {iout * 1e6:6.3f} uA")
+        # The grid's 4% steps in tank capacitance are wider than the loaded tank's bandwidth,
+        # so Cm is scanned again in 1% steps at the chosen inductance.
+        ind, side = points[best]
+        fine = [(ind, cm_side_um(factor * (side * side * CMIM_F_PER_UM2 + cin) - cin))
+                for factor in (0.97, 0.98, 0.99, 1.01, 1.02, 1.03)]
+        points += fine
+        currents += evaluate_all(header, init, rect_text, workdir, "fine", fine)
         best = max(range(len(points)), key=lambda index: currents[index])
         ind, side = points[best]
     finally:
