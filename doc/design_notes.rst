@@ -14,14 +14,40 @@ Bypass at the AC node
    same type as the device it shorts, is used.
 
 Low range barely above the high range
-   Behind the match the low range gives about the same storage voltage as the high range at ss_0C
-   (1.372 V against 1.408 V at -17 dBm, rectifier alone). The high range's higher input resistance
-   raises the drive across the tank and cancels the bypasses' lower on-resistance. Still open.
+   Behind the match the low range gave about the same storage voltage as the high range at ss_0C
+   (1.372 V against 1.408 V at -17 dBm, rectifier alone). The tank's tuning moves with the corner
+   and with the range. Cm is a cap_cmim, 10% larger at ss_0C and 10% smaller at ff_70C, and that
+   moves the tank by about 4% in frequency, more than its bandwidth: with Cm scanned at -20 dBm
+   the best Cm side was 8.5 um at ss_0C, 8.85 um at tt and 9.3 um at ff_70C. The low range also
+   has 1.4 to 1.7 fF more input capacitance than the high range at tt and ss_0C (0.4 fF at
+   ff_70C), because the bypassed device's gate then sees its channel tied to a rail. Where the
+   tank is tuned above resonance (ss_0C) the range with less capacitance gets more drive, and
+   where it is tuned below (ff_70C) the range with more. At the same ideal drive (0.65 V, VSTORE
+   held at 1.1 V, ss_0C) the low range gave 1.50 uA against 0.64 uA, so the bypasses work, and
+   the middle-rail bypasses' weak drive is not the cause. Capacitors on the stack midpoints that
+   narrow the gap help the low range at -20 dBm and cost the high range its lead at -3 dBm by the
+   same mechanism, so both own rows cannot be met at a detuned corner by the gap alone. The
+   bypassed devices are now twice as wide as the kept ones and the bypasses three times, which
+   gave the high range at least 2 points of margin at -3 dBm and the lead at -3 dBm at tt and
+   ss_0C. The low range's lead at -20 dBm at ss_0C is still missing.
 
 Sign of the held current
    The rectifier's block bench first read the output current with the wrong sign in its held
    runs. It was corrected, and the RF benches take the surplus as the current into the hold
    source.
+
+Held runs after a failed operating point
+   At ss_0C the highrange bench gave 5.45% at -6 dBm into 20 kohm. Two of its held runs (1.021 and
+   0.996 V) showed a sink of about 0.7 mA, and in both ngspice's gmin and source stepping had
+   failed and the operating point came from its transient fallback, which left the shunt partly
+   on. The secant then bracketed the steady state below 1.0 V, and the free run fell to 0.52 V.
+   The same held voltages converged in other runs (3.99 uA at 1.0 V, -17 dBm, low range, ss_0C).
+   Still open: the RF benches need an operating point that cannot leave the shunt on.
+
+Coarse match grid
+   The tuner's 3 x 3 grid steps the tank capacitance by 4%, while the loaded tank's bandwidth is
+   about 6%, so the chosen Cm could sit a third of the bandwidth off. A scan of Cm in 1% steps at
+   the chosen inductance now follows the grid.
 
 Match tuner oscillated
    The first estimate from the input admittance oscillated because the input resistance moves from

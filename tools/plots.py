@@ -23,7 +23,9 @@ def sweep_plot(path):
         load = [row for row in rows if row["sweep"] == "load" and row["range"] == name and row["pce_pct"]]
         left.plot([float(row["pin_dbm"]) for row in load], [float(row["pce_pct"]) for row in load], style,
                   label=f"{name} range")
-        held = [row for row in rows if row["sweep"] == "held" and row["range"] == name and row["pin_dbm"] == "-12"]
+        # the shunt takes over above 1.25 V
+        held = [row for row in rows if row["sweep"] == "held" and row["range"] == name and row["pin_dbm"] == "-12"
+                and float(row["vstore_v"]) < 1.25]
         right.plot([float(row["vstore_v"]) for row in held], [float(row["iout_ua"]) for row in held], style,
                    label=f"{name} range")
     left.axhline(12, color="gray", linestyle=":", linewidth=0.8)

@@ -88,11 +88,14 @@ Notes on the figures:
 
 ## Curves
 
-The rectifier's output current in the whole macro at -12 dBm, low range, with VSTORE held, and the
-low range's storage voltage into 1 Mohm against available power, both from `make pce-sweep` at tt
-on the transistor schematic (`runs/pce_sweep_tt.csv`). The current is 21.7 uA at 0.5 V and 20.7 uA
-at 1.0 V, above the plan's cold-start budget of 10 uA and 4 uA. From -17 dBm up the regulator
-holds VSTORE at 1.26 V.
+Both ranges' efficiency into the load against available power (1 Mohm up to -12 dBm, then the
+high range's locked loads of 40, 20 and 10 kohm), and their output current at -12 dBm with VSTORE
+held, from `make pce-sweep CORNER=tt` on the transistor schematic with estimated wire loads
+(`runs/pce_sweep_tt.csv`; `runs/pce_sweep_ss_0C.csv` and `runs/pce_sweep_ff_70C.csv` hold the
+other corners). Each load point is where the held output current meets the load resistor. From
+-17 to -9 dBm the regulator holds VSTORE near 1.2 V. At tt the low range gives 1.135 V against
+1.126 V at -20 dBm, and the high range 17.15% against 17.09% at -3 dBm. The low range delivers
+22.3 uA at 1.0 V and 23.4 uA at 0.5 V from -12 dBm, above the cold-start budget of 4 and 10 uA.
 
 ![PCE sweep](doc/pce_sweep_tt.png)
 
@@ -121,7 +124,7 @@ that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing i
 | `make test` | pytest on the PCE, threshold and burst scripts |
 | `make tune` | tunes L and Cm once at tt, low range, -17 dBm, and rewrites `bench/match.inc` |
 | `make div` | writes `spice/hakus_div.spice` from `tools/gen_div.py` |
-| `make pce-sweep` | output current against VSTORE at -12 dBm and efficiency against input power, to `runs/` |
+| `make pce-sweep` | both ranges' output current against held VSTORE and efficiency against input power at `CORNER`, to `runs/` |
 | `make layout`, `extract`, `model`, `coldstart`, `datasheet` | not built yet; they stop with an error |
 
 ## Files
