@@ -29,7 +29,8 @@ Low range barely above the high range
    same mechanism, so both own rows cannot be met at a detuned corner by the gap alone. The
    bypassed devices are now twice as wide as the kept ones and the bypasses three times, which
    gave the high range at least 2 points of margin at -3 dBm and the lead at -3 dBm at tt and
-   ss_0C. The low range's lead at -20 dBm at ss_0C is still missing.
+   ss_0C. Still missing: the low range's lead at -20 dBm at ss_0C (0.864 against 0.930 V) and the
+   high range's lead at -3 dBm at ff_70C (18.13 against 18.29%), both from make pce-sweep.
 
 Sign of the held current
    The rectifier's block bench first read the output current with the wrong sign in its held
