@@ -1,5 +1,6 @@
 CONFIG := signoff/hakus.toml
 CORNER ?= tt
+JOBS ?= 1
 BENCHES := lowrange highrange clamp threshold iq burst loop startup wake
 CROSSINGS := ss_70C ff_0C ff_70C_0v6 ff_wcs ss_bcs
 CROSSING_BENCHES := threshold loop startup lowrange
@@ -28,7 +29,7 @@ tune:
 	$(PYTHON) tools/tune_match.py
 
 pce-sweep:
-	$(PYTHON) tools/pce_sweep.py --corner $(CORNER) --out runs/pce_sweep_$(CORNER).csv
+	$(PYTHON) tools/pce_sweep.py --corner $(CORNER) --out runs/pce_sweep_$(CORNER).csv --jobs $(JOBS)
 
 plots:
 	$(PYTHON) tools/plots.py runs/pce_sweep_tt.csv $(THRESHOLD_RAW)
