@@ -6,7 +6,7 @@ XC1P RFP a1p cap_cmim w=26u l=26u
 XC1N RFN a1n cap_cmim w=26u l=26u
 XC2P RFP a2p cap_cmim w=26u l=26u
 XC2N RFN a2n cap_cmim w=26u l=26u
-XCM RFP RFN cap_cmim w=8.59u l=8.59u ; cm, set by make tune
+XCM RFP RFN cap_cmim w=7.7u l=7.7u ; cm, set by make tune on the schematic, then 7.7u from a scan on the extracted core
 XCV1 v1 VSS cap_cmim w=20u l=20u ; middle rail, 0.6 pF against 2f ripple
 
 * stage 1, VSS to v1
