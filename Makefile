@@ -15,10 +15,10 @@ all: bench
 
 bench: $(addprefix bench-,$(BENCHES))
 
-$(addprefix bench-,$(BENCHES)): bench-%:
+$(addprefix bench-,$(BENCHES)): bench-%: layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-crossings:
+crossings: layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim tools/crossings.toml $$bench --corner $$corner || exit 1; done; done
 
@@ -28,8 +28,11 @@ div:
 tune:
 	$(PYTHON) tools/tune_match.py
 
-pce-sweep:
-	$(PYTHON) tools/pce_sweep.py --corner $(CORNER) --out runs/pce_sweep_$(CORNER).csv --jobs $(JOBS)
+RECTIFIER ?= build/extracted/hakus_rect.spice
+
+pce-sweep: extract
+	$(PYTHON) tools/pce_sweep.py --corner $(CORNER) --out runs/pce_sweep_$(CORNER).csv --jobs $(JOBS) \
+	  --rectifier $(RECTIFIER)
 
 plots:
 	$(PYTHON) tools/plots.py runs/pce_sweep_tt.csv $(THRESHOLD_RAW)

@@ -29,13 +29,16 @@ HELD_VOLTS = [0.3, 0.5, 0.7, 0.86, 1.0, 1.1, 1.2, 1.3]
 POINTS = [(-20, 1e6), (-17, 1e6), (-14, 1e6), (-12, 1e6), (-9, 40e3), (-6, 20e3), (-3, 10e3)]
 
 
-def header(corner, pin_dbm, range_high):
+RECTIFIER = "spice/hakus_rect.spice"
+
+
+def header(corner, pin_dbm, range_high, rectifier=RECTIFIER):
     mos, res, cap, temp = CORNERS[corner]
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     lines = [f".lib {models}/cornerMOSlv.lib {mos}", f".lib {models}/cornerRES.lib {res}",
              f".lib {models}/cornerCAP.lib {cap}", f".temp {temp}",
              ".option method=gear reltol=1e-4", f".param vref=0.4 pin_dbm={pin_dbm} range_high={range_high}"]
-    lines += [f".include spice/{leaf}.spice" for leaf in LEAVES]
+    lines += [f".include {rectifier}" if leaf == "hakus_rect" else f".include spice/{leaf}.spice" for leaf in LEAVES]
     return "\n".join(lines)
 
 
@@ -45,7 +48,7 @@ def spiceinit():
             f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
-def current_sweep(corner, pin_dbm, range_high, folder):
+def current_sweep(corner, pin_dbm, range_high, folder, rectifier=RECTIFIER):
     """(held voltage, output current in uA, delivered power in uW) from bench/current_sweep.sp."""
     deck = (ROOT / "bench" / "current_sweep.sp").read_text().splitlines()
     if any(re.match(r"\s*\.param\s.*\bpin_dbm\s*=", line, re.I) for line in deck):
@@ -56,7 +59,7 @@ def current_sweep(corner, pin_dbm, range_high, folder):
     deck[loops[0]] = "foreach volt " + " ".join(f"{volt:g}" for volt in HELD_VOLTS)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text("\n".join([deck[0], header(corner, pin_dbm, range_high)] + deck[1:]) + "\n")
+    (folder / "run.sp").write_text("\n".join([deck[0], header(corner, pin_dbm, range_high, rectifier)] + deck[1:]) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
     points = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("point ")]
     if result.returncode != 0 or len(points) != len(HELD_VOLTS):
@@ -78,13 +81,15 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--out", default="runs/pce_sweep_tt.csv")
     parser.add_argument("--jobs", type=int, default=1, help="simulations at a time")
+    parser.add_argument("--rectifier", default=RECTIFIER,
+                        help="rectifier netlist, such as build/extracted/hakus_rect.spice from make extract")
     args = parser.parse_args()
 
     folder = Path(tempfile.mkdtemp(prefix="pce_sweep_"))
     jobs = [(pin_dbm, rload, range_high) for pin_dbm, rload in POINTS for range_high in RANGES]
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         curves = list(pool.map(lambda job: current_sweep(args.corner, job[0], job[2],
-                                                         folder / f"{RANGES[job[2]]}_{job[0]}"), jobs))
+                                                         folder / f"{RANGES[job[2]]}_{job[0]}", args.rectifier), jobs))
 
     rows = []
     for (pin_dbm, rload, range_high), points in zip(jobs, curves):
@@ -98,12 +103,14 @@ def main():
             rows.append(("load", RANGES[range_high], pin_dbm, f"{rload:g}", vstore, 1e6 * vstore / rload, "",
                          100 * vstore ** 2 / rload / available))
 
+    netlist = "extracted core" if "extracted" in args.rectifier else "schematic with wire loads"
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
     with out.open("w") as handle:
-        handle.write(f"# made by: make pce-sweep CORNER={args.corner} JOBS={args.jobs} "
-                     f"(python3 tools/pce_sweep.py --corner {args.corner} --out {args.out} --jobs {args.jobs})\n")
-        handle.write("# whole macro, transistor schematic with wire loads; held: storage node held by a source, "
+        handle.write(f"# made by: python3 tools/pce_sweep.py --corner {args.corner} --out {args.out} "
+                     f"--jobs {args.jobs} --rectifier {args.rectifier}\n")
+        handle.write(f"# whole macro, rectifier as {netlist}, other blocks as schematics with wire loads; "
+                     "held: storage node held by a source, "
                      "pin_uw delivered by the source; load: where the held current meets the load resistor, "
                      "empty where it does not within the held range\n")
         handle.write("sweep,range,pin_dbm,rload_ohm,vstore_v,iout_ua,pin_uw,pce_pct\n")
