@@ -160,6 +160,34 @@ Double EN edge in the threshold bench
    60 mV, and EN crossed back through half its supply for a few nanoseconds in 12 of 30 samples at
    tt. The bench now carries the 10 pF storage capacitor that every transistor bench uses.
 
+Drawn core
+----------
+
+Extracted core far below the schematic
+   The first drawing of the core gave 0.29 V, then 0.43 V, at -17 dBm in the rect bench against
+   1.29 V on the schematic. The a1p and a1n tracks ran side by side in antiphase (12.9 fF between
+   them), about 40 fF of differential input capacitance on a tank of about 147 fF. The tracks are
+   now grouped by phase, the coupling capacitors sit in one row above the core, and Cm was scanned
+   on the extracted core.
+
+Cm of the drawn core
+   After the rectifier's devices were widened, the drawn core with the schematic's Cm (8.59 um)
+   gave 0.30 V at ss_0C in the rect bench. Cm was scanned on the extracted core at -20 dBm, low
+   range (``signoff sim signoff/hakus_rect.toml rect --at pin_dbm=-20``): 7.4, 7.7 and 8.0 um gave
+   0.97, 1.15 and 1.09 V at tt, 1.20, 1.05 and 0.45 V at ss_0C, and 0.65, 0.90 and 1.04 V at
+   ff_70C. The peak at tt, 7.7 um, is used. ``make tune`` still tunes on the schematic.
+
+Floating capacitor plates in LVS
+   Two coupling capacitors and the middle-rail capacitor came out floating. A Metal4 riser was
+   drawn from the wrong end and missed its via, and a wire that only touched the cap_cmim's
+   TopMetal1 plate, 0.01 um larger than the MIM, was not connected in Magic's extraction. Wires now
+   overlap the plate by at least 1 um.
+
+DRC on the first drawing
+   M1.d (terminal pads too small), M4.c1 (the riser above) and TM1.b (a notch beside the
+   middle-rail capacitor). The kit's MOS PCells draw no gate contact, so the script draws the
+   poly pad, contact and Metal1 itself.
+
 Whole macro
 -----------
 
