@@ -1,17 +1,26 @@
 CONFIG := signoff/hakus.toml
 CORNER ?= tt
+JOBS ?= 1
 BENCHES := lowrange highrange clamp threshold iq burst loop startup wake
+CROSSINGS := ss_70C ff_0C ff_70C_0v6 ff_wcs ss_bcs
+CROSSING_BENCHES := threshold loop startup lowrange
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+GDS := build/gds/hakus_rect.gds
 
-.PHONY: all bench $(addprefix bench-,$(BENCHES)) div tune pce-sweep plots test signoff \
+.PHONY: all bench $(addprefix bench-,$(BENCHES)) crossings div tune pce-sweep plots test signoff \
 	layout extract model coldstart datasheet clean
 
 all: bench
 
 bench: $(addprefix bench-,$(BENCHES))
 
-$(addprefix bench-,$(BENCHES)): bench-%:
+$(addprefix bench-,$(BENCHES)): bench-%: layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+crossings: layout
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim tools/crossings.toml $$bench --corner $$corner || exit 1; done; done
 
 div:
 	$(PYTHON) tools/gen_div.py
@@ -19,8 +28,11 @@ div:
 tune:
 	$(PYTHON) tools/tune_match.py
 
-pce-sweep:
-	$(PYTHON) tools/pce_sweep.py --corner $(CORNER) --out runs/pce_sweep_$(CORNER).csv
+RECTIFIER ?= build/extracted/hakus_rect.spice
+
+pce-sweep: extract
+	$(PYTHON) tools/pce_sweep.py --corner $(CORNER) --out runs/pce_sweep_$(CORNER).csv --jobs $(JOBS) \
+	  --rectifier $(RECTIFIER)
 
 plots:
 	$(PYTHON) tools/plots.py runs/pce_sweep_tt.csv $(THRESHOLD_RAW)
@@ -31,7 +43,14 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-layout extract model coldstart datasheet:
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout GDS=$(GDS) klayout -zz -r layout/hakus_rect.py
+	$(PYTHON) layout/check_rules.py $(GDS) --cell hakus_rect
+
+extract: layout
+	signoff extract signoff/hakus_rect.toml
+
+model coldstart datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -14,14 +14,41 @@ Bypass at the AC node
    same type as the device it shorts, is used.
 
 Low range barely above the high range
-   Behind the match the low range gives about the same storage voltage as the high range at ss_0C
-   (1.372 V against 1.408 V at -17 dBm, rectifier alone). The high range's higher input resistance
-   raises the drive across the tank and cancels the bypasses' lower on-resistance. Still open.
+   Behind the match the low range gave about the same storage voltage as the high range at ss_0C
+   (1.372 V against 1.408 V at -17 dBm, rectifier alone). The tank's tuning moves with the corner
+   and with the range. Cm is a cap_cmim, 10% larger at ss_0C and 10% smaller at ff_70C, and that
+   moves the tank by about 4% in frequency, more than its bandwidth: with Cm scanned at -20 dBm
+   the best Cm side was 8.5 um at ss_0C, 8.85 um at tt and 9.3 um at ff_70C. The low range also
+   has 1.4 to 1.7 fF more input capacitance than the high range at tt and ss_0C (0.4 fF at
+   ff_70C), because the bypassed device's gate then sees its channel tied to a rail. Where the
+   tank is tuned above resonance (ss_0C) the range with less capacitance gets more drive, and
+   where it is tuned below (ff_70C) the range with more. At the same ideal drive (0.65 V, VSTORE
+   held at 1.1 V, ss_0C) the low range gave 1.50 uA against 0.64 uA, so the bypasses work, and
+   the middle-rail bypasses' weak drive is not the cause. Capacitors on the stack midpoints that
+   narrow the gap help the low range at -20 dBm and cost the high range its lead at -3 dBm by the
+   same mechanism, so both own rows cannot be met at a detuned corner by the gap alone. The
+   bypassed devices are now twice as wide as the kept ones and the bypasses three times, which
+   gave the high range at least 2 points of margin at -3 dBm and the lead at -3 dBm at tt and
+   ss_0C. Still missing: the low range's lead at -20 dBm at ss_0C (0.864 against 0.930 V) and the
+   high range's lead at -3 dBm at ff_70C (18.13 against 18.29%), both from make pce-sweep.
 
 Sign of the held current
    The rectifier's block bench first read the output current with the wrong sign in its held
    runs. It was corrected, and the RF benches take the surplus as the current into the hold
    source.
+
+Held runs after a failed operating point
+   At ss_0C the highrange bench gave 5.45% at -6 dBm into 20 kohm. Two of its held runs (1.021 and
+   0.996 V) showed a sink of about 0.7 mA, and in both ngspice's gmin and source stepping had
+   failed and the operating point came from its transient fallback, which left the shunt partly
+   on. The secant then bracketed the steady state below 1.0 V, and the free run fell to 0.52 V.
+   The same held voltages converged in other runs (3.99 uA at 1.0 V, -17 dBm, low range, ss_0C).
+   Still open: the RF benches need an operating point that cannot leave the shunt on.
+
+Coarse match grid
+   The tuner's 3 x 3 grid steps the tank capacitance by 4%, while the loaded tank's bandwidth is
+   about 6%, so the chosen Cm could sit a third of the bandwidth off. A scan of Cm in 1% steps at
+   the chosen inductance now follows the grid.
 
 Match tuner oscillated
    The first estimate from the input admittance oscillated because the input resistance moves from
@@ -132,6 +159,50 @@ Double EN edge in the threshold bench
    Without a storage capacitor the 10 kohm source let the load switch's turn-on dip VSTORE by
    60 mV, and EN crossed back through half its supply for a few nanoseconds in 12 of 30 samples at
    tt. The bench now carries the 10 pF storage capacitor that every transistor bench uses.
+
+Drawn core
+----------
+
+Extracted core far below the schematic
+   The first drawing of the core gave 0.29 V, then 0.43 V, at -17 dBm in the rect bench against
+   1.29 V on the schematic. The a1p and a1n tracks ran side by side in antiphase (12.9 fF between
+   them), about 40 fF of differential input capacitance on a tank of about 147 fF. The tracks are
+   now grouped by phase, the coupling capacitors sit in one row above the core, and Cm was scanned
+   on the extracted core.
+
+Cm of the drawn core
+   After the rectifier's devices were widened, the drawn core with the schematic's Cm (8.59 um)
+   gave 0.30 V at ss_0C in the rect bench. Cm was scanned on the extracted core at -20 dBm, low
+   range (``signoff sim signoff/hakus_rect.toml rect --at pin_dbm=-20``): 7.4, 7.7 and 8.0 um gave
+   0.97, 1.15 and 1.09 V at tt, 1.20, 1.05 and 0.45 V at ss_0C, and 0.65, 0.90 and 1.04 V at
+   ff_70C. The peak at tt, 7.7 um, is used. ``make tune`` still tunes on the schematic.
+
+Floating capacitor plates in LVS
+   Two coupling capacitors and the middle-rail capacitor came out floating. A Metal4 riser was
+   drawn from the wrong end and missed its via, and a wire that only touched the cap_cmim's
+   TopMetal1 plate, 0.01 um larger than the MIM, was not connected in Magic's extraction. Wires now
+   overlap the plate by at least 1 um.
+
+DRC on the first drawing
+   M1.d (terminal pads too small), M4.c1 (the riser above) and TM1.b (a notch beside the
+   middle-rail capacitor). The kit's MOS PCells draw no gate contact, so the script draws the
+   poly pad, contact and Metal1 itself.
+
+Whole macro
+-----------
+
+One burst in 4 us at ss_0C
+   At -17 dBm with 78 kohm and 1 pF on VOUT, the burst bench gave two bursts at tt and three at
+   ff_70C in 4 us, but one at ss_0C, where the detector's edges take 0.63 to 0.71 us and the
+   rectifier refills 10 pF at about 0.3 V/us. A fixed 4 us run also took about 4 minutes of one
+   thread. The bench now runs in slices of 0.4 us, starting at 2.4 us, and stops once EN has
+   fallen twice, at most 6 us: 2.4 us at ff_70C (2.5 minutes) and about 4.6 us at ss_0C.
+
+Coarser time steps were no faster
+   Holding the burst bench's steps to a twentieth of the RF period instead of a fortieth made
+   the run no faster per simulated microsecond (75 s against 60 s, tt and ss_0C, with other runs
+   sharing the machine) and moved the detector's edge delays at tt from 0.36 to 0.42 us. The
+   fortieth is kept.
 
 Simulator
 ---------
