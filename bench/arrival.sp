@@ -15,7 +15,9 @@ vvref vref 0 {vref}
 ifeed 0 vstore pwl(0 0 1u {case == 1 ? 0 : 130u})
 icold 0 vstore dc {case == 1 ? 6u : 0}
 cstore vstore 0 {cstore}
-.ic v(vstore)={vpreset}
+* Above the rising threshold EN is preset high, since the operating point can
+* otherwise settle the detector's latch half way and start the run unarmed.
+.ic v(vstore)={vpreset} v(en)={vpreset > 1.1 ? vpreset : 0}
 .nodeset v(pb)={max(vpreset - 0.3, 0)} v(nb)={case == 1 ? 0 : 0.25}
 * A 100 Gohm shunt on every node lets the operating point converge at ss_0C;
 * it draws 10 pA per volt, far below any current here.
