@@ -19,9 +19,9 @@ cstore vstore 0 {cstore}
 * otherwise settle the detector's latch half way and start the run unarmed.
 .ic v(vstore)={vpreset} v(en)={vpreset > 1.1 ? vpreset : 0}
 .nodeset v(pb)={max(vpreset - 0.3, 0)} v(nb)={case == 1 ? 0 : 0.25}
-* A 100 Gohm shunt on every node lets the operating point converge at ss_0C;
-* it draws 10 pA per volt, far below any current here.
-.option rshunt=1e11
+* A 1 Tohm shunt on every node lets the operating point converge at ss_0C.
+* 100 Gohm would pull the divider taps 0.9% low through the resistors' internal nodes.
+.option rshunt=1e12
 
 .csparam run_case = {case}
 .save v(vstore) v(en) v(x3.gate)

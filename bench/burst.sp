@@ -1,6 +1,6 @@
 bursts of the whole macro from a weak field
-* rvout draws 1.5 times the harvest at the falling threshold at every corner: 7.95,
-* 5.77 and 6.63 uA at tt, ss_0C and ff_70C at 0.86 V (make pce-sweep, extracted core)
+* rvout draws 1.5 times the harvest at the falling threshold at every corner: 7.92,
+* 5.75 and 6.58 uA at tt, ss_0C and ff_70C at 0.86 V (make pce-sweep, extracted core)
 .param pin_dbm=-17 rvout=71k
 .include bench/match.inc
 .include spice/hakus_top.spice

@@ -23,9 +23,9 @@ rload vstore 0 {rload}
 
 * only the storage node is preset
 .ic v(vstore)=1.20
-* A 100 Gohm shunt on every node lets the operating point converge at ss_0C;
-* it draws 10 pA per volt, far below any current here.
-.option rshunt=1e11
+* A 1 Tohm shunt on every node lets the operating point converge at ss_0C.
+* 100 Gohm would pull the divider taps 0.9% low through the resistors' internal nodes.
+.option rshunt=1e12
 
 .csparam period = {1 / freq}
 .save v(vstore) v(en) v(xtop.xreg.gate) v(vstore) v(xtop.xrect.a1n) v(xtop.xrect.a1p) v(xtop.xrect.a2n) v(xtop.xrect.a2p) v(xtop.xrect.n1n) v(xtop.xrect.n1p) v(xtop.xrect.n2n) v(xtop.xrect.n2p) v(xtop.xrect.p1n) v(xtop.xrect.p1p) v(xtop.xrect.p2n) v(xtop.xrect.p2p) v(xtop.xrect.rangeb) v(xtop.xrect.rangeh) v(xtop.xrect.v1)

@@ -43,7 +43,10 @@ Held runs after a failed operating point
    failed and the operating point came from its transient fallback, which left the shunt partly
    on. The secant then bracketed the steady state below 1.0 V, and the free run fell to 0.52 V.
    The same held voltages converged in other runs (3.99 uA at 1.0 V, -17 dBm, low range, ss_0C).
-   Still open: the RF benches need an operating point that cannot leave the shunt on.
+   A 1 Tohm shunt on every node (``.option rshunt=1e12``) in the RF benches lets gmin stepping
+   converge, and the same point now gives 24.7% (highrange, ss_0C, rectifier extracted). A
+   100 Gohm shunt also converged but pulled the divider taps 0.9% low through the resistors'
+   internal nodes, so the clamp and arrival benches use 1 Tohm as well.
 
 Coarse match grid
    The tuner's 3 x 3 grid steps the tank capacitance by 4%, while the loaded tank's bandwidth is
@@ -123,8 +126,42 @@ Field arrival outruns the regulator
      1.13 V at ff_70C where its tail reaches 2.8 uA;
    * a slew booster on the OTA's tail with no static current: the peak stays at 1.55 V.
 
-   The clamp row stays pending. A fast comparator biased from PB with about 150 nA near regulation
-   only, or more storage capacitance on chip, are the candidates for the next attempt.
+   The kept fast path senses the rise through a capacitor into an nMOS diode held at an armed
+   rest current, subtracts a dead zone of one armed unit, and mirrors the rest into the shunt gate
+   with a gain of 20. It is armed only with EN high and VSTORE above about 1.17 V, so cold start
+   and the quiescent current at 1.0 V do not see it. On the clamp bench it brings the peak down to
+   1.337 V at tt, 1.376 V at ss_0C and 1.278 V at ff_70C (``signoff sim signoff/hakus.toml clamp
+   --corner ...``, extracted core, other blocks schematic), and the arrival bench gives 1.332,
+   1.368 and 1.293 V.
+
+   The wake-up is bounded by the diode's law, not by the capacitor: a rise must lift the rate
+   node by n vt ln(i/irest) before the copy reaches the microamps that the shunt gate needs
+   through the Miller capacitor. With 56 nA of rest at ss_0C that is about 100 mV of VSTORE.
+   Variants run on copies of the regulator with the arrival bench (10 pF from 1.20 V), none kept:
+
+   * arming lower, twice the armed bias and a 7.8 pF sense capacitor: 1.298, 1.321 and 1.284 V,
+     but after the surge VSTORE recovers only at the OTA's 10 to 20 mV/us through the Miller
+     capacitor, so the field-return case ends at 1.188 V at tt against the own row's 1.20 V;
+   * a gain of 40 in the pMOS mirror: 1.31 V at ss_0C, and the copies' leakage then holds
+     VSTORE at 1.21 V after the ramp;
+   * a separate small shunt driven by its own gate node: 1.298 V at ss_0C, then the node keeps its
+     charge and pulls VSTORE down to 0.5 V, a latch;
+   * the same shunt as a current mirror output: 1.32 V at ss_0C, but its undamped strength pulls
+     VSTORE from 1.29 to 0.98 V, under the falling threshold;
+   * a release that pulls the gate down when the sense current falls below a third of its rest:
+     it and the rise path form a relaxation oscillator, and in the field-return case at ss_0C
+     VSTORE ends at 2.8 V with the gate held off;
+   * a release from the arming comparator through a starved inverter: acts only below about
+     1.15 V, so the recovery stays as slow.
+
+   The clamp row and its own low-range and arrival rows stay pending. A release that is linear in
+   the OTA's error, or an OTA whose tail grows with its error, is the next candidate.
+
+Detector latch half way at the operating point
+   Some arrival runs started with EN at 0.3 V and the fast path unarmed, so the same regulator gave
+   1.33 or 1.45 V at ss_0C depending on sizes that should not matter. The operating point found
+   the detector's latch half way inside its hysteresis. The arrival bench presets EN high where
+   VSTORE starts above the rising threshold.
 
 Clamp bench length
    The 2 us clamp run took 4.4 minutes at tt. The peak comes within 200 ns, so the bench now runs

@@ -120,3 +120,132 @@ Second review
      - The port table states that VREF must not depend on VOUT.
      - ``wake`` bench, own rows ``wake_switch_off`` and ``wake_enable``.
      - Fixed: port table rule, and the wake bench feeds VREF as half of VSTORE up to 0.40 V.
+
+Review after the first whole macro
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 20 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Status
+   * - R11
+     - At -12 dBm the rectifier gives twice what 100 kohm draws at the falling threshold, so EN
+       never falls and the burst bench counts none.
+     - High
+     - Function rows at -17 dBm. VOUT carries 1 pF and 71 kohm, at least 1.5 times the extracted core's
+       harvest at 0.86 V at every corner. The bench runs in 0.4 us slices until EN has fallen twice.
+     - ``burst`` bench, ``function_typical`` and ``function``.
+     - @R11@
+   * - R12
+     - A 0 dBm field rising in 1 us lifts 10 pF from 1.20 V to 1.48 to 1.64 V, because the OTA
+       slews the shunt gate at 20 mV/us and the charging hold cancels the Miller coupling.
+     - High
+     - Fast path in the regulator driven by the storage node's own rise, reviewed before it was
+       built (F1 to F6 below). Clamp bench with a 1 us envelope in both ranges.
+     - ``clamp`` (locked row and own ``clamp_low_range``), ``arrival``, ``loop``, ``iq``.
+     - Open: met at ff_70C (1.278 V), 1.337 V at tt and 1.376 V at ss_0C on the extracted core. Listed in ``signoff/pending``.
+   * - R13
+     - The threshold rows drew their 30 mismatch samples at tt alone.
+     - Medium
+     - 30 samples at each corner. The ramp crosses only the windows around the trips at 2 mV/us,
+       and the threshold script refuses a trip outside them.
+     - ``threshold`` bench, ``enable_threshold_rising`` and ``enable_hysteresis``.
+     - @R13@
+   * - R14
+     - At ss_0C and -17 dBm the low range gave less than the high range (1.372 against 1.408 V).
+     - Medium
+     - The tank's resonance moves with corner and range. The bypassed devices and the bypasses were widened, L and Cm retuned, and Cm rescanned on the extracted core.
+     - ``make pce-sweep CORNER=...`` for both ranges at every corner, recorded in ``runs/``.
+     - Open: on the extracted core the low range gives more VSTORE at -20 dBm at every corner, but the high range gives 0.12 to 0.15 points less PCE than the low range at -3 dBm. Listed in ``signoff/pending``.
+   * - R15
+     - No wire loads on the schematics, and 0.61 points of margin on the high range at -3 dBm.
+     - Medium
+     - Estimated wire loads in every block not drawn. The rectifier core is drawn and its
+       extracted netlist replaces the schematic in every whole-macro row.
+     - Every row; ``highrange`` on the extracted core.
+     - @R15@
+   * - R16
+     - A fast path that wakes only above the set point has 45 to 55 ns to move 0.4 to 0.6 pC.
+     - High
+     - The fast path senses the rate of rise of the storage node, with gain, a dead zone and a
+       release (see the fast-path review).
+     - ``clamp``, ``arrival``, ``loop``, ``iq``.
+     - Open: the arrival bench peaks at 1.292 V (ff_70C), 1.327 V (tt) and 1.360 V (ss_0C), against 1.48 to 1.64 V before. Six further variants are in the design notes.
+   * - R17
+     - The CI budget counted only the new threshold samples.
+     - Medium
+     - Threshold windows, range comparison moved to ``make pce-sweep``, burst run in slices.
+     - ``doc/run_times.rst``; CI prints its wall time.
+     - @R17@
+   * - R18
+     - The model's agreement row cannot see a factor of two in the model's current.
+     - Medium
+     - Own row on the charging time of 10 pF from 0.3 to 0.95 V.
+     - Model bench, not built yet.
+     - Open: listed in ``signoff/pending`` with the model.
+
+Fast-path review
+----------------
+
+A first proposal for the fast path was built on a copy of the regulator and run before the
+design was taken further: a 0.5 pF rate capacitor into an nMOS diode, a 1:15 pMOS mirror into the
+shunt gate, a dead zone from one NB unit, release through the Miller capacitor and the OTA, and
+the charging hold cut while EN is high. The runs used ideal current feeds and no wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 20 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Status
+   * - F1
+     - Cold start of an empty 220 pF at 6 uA stalls at 0.32 V (tt) and 0.40 V (ss_0C): the
+       mirror works at 0.3 V while the bias-derived dead zone and pull-down do not yet.
+     - High
+     - Fast path held off until the bias runs and the storage node is high; a dead zone that
+       does not need the bias.
+     - ``arrival`` bench, cold start of an empty 220 pF at 6 uA (own row ``arrival_cold_start``).
+     - Fixed: the path is armed only with EN high and VSTORE above about 1.17 V. EN asserts after 39.7 to 44.1 us (schematic).
+   * - F2
+     - The sense node rests at 0 V, so the path wakes only after the storage node has risen
+       0.25 V: 1.467 V (tt) and 1.571 V (ss_0C) on the 10 pF arrival case.
+     - High
+     - Sense node pre-biased at its diode voltage; dead zone as a current subtracted at the
+       mirror.
+     - ``arrival`` bench, 10 pF from 1.20 V.
+     - Partly fixed: the sense diode rests at the armed bias (56 to 412 nA over the corners at 1.20 V). The peak falls to 1.327 V (tt) and 1.360 V (ss_0C), still above 1.32 V.
+   * - F3
+     - At ff_70C the 1u/1u copies leak enough, times 15, to hold the shunt on: 2.05 mA at 1.0 V.
+     - High
+     - Long devices in the mirror and the subtraction of F2.
+     - ``iq`` at tt, held storage node at ff_70C.
+     - Fixed: mirror copies at l = 0.3 um against a dead zone of a whole armed unit. The quiescent current is @IQ@ nA at tt, and at ff_70C the arrival case regulates at 1.266 V with 130 uA fed.
+   * - F4
+     - With no falling-side path the shunt stays clamped below the set point after a field
+       returns (1.08 to 1.09 V with 130 uA fed).
+     - Medium
+     - A release that bleeds the gate back to the OTA's level.
+     - ``arrival`` bench, notch and return.
+     - Fixed in part: the field-return case ends at 1.206 to 1.222 V (own row ``arrival_field_return``, at least 1.20 V). After the 220 pF case VSTORE still sits at 1.16 to 1.20 V 9 us later, since the OTA moves the gate against Cmil at only 10 to 20 mV/us. A hard release tried in its place oscillated (design notes).
+   * - F5
+     - The sense node sits at 1 uV at the operating point, so ``.ac`` cannot see the fast path.
+     - Medium
+     - A transient feed step at every loop point, its overshoot printed.
+     - ``loop`` bench.
+     - Fixed: every loop point runs a 130 uA feed ramp in 1 us and prints its overshoot (17 to 63 mV at tt).
+   * - F6
+     - A dead zone from an NB unit runs from 22 to 69 nA over the corners.
+     - Low
+     - A dead zone that does not depend on the bias.
+     - ``arrival`` bench, 220 pF case.
+     - Not fixed: the dead zone is one armed unit, 56 nA at ss_0C to 412 nA at ff_70C at 1.20 V. It sets how far VSTORE rises before the path wakes.

@@ -39,7 +39,8 @@ def sweep_plot(path):
     for axis in (left, right):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle(f"whole macro, transistor schematic with wire loads, {corner}", fontsize=8)
+    netlist = "extracted rectifier core" if "extracted core" in open(path).read(400) else "transistor schematic"
+    figure.suptitle(f"whole macro, {netlist}, other blocks schematic with wire loads, {corner}", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / f"pce_sweep_{corner}.png", dpi=80)
 

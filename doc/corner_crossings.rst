@@ -1,0 +1,104 @@
+Corner crossings
+================
+
+The three sign-off corners pair slow devices with cold and fast devices with hot. The
+specification's ranges also allow the crossings below, so each block's shortest bench was run once
+at each of them, outside CI. The corners and rows are in ``tools/crossings.toml``. The rectifier is
+the extracted core (``build/gds/hakus_rect.gds``), every other block the schematic with wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Temperature
+     - Storage node
+     - Resistors and capacitors
+   * - ss_70C
+     - ss
+     - 70 C
+     - 0.6 V
+     - wcs
+   * - ff_0C
+     - ff
+     - 0 C
+     - 1.32 V
+     - bcs
+   * - ff_70C_0v6
+     - ff
+     - 70 C
+     - 0.6 V
+     - bcs
+   * - ff_wcs
+     - ff
+     - 70 C
+     - 1.32 V
+     - wcs
+   * - ss_bcs
+     - ss
+     - 0 C
+     - 0.6 V
+     - bcs
+
+Each figure below is the worst over the row's points, from
+``signoff sim tools/crossings.toml BENCH --corner CROSSING`` (``make crossings`` runs them all),
+run on 2026-12-25 at the regulator with its fast path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_70C
+     - ff_0C
+     - ff_70C_0v6
+     - ff_wcs
+     - ss_bcs
+   * - ``crossing_threshold`` (threshold, rising trip)
+     - 0.92 to 1.08 V
+     - 0.988
+     - 0.988
+     - 0.976
+     - 0.977
+     - 0.991
+   * - ``crossing_hysteresis`` (threshold)
+     - at least 0.12 V
+     - 0.143
+     - 0.140
+     - 0.135
+     - 0.137
+     - 0.144
+   * - ``crossing_phase_margin`` (loop, four points)
+     - at least 45 deg
+     - 69.0
+     - 57.3
+     - 72.7
+     - 69.7
+     - 62.9
+   * - ``crossing_bias_startup`` (startup, 1 us and 1 ms ramps)
+     - at least 5 nA
+     - 17.9
+     - 24.4
+     - 33.2
+     - 23.7
+     - 19.3
+   * - ``crossing_switch_off`` (startup)
+     - at most 50 mV
+     - 4.89
+     - 8.39
+     - 5.10
+     - 8.60
+     - 5.57
+   * - ``crossing_low_range`` (lowrange, -17 dBm into 1 Mohm)
+     - at least 0.80 V
+     - 1.256
+     - 1.226
+     - 1.155
+     - 1.164
+     - 1.247
+
+Every block works at every crossing and every row is met, so no crossing was added to the
+sign-off corners. At -17 dBm the low range sits near the regulator's set point at the slow
+crossings and at 1.155 to 1.226 V at the fast ones. The smallest margins are the loop's phase
+margin at ff_0C (57.3 degrees, the 220 pF point at 2 uA of feed) and the hysteresis at
+ff_70C_0v6 (0.135 V).
