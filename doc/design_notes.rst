@@ -197,6 +197,18 @@ Double EN edge in the threshold bench
    60 mV, and EN crossed back through half its supply for a few nanoseconds in 12 of 30 samples at
    tt. The bench now carries the 10 pF storage capacitor that every transistor bench uses.
 
+EN chatter at ff_70C over mismatch
+   In the first CI run with 30 samples at every corner, one ff_70C sample gave two EN pulses at
+   the rising trip. The first inverter's output crawls through mid-rail at 2 mV/us, and the
+   unstarved inverter after it drew about 1.5 uA there (1.8 uA measured in its pMOS). Through the
+   bench's 10 kohm that dips VSTORE by 10 mV, the tap by 4 mV, and the comparator turns back, a
+   slow relaxation with a period of about 0.6 us. A real rectifier is a current source, so the dip
+   would only be deeper. Longer devices in that inverter and the switch driver moved the failure
+   to another sample, and a weak latch from enable_bar back to the first inverter broke three
+   ss_0C samples at the falling trip. One NB unit in series with the inverter's nMOS bounds the
+   crowbar, and all 90 samples give one edge each way. EN now rises about 1 us later, which moves
+   the threshold by about 2 mV on the bench's ramp.
+
 Drawn core
 ----------
 

@@ -41,7 +41,11 @@ XM23 unready NB VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.5
 
 * output
 XM24 enable_bar third VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; balanced, so a floating third does not read high
-XM25 enable_bar third VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM25 enable_bar third starve VSS sg13_lv_nmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* The rise of third crawls through mid-rail at 2 mV/us, and an unstarved
+* inverter there draws about 1.5 uA at ff_70C, enough to dip VSTORE through its
+* source and turn the comparator back. One NB unit bounds it.
+XM29 starve NB VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit, crowbar and fall of enable_bar
 XM26 EN enable_bar VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XM27 EN enable_bar VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 * Below about 0.3 V every device leaks less than these caps carry on a
@@ -61,4 +65,5 @@ CW6 third VSS 2f
 CW7 enable_bar VSS 3f
 CW8 EN VSS 6f
 CW9 unready VSS 2f
+CW10 starve VSS 1f
 .ends hakus_det
