@@ -19,10 +19,10 @@ set num_threads=1
 let value = period / 40
 set tmax = "$&value"
 
-* run in slices of 0.4 us until EN has fallen twice, at most 6 us
+* run in slices of 0.4 us until EN has fallen twice, at most 9 us
 set until = 2.4e-6
 stop when time > $until
-tran $tmax 6u 0 $tmax
+tran $tmax 9u 0 $tmax
 let falls = 0
 while falls lt 2
   let high = v(en) gt 0.5 * v(vstore)
@@ -34,7 +34,7 @@ while falls lt 2
   end
   let value = $until + 0.4e-6
   set until = "$&value"
-  if $until gt 6.1e-6
+  if $until gt 9.1e-6
     break
   end
   delete all

@@ -5,12 +5,13 @@
 .include bench/match.inc
 .include spice/hakus_top.spice
 
-* A 1 Tohm shunt on every node lets the operating points of the held runs converge at ss_0C
-* without the transient fallback, which can leave the shunt gate partly on. 100 Gohm would
-* pull the divider taps 0.9% low through the resistors' internal nodes.
-.option rshunt=1e12
-
 xtop rfp rfn vstore vout en range vref 0 hakus_top
 vvref vref 0 {vref}
+
+* The detector's tap is preset for the operating point: to t_rise (30 of the divider's 75 units)
+* below 0.98 V, just under the rising threshold at every corner, and to t_fall (35) above. Left
+* free, the tap's loop through EN makes the operating point fail between about 1.0 and 1.2 V at
+* ss_0C, and ngspice's transient fallback leaves the shunt gate partly on.
+.ic v(xtop.xdet.tap)={vhold > 0.98 ? vhold * 35 / 75 : vhold * 30 / 75}
 
 .include bench/rf_search.inc

@@ -43,10 +43,14 @@ Held runs after a failed operating point
    failed and the operating point came from its transient fallback, which left the shunt partly
    on. The secant then bracketed the steady state below 1.0 V, and the free run fell to 0.52 V.
    The same held voltages converged in other runs (3.99 uA at 1.0 V, -17 dBm, low range, ss_0C).
-   A 1 Tohm shunt on every node (``.option rshunt=1e12``) in the RF benches lets gmin stepping
-   converge, and the same point now gives 24.7% (highrange, ss_0C, rectifier extracted). A
-   100 Gohm shunt also converged but pulled the divider taps 0.9% low through the resistors'
-   internal nodes, so the clamp and arrival benches use 1 Tohm as well.
+   The failures sit between about 1.0 and 1.2 V at ss_0C, where the tap's loop through EN has
+   two states for the solver to fall between. The RF benches now preset the detector's tap to
+   t_rise below 0.98 V and to t_fall above, for the operating point only, and 920 held points
+   from 0.30 to 1.32 V at three corners converge with no fallback. The highrange point at ss_0C
+   and -6 dBm gives 24.7% (rectifier extracted). A shunt on every node (``.option rshunt``) also
+   converged but pulled the divider taps 0.5 to 0.9% low through the resistors' internal nodes at
+   100 Gohm, and at 100 Gohm and 1 Tohm it admitted a false state with EN half on. The clamp and
+   arrival benches, whose presets lie outside the window of that state, keep 1 Tohm.
 
 Coarse match grid
    The tuner's 3 x 3 grid steps the tank capacitance by 4%, while the loaded tank's bandwidth is
@@ -206,8 +210,10 @@ EN chatter at ff_70C over mismatch
    would only be deeper. Longer devices in that inverter and the switch driver moved the failure
    to another sample, and a weak latch from enable_bar back to the first inverter broke three
    ss_0C samples at the falling trip. One NB unit in series with the inverter's nMOS bounds the
-   crowbar, and all 90 samples give one edge each way. EN now rises about 1 us later, which moves
-   the threshold by about 2 mV on the bench's ramp.
+   crowbar, and all 90 samples give one edge each way. Two units, for half the added delay, let
+   three ss_0C samples chatter again. EN now rises about 1 us later (1.46 us of rising delay at
+   ss_0C in the burst bench), which moves the threshold by about 2 mV on the bench's ramp, and the
+   burst bench runs up to 9 us so that two bursts fit at ss_0C.
 
 Drawn core
 ----------
