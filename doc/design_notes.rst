@@ -133,10 +133,9 @@ Field arrival outruns the regulator
    The kept fast path senses the rise through a capacitor into an nMOS diode held at an armed
    rest current, subtracts a dead zone of one armed unit, and mirrors the rest into the shunt gate
    with a gain of 20. It is armed only with EN high and VSTORE above about 1.17 V, so cold start
-   and the quiescent current at 1.0 V do not see it. On the clamp bench it brings the peak down to
-   1.337 V at tt, 1.376 V at ss_0C and 1.278 V at ff_70C (``signoff sim signoff/hakus.toml clamp
-   --corner ...``, extracted core, other blocks schematic), and the arrival bench gives 1.332,
-   1.368 and 1.293 V.
+   and the quiescent current at 1.0 V do not see it. In the CI run the clamp bench peaks at
+   1.332 V at tt, 1.369 V at ss_0C and 1.277 V at ff_70C (extracted core, other blocks
+   schematic), and the arrival bench's 10 pF case at 1.327, 1.360 and 1.292 V.
 
    The wake-up is bounded by the diode's law, not by the capacitor: a rise must lift the rate
    node by n vt ln(i/irest) before the copy reaches the microamps that the shunt gate needs
@@ -213,7 +212,10 @@ EN chatter at ff_70C over mismatch
    crowbar, and all 90 samples give one edge each way. Two units, for half the added delay, let
    three ss_0C samples chatter again. EN now rises about 1 us later (1.46 us of rising delay at
    ss_0C in the burst bench), which moves the threshold by about 2 mV on the bench's ramp, and the
-   burst bench runs up to 9 us so that two bursts fit at ss_0C.
+   burst bench runs up to 9 us so that two bursts fit at ss_0C. The price shows on the arrival
+   bench's 220 pF case from 0.95 V, where the fast path waits for EN: 1.477 V at ss_0C and 1.398 V
+   at tt in the CI run, against 1.298 and 1.239 V before. Arming the fast path from a bias-ready
+   flag instead of EN is the next candidate.
 
 Drawn core
 ----------

@@ -23,7 +23,7 @@ Plan review
      - High
      - Miller capacitor from the storage node to the shunt gate; divider taps compensated in the resistor ratio.
      - ``loop`` bench, ``regulator_phase_margin`` at four points and three corners; step ringing printed.
-     - Met: 56 to 90 degrees at all twelve points (schematic).
+     - Met: 64.8 to 90.3 degrees at all twelve points with the fast path (schematic).
    * - R2
      - The OTA output tops out near 0.75 V at ss_0C, so a shunt sized at 1 V of drive cannot sink the surplus.
      - High
@@ -35,7 +35,7 @@ Plan review
      - High
      - Clamp bench presets only the storage node and switches RF on at t = 0; regulator fast path without bias.
      - ``clamp`` bench; the arrival bench is not built yet (pending).
-     - Not met: 1.48 to 1.64 V; pending.
+     - Open: 1.277 to 1.369 V with the fast path (R12, R16); pending.
    * - R4
      - Detector needs about 0.95 V of headroom at ss_0C, so EN falls early and hysteresis shrinks.
      - High
@@ -53,7 +53,7 @@ Plan review
      - Medium
      - Each middle-rail bypass takes the device type whose gate sees a full rail against its terminals.
      - ``lowrange`` at ss_0C, and the block bench ``dev_rect`` for both ranges.
-     - Not met: low range 1.372 V against high range 1.408 V at ss_0C, -17 dBm (rectifier alone); pending.
+     - Open as R14: the bypasses give the low range more VSTORE at -20 dBm at every corner, but no efficiency edge for the high range at -3 dBm; pending.
    * - R7
      - RF benches sit inside the enable hysteresis band, so a load on VOUT would release bursts mid-window.
      - Medium
@@ -141,7 +141,7 @@ Review after the first whole macro
      - Function rows at -17 dBm. VOUT carries 1 pF and 71 kohm, at least 1.5 times the extracted core's
        harvest at 0.86 V at every corner. The bench runs in 0.4 us slices until EN has fallen twice.
      - ``burst`` bench, ``function_typical`` and ``function``.
-     - @R11@
+     - Met: two bursts at every corner, VSTORE never below 0.668 V (ss_0C), extracted core.
    * - R12
      - A 0 dBm field rising in 1 us lifts 10 pF from 1.20 V to 1.48 to 1.64 V, because the OTA
        slews the shunt gate at 20 mV/us and the charging hold cancels the Miller coupling.
@@ -149,14 +149,14 @@ Review after the first whole macro
      - Fast path in the regulator driven by the storage node's own rise, reviewed before it was
        built (F1 to F6 below). Clamp bench with a 1 us envelope in both ranges.
      - ``clamp`` (locked row and own ``clamp_low_range``), ``arrival``, ``loop``, ``iq``.
-     - Open: met at ff_70C (1.278 V), 1.337 V at tt and 1.376 V at ss_0C on the extracted core. Listed in ``signoff/pending``.
+     - Open: met at ff_70C (1.277 V), 1.332 V at tt and 1.369 V at ss_0C on the extracted core. Listed in ``signoff/pending``.
    * - R13
      - The threshold rows drew their 30 mismatch samples at tt alone.
      - Medium
      - 30 samples at each corner. The ramp crosses only the windows around the trips at 2 mV/us,
        and the threshold script refuses a trip outside them.
      - ``threshold`` bench, ``enable_threshold_rising`` and ``enable_hysteresis``.
-     - @R13@
+     - Met: rising trip 0.964 to 1.009 V and hysteresis at least 0.133 V over 90 samples (schematic). One ff_70C sample first chattered; the detector was mended (design notes).
    * - R14
      - At ss_0C and -17 dBm the low range gave less than the high range (1.372 against 1.408 V).
      - Medium
@@ -169,20 +169,20 @@ Review after the first whole macro
      - Estimated wire loads in every block not drawn. The rectifier core is drawn and its
        extracted netlist replaces the schematic in every whole-macro row.
      - Every row; ``highrange`` on the extracted core.
-     - @R15@
+     - Met: every high-range point at least 16.03% on the extracted core, 4 points above the limit.
    * - R16
      - A fast path that wakes only above the set point has 45 to 55 ns to move 0.4 to 0.6 pC.
      - High
      - The fast path senses the rate of rise of the storage node, with gain, a dead zone and a
        release (see the fast-path review).
      - ``clamp``, ``arrival``, ``loop``, ``iq``.
-     - Open: the arrival bench peaks at 1.292 V (ff_70C), 1.327 V (tt) and 1.360 V (ss_0C), against 1.48 to 1.64 V before. Six further variants are in the design notes.
+     - Open: the arrival bench's 10 pF case peaks at 1.292 V (ff_70C), 1.327 V (tt) and 1.360 V (ss_0C), against 1.48 to 1.64 V before, and its 220 pF case at up to 1.477 V (ss_0C) since the path waits for EN. Six further variants are in the design notes.
    * - R17
      - The CI budget counted only the new threshold samples.
      - Medium
      - Threshold windows, range comparison moved to ``make pce-sweep``, burst run in slices.
      - ``doc/run_times.rst``; CI prints its wall time.
-     - @R17@
+     - Met: the CI run took 1189 s on 8 cores against 1800 s.
    * - R18
      - The model's agreement row cannot see a factor of two in the model's current.
      - Medium
@@ -215,7 +215,7 @@ the charging hold cut while EN is high. The runs used ideal current feeds and no
      - Fast path held off until the bias runs and the storage node is high; a dead zone that
        does not need the bias.
      - ``arrival`` bench, cold start of an empty 220 pF at 6 uA (own row ``arrival_cold_start``).
-     - Fixed: the path is armed only with EN high and VSTORE above about 1.17 V. EN asserts after 39.7 to 44.1 us (schematic).
+     - Fixed: the path is armed only with EN high and VSTORE above about 1.17 V. EN asserts after 40.6 to 44.4 us (schematic).
    * - F2
      - The sense node rests at 0 V, so the path wakes only after the storage node has risen
        0.25 V: 1.467 V (tt) and 1.571 V (ss_0C) on the 10 pF arrival case.
@@ -229,14 +229,14 @@ the charging hold cut while EN is high. The runs used ideal current feeds and no
      - High
      - Long devices in the mirror and the subtraction of F2.
      - ``iq`` at tt, held storage node at ff_70C.
-     - Fixed: mirror copies at l = 0.3 um against a dead zone of a whole armed unit. The quiescent current is @IQ@ nA at tt, and at ff_70C the arrival case regulates at 1.266 V with 130 uA fed.
+     - Fixed: mirror copies at l = 0.3 um against a dead zone of a whole armed unit. The quiescent current is 231 nA at tt, and at ff_70C the arrival case regulates at 1.266 V with 130 uA fed.
    * - F4
      - With no falling-side path the shunt stays clamped below the set point after a field
        returns (1.08 to 1.09 V with 130 uA fed).
      - Medium
      - A release that bleeds the gate back to the OTA's level.
      - ``arrival`` bench, notch and return.
-     - Fixed in part: the field-return case ends at 1.206 to 1.222 V (own row ``arrival_field_return``, at least 1.20 V). After the 220 pF case VSTORE still sits at 1.16 to 1.20 V 9 us later, since the OTA moves the gate against Cmil at only 10 to 20 mV/us. A hard release tried in its place oscillated (design notes).
+     - Fixed in part: the field-return case ends at 1.237 to 1.284 V (own row ``arrival_field_return``, at least 1.20 V). After the 220 pF case VSTORE still sits at 1.16 to 1.20 V 9 us later, since the OTA moves the gate against Cmil at only 10 to 20 mV/us. A hard release tried in its place oscillated (design notes).
    * - F5
      - The sense node sits at 1 uV at the operating point, so ``.ac`` cannot see the fast path.
      - Medium

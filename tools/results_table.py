@@ -40,6 +40,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("values", help="values.csv of a signoff run")
     parser.add_argument("--limits", nargs="+", required=True, help="toml files holding the [[spec]] rows")
+    parser.add_argument("--extracted", nargs="*", default=[],
+                        help="benches whose rectifier is the extracted core, marked ext+sch")
     args = parser.parse_args()
 
     rows = load_rows(args.limits)
@@ -64,6 +66,8 @@ def main():
                 continue
             values = [value for value, _ in entries]
             netlists = sorted({MARK.get(netlist, netlist) for _, netlist in entries})
+            if row["figure"].split(".")[0] in args.extracted:
+                netlists = ["ext+sch" if netlist == "sch" else netlist for netlist in netlists]
             cell = f"{worst(row, values):.4g}"
             if len(values) > 1:
                 cell += f" ({min(values):.4g} to {max(values):.4g})"
