@@ -42,7 +42,8 @@ the extracted core (``build/gds/hakus_rect.gds``), every other block the schemat
 
 Each figure below is the worst over the row's points, from
 ``signoff sim tools/crossings.toml BENCH --corner CROSSING`` (``make crossings`` runs them all),
-run on 2026-12-25 at the regulator with its fast path.
+run on 2026-12-25 on the design of the CI run in the README (regulator with its fast path,
+detector with its starved second inverter, RF benches with the tap preset).
 
 .. list-table::
    :header-rows: 1
@@ -57,17 +58,17 @@ run on 2026-12-25 at the regulator with its fast path.
    * - ``crossing_threshold`` (threshold, rising trip)
      - 0.92 to 1.08 V
      - 0.988
-     - 0.988
-     - 0.976
-     - 0.977
-     - 0.991
+     - 0.982
+     - 0.980
+     - 0.981
+     - 0.994
    * - ``crossing_hysteresis`` (threshold)
      - at least 0.12 V
      - 0.143
-     - 0.140
+     - 0.131
      - 0.135
-     - 0.137
-     - 0.144
+     - 0.138
+     - 0.147
    * - ``crossing_phase_margin`` (loop, four points)
      - at least 45 deg
      - 69.0
@@ -84,21 +85,21 @@ run on 2026-12-25 at the regulator with its fast path.
      - 19.3
    * - ``crossing_switch_off`` (startup)
      - at most 50 mV
-     - 4.89
+     - 4.88
      - 8.39
      - 5.10
      - 8.60
-     - 5.57
+     - 5.56
    * - ``crossing_low_range`` (lowrange, -17 dBm into 1 Mohm)
      - at least 0.80 V
      - 1.256
-     - 1.226
+     - 1.227
      - 1.155
      - 1.164
-     - 1.247
+     - 1.246
 
 Every block works at every crossing and every row is met, so no crossing was added to the
 sign-off corners. At -17 dBm the low range sits near the regulator's set point at the slow
-crossings and at 1.155 to 1.226 V at the fast ones. The smallest margins are the loop's phase
+crossings and at 1.155 to 1.227 V at the fast ones. The smallest margins are the loop's phase
 margin at ff_0C (57.3 degrees, the 220 pF point at 2 uA of feed) and the hysteresis at
-ff_70C_0v6 (0.135 V).
+ff_0C (0.131 V).
