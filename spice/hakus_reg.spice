@@ -69,10 +69,11 @@ XM36 hoten alarm hotsrc VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u
 XM37 hotsrc weak VSS VSS sg13_lv_nmos w=6u l=1u as=1.74p ad=1.74p ps=12.58u pd=12.58u ; 48 pull-down units
 
 * fast path
-* The sense capacitor is large against the diodes, so the rate node follows a
-* rise at once and the diode current grows from its rest within 30 mV. The copy
-* carries half the rest against a dead zone of the whole rest, so only a rise
-* of about 25 mV/us or more reaches the pmos mirror.
+* The copy carries about half the rest against a dead zone of the whole rest,
+* so the capacitor must inject about the rest current (20 to 140 mV/us over the
+* corners) before the pmos mirror conducts. The diode's current grows only
+* exponentially with the rate node, so the path wakes after VSTORE has risen
+* 50 to 100 mV at ss_0C. Cold start is kept out by the arming, not the dead zone.
 XC3 VSTORE rate cap_cmim w=45u l=45u ; 3 pF
 XM40 rate hot VSTORE VSTORE sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u ; rest, one armed unit
 XM41 rate rate VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; sense diode, two halves
