@@ -8,7 +8,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 GDS := build/gds/hakus_rect.gds
 
-.PHONY: all bench $(addprefix bench-,$(BENCHES)) crossings div tune pce-sweep plots test signoff \
+.PHONY: all bench $(addprefix bench-,$(BENCHES)) crossings div tune tune-extracted pce-sweep plots test signoff \
 	layout extract model coldstart datasheet clean
 
 all: bench
@@ -27,6 +27,9 @@ div:
 
 tune:
 	$(PYTHON) tools/tune_match.py
+
+tune-extracted: extract
+	$(PYTHON) tools/tune_match.py --extracted build/extracted/hakus_rect.spice
 
 RECTIFIER ?= build/extracted/hakus_rect.spice
 

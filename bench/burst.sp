@@ -1,6 +1,6 @@
 bursts of the whole macro from a weak field
-* rvout draws 1.5 times the harvest at the falling threshold at every corner: 7.92,
-* 5.75 and 6.58 uA at tt, ss_0C and ff_70C at 0.86 V (make pce-sweep, extracted core)
+* rvout draws at least 1.5 times the harvest at the falling threshold at every corner: 12.1 uA
+* at 0.86 V against 6.80, 5.43 and 6.99 uA at tt, ss_0C and ff_70C (make pce-sweep, extracted core)
 .param pin_dbm=-17 rvout=71k
 .include bench/match.inc
 .include spice/hakus_top.spice

@@ -27,10 +27,44 @@ Low range barely above the high range
    the middle-rail bypasses' weak drive is not the cause. Capacitors on the stack midpoints that
    narrow the gap help the low range at -20 dBm and cost the high range its lead at -3 dBm by the
    same mechanism, so both own rows cannot be met at a detuned corner by the gap alone. The
-   bypassed devices are now twice as wide as the kept ones and the bypasses three times, which
+   bypassed devices were made twice as wide as the kept ones and the bypasses three times, which
    gave the high range at least 2 points of margin at -3 dBm and the lead at -3 dBm at tt and
    ss_0C. Still missing: the low range's lead at -20 dBm at ss_0C (0.864 against 0.930 V) and the
    high range's lead at -3 dBm at ff_70C (18.13 against 18.29%), both from make pce-sweep.
+
+High range behind the low range at -3 dBm
+   On the first extracted core the high range gave 0.12 to 0.15 points less PCE than the low
+   range at -3 dBm into 10 kohm at every corner (17.84 against 17.97% at tt, make pce-sweep).
+   At -3 dBm the rectifier is fed by a current-limited tank, about 95 uA whatever VSTORE, and at
+   0.95 V the reverse voltage that the stacks block is too small to matter. Under an ideal 1.0 V
+   differential drive at tt both ranges converted 53.8 to 53.9% of their input power, the low
+   range giving 71.5 uA and the high range 62.1 uA. The stacks neither cost nor gain efficiency
+   there, and behind the match the comparison is set by how each range loads the tank.
+   Attempts, each on copies of the extracted netlist with the devices resized and Cm rescanned by
+   the tuning rule (largest output current at -17 dBm, low range, held at 1.0 V, tt), compared by
+   the held current at -3 dBm near the 10 kohm point and at -20 dBm near the 1 Mohm point. These
+   runs used the rectifier alone behind the match with VSTORE held, in scratch decks written like
+   bench/current_sweep.sp and not kept:
+
+   1. Bypassed devices twice and the bypasses three times the kept device (the drawn core above):
+      high range behind by 0.35 to 0.44 uA at -3 dBm at every corner.
+   2. Bypassed devices 3, 4 and 6 times the kept one, bypasses unchanged, Cm retuned each time:
+      at 4 times the high range led at -3 dBm at tt and ss_0C but trailed at ff_70C (-0.05 uA),
+      at 6 times it led at every corner, and in both cases the low range lost its lead at
+      -20 dBm at ss_0C (-0.22 and -0.06 uA). The wider device adds input capacitance in both
+      ranges, and the retuned tank then favours the range with less at ss_0C.
+   3. Bypassed devices 8 times the kept one and the bypasses halved (1.5 times): on the redrawn
+      core the high range led at -3 dBm by 0.35 to 1.26 uA and the low range at -20 dBm by 0.11
+      to 0.86 uA at every corner. The stacked device now adds only an eighth to the high
+      range's resistance, and the smaller bypass still shorts a device that a weak signal leaves
+      barely on, while its smaller off capacitance no longer loads the midpoints in the high
+      range.
+
+   The third is drawn. Cm fell from 7.7 to 6.07 um side (make tune-extracted), and on the new
+   extracted core make pce-sweep gives the low range 1.033, 1.006 and 0.910 V at -20 dBm into
+   1 Mohm against 1.004, 0.782 and 0.821 V, and the high range 18.68, 17.15 and 19.79% at -3 dBm
+   into 10 kohm against 18.40, 16.74 and 19.66%, at tt, ss_0C and ff_70C. The low range's output
+   at -17 dBm, low range, held at 1.0 V, tt fell from 7.6 to 6.6 uA.
 
 Sign of the held current
    The rectifier's block bench first read the output current with the wrong sign in its held
@@ -232,7 +266,15 @@ Cm of the drawn core
    gave 0.30 V at ss_0C in the rect bench. Cm was scanned on the extracted core at -20 dBm, low
    range (``signoff sim signoff/hakus_rect.toml rect --at pin_dbm=-20``): 7.4, 7.7 and 8.0 um gave
    0.97, 1.15 and 1.09 V at tt, 1.20, 1.05 and 0.45 V at ss_0C, and 0.65, 0.90 and 1.04 V at
-   ff_70C. The peak at tt, 7.7 um, is used. ``make tune`` still tunes on the schematic.
+   ff_70C. The peak at tt, 7.7 um, was used. Cm now comes from ``make tune-extracted``, which
+   scans it on the extracted core by the tuning rule of the schematic (-17 dBm, low range, held at
+   1.0 V, tt). Its peak is flat within 0.1% between 6.07 and 6.16 um, and a second scan after
+   drawing 6.07 um picked 6.16 um, so 6.07 um is kept.
+
+Well ties too short for tall devices
+   With the stacked pMOS 32 um wide in one finger, LU.a found P+ in the n-well more than 20 um
+   from a well tie, since the ties were 3 um long at the terminal end. Each row's well ties are
+   now as long as its tallest device.
 
 Floating capacitor plates in LVS
    Two coupling capacitors and the middle-rail capacitor came out floating. A Metal4 riser was

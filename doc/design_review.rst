@@ -53,7 +53,7 @@ Plan review
      - Medium
      - Each middle-rail bypass takes the device type whose gate sees a full rail against its terminals.
      - ``lowrange`` at ss_0C, and the block bench ``dev_rect`` for both ranges.
-     - Open as R14: the bypasses give the low range more VSTORE at -20 dBm at every corner, but no efficiency edge for the high range at -3 dBm; pending.
+     - Met with R14: the low range leads at -20 dBm and the high range at -3 dBm at every corner on the extracted core (``make pce-sweep``).
    * - R7
      - RF benches sit inside the enable hysteresis band, so a load on VOUT would release bursts mid-window.
      - Medium
@@ -160,9 +160,9 @@ Review after the first whole macro
    * - R14
      - At ss_0C and -17 dBm the low range gave less than the high range (1.372 against 1.408 V).
      - Medium
-     - The tank's resonance moves with corner and range. The bypassed devices and the bypasses were widened, L and Cm retuned, and Cm rescanned on the extracted core.
+     - The tank's resonance moves with corner and range, and at -3 dBm both ranges convert equally well, so the ranges' loading of the tank decides. The bypassed devices are 8 times the kept ones, the bypasses 1.5 times, and Cm is rescanned on the extracted core (``make tune-extracted``).
      - ``make pce-sweep CORNER=...`` for both ranges at every corner, recorded in ``runs/``.
-     - Open: on the extracted core the low range gives more VSTORE at -20 dBm at every corner, but the high range gives 0.12 to 0.15 points less PCE than the low range at -3 dBm. Listed in ``signoff/pending``.
+     - Met on the extracted core at every corner: at -20 dBm into 1 Mohm the low range gives 1.033, 1.006 and 0.910 V against 1.004, 0.782 and 0.821 V, and at -3 dBm into 10 kohm the high range 18.68, 17.15 and 19.79% against 18.40, 16.74 and 19.66% (tt, ss_0C, ff_70C).
    * - R15
      - No wire loads on the schematics, and 0.61 points of margin on the high range at -3 dBm.
      - Medium

@@ -4,29 +4,29 @@ import klayout.db as db
 # devices: type, w, l (um), drain, gate, source, as in spice/hakus_rect.spice
 DEVICES = {
     "MN1PA": ("nmos", 2.0, 0.13, "a1p", "a1n", "n1p"),
-    "MN1PB": ("nmos", 4.0, 0.13, "n1p", "a1n", "VSS"),
+    "MN1PB": ("nmos", 16.0, 0.13, "n1p", "a1n", "VSS"),
     "MP1PA": ("pmos", 4.0, 0.13, "p1p", "a1n", "a1p"),
-    "MP1PB": ("pmos", 8.0, 0.13, "v1", "a1n", "p1p"),
+    "MP1PB": ("pmos", 32.0, 0.13, "v1", "a1n", "p1p"),
     "MN1NA": ("nmos", 2.0, 0.13, "a1n", "a1p", "n1n"),
-    "MN1NB": ("nmos", 4.0, 0.13, "n1n", "a1p", "VSS"),
+    "MN1NB": ("nmos", 16.0, 0.13, "n1n", "a1p", "VSS"),
     "MP1NA": ("pmos", 4.0, 0.13, "p1n", "a1p", "a1n"),
-    "MP1NB": ("pmos", 8.0, 0.13, "v1", "a1p", "p1n"),
+    "MP1NB": ("pmos", 32.0, 0.13, "v1", "a1p", "p1n"),
     "MN2PA": ("nmos", 2.0, 0.13, "a2p", "a2n", "n2p"),
-    "MN2PB": ("nmos", 4.0, 0.13, "n2p", "a2n", "v1"),
+    "MN2PB": ("nmos", 16.0, 0.13, "n2p", "a2n", "v1"),
     "MP2PA": ("pmos", 4.0, 0.13, "p2p", "a2n", "a2p"),
-    "MP2PB": ("pmos", 8.0, 0.13, "VSTORE", "a2n", "p2p"),
+    "MP2PB": ("pmos", 32.0, 0.13, "VSTORE", "a2n", "p2p"),
     "MN2NA": ("nmos", 2.0, 0.13, "a2n", "a2p", "n2n"),
-    "MN2NB": ("nmos", 4.0, 0.13, "n2n", "a2p", "v1"),
+    "MN2NB": ("nmos", 16.0, 0.13, "n2n", "a2p", "v1"),
     "MP2NA": ("pmos", 4.0, 0.13, "p2n", "a2p", "a2n"),
-    "MP2NB": ("pmos", 8.0, 0.13, "VSTORE", "a2p", "p2n"),
-    "BN1P": ("nmos", 6.0, 0.13, "n1p", "rangeb", "VSS"),
-    "BN1N": ("nmos", 6.0, 0.13, "n1n", "rangeb", "VSS"),
-    "BP2P": ("pmos", 12.0, 0.13, "p2p", "rangeh", "VSTORE"),
-    "BP2N": ("pmos", 12.0, 0.13, "p2n", "rangeh", "VSTORE"),
-    "BP1P": ("pmos", 12.0, 0.13, "v1", "rangeh", "p1p"),
-    "BP1N": ("pmos", 12.0, 0.13, "v1", "rangeh", "p1n"),
-    "BN2P": ("nmos", 6.0, 0.13, "n2p", "rangeb", "v1"),
-    "BN2N": ("nmos", 6.0, 0.13, "n2n", "rangeb", "v1"),
+    "MP2NB": ("pmos", 32.0, 0.13, "VSTORE", "a2p", "p2n"),
+    "BN1P": ("nmos", 3.0, 0.13, "n1p", "rangeb", "VSS"),
+    "BN1N": ("nmos", 3.0, 0.13, "n1n", "rangeb", "VSS"),
+    "BP2P": ("pmos", 6.0, 0.13, "p2p", "rangeh", "VSTORE"),
+    "BP2N": ("pmos", 6.0, 0.13, "p2n", "rangeh", "VSTORE"),
+    "BP1P": ("pmos", 6.0, 0.13, "v1", "rangeh", "p1p"),
+    "BP1N": ("pmos", 6.0, 0.13, "v1", "rangeh", "p1n"),
+    "BN2P": ("nmos", 3.0, 0.13, "n2p", "rangeb", "v1"),
+    "BN2N": ("nmos", 3.0, 0.13, "n2n", "rangeb", "v1"),
     "MRI1": ("nmos", 0.5, 0.5, "rangeb", "RANGE", "VSS"),
     "MRI2": ("pmos", 1.0, 0.5, "rangeb", "RANGE", "VSTORE"),
     "MRI3": ("nmos", 0.5, 0.5, "rangeh", "rangeb", "VSS"),
@@ -40,7 +40,7 @@ CAPS = {
     "C1N": ("RFN", "a1n", 26.0),
     "C2P": ("RFP", "a2p", 26.0),
     "C2N": ("RFN", "a2n", 26.0),
-    "CM": ("RFP", "RFN", 7.7),
+    "CM": ("RFP", "RFN", 6.07),
     "CV1": ("v1", "VSS", 20.0),
 }
 
@@ -159,7 +159,9 @@ def build_row(centre, half, kind, origin_y):
     """Place a row symmetric about x = 0: centre items side by side, the P half leftwards, the N half mirrored."""
     flip_y = kind == "pmos"
     placed, mirrored = [], []
-    items = [Device(name) if not name.startswith("tap:") else Tap(name[4:], 3.0) for name in centre]
+    # well ties as tall as the row's tallest device, for LU.a
+    tap_height = max(DEVICES[name][1] for name in centre + half if name in DEVICES)
+    items = [Device(name) if not name.startswith("tap:") else Tap(name[4:], tap_height) for name in centre]
     width = sum(item.extent.width() for item in items) + DEVICE_GAP * (len(items) - 1)
     cursor = -width / 2
     for item in items:
@@ -174,7 +176,7 @@ def build_row(centre, half, kind, origin_y):
             cursor -= WELL_GAP
             continue
         if name.startswith("tap:"):
-            item, twin = Tap(name[4:], 3.0), Tap(name[4:], 3.0)
+            item, twin = Tap(name[4:], tap_height), Tap(name[4:], tap_height)
         else:
             item, twin = Device(name), Device(name[:-2] + "N" + name[-1] if name[-2] == "P" else name[:-1] + "N")
         offset = cursor - item.extent.right

@@ -7,9 +7,14 @@ current into a storage node held near its working voltage, and a finer scan
 of Cm at the chosen L follows. The result is
 written to bench/match.inc and to the marked Cm line of spice/hakus_rect.spice.
 
-Usage: python3 tools/tune_match.py
+With --extracted, only Cm is scanned, at the inductance in bench/match.inc, on the extracted core
+(its Cm instance resized in a copy), and the chosen side goes to the schematic and to the layout
+script. Run make extract again afterwards.
+
+Usage: python3 tools/tune_match.py [--extracted build/extracted/hakus_rect.spice]
 """
 
+import argparse
 import math
 import os
 import re
@@ -22,6 +27,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RECT = os.path.join(ROOT, "spice", "hakus_rect.spice")
 MATCH = os.path.join(ROOT, "bench", "match.inc")
+LAYOUT = os.path.join(ROOT, "layout", "hakus_rect.py")
 
 FREQ = 915e6
 OMEGA = 2 * math.pi * FREQ
@@ -32,6 +38,8 @@ PIN_DBM = -17.0
 VSTORE_HOLD = 1.0
 CMIM_F_PER_UM2 = 1.5e-15
 CM_MIN_UM = 2.0
+EXTRACTED_CM = re.compile(r"^(X\S+ RFP RFN cap_cmim) (?:w=\S+ l=\S+|l=\S+ w=\S+)(.*)$", re.M)
+LAYOUT_CM = re.compile(r'("CM": \("RFP", "RFN", )[\d.]+(\),)')
 CM_LINE = re.compile(r"^(XCM\s+RFP\s+RFN\s+cap_cmim\s+)w=\S+\s+l=\S+(.*; cm, set by make tune.*)$", re.M)
 
 
@@ -198,7 +206,66 @@ def first_estimate(header, init, bare, workdir):
     return reactance / OMEGA, 1 / (OMEGA * reactance) - cin, cin
 
 
+def scan_extracted(path):
+    """Cm in 1% steps of tank capacitance on the extracted core, at the inductance of the match."""
+    header, init = kit_header()
+    with open(path) as handle:
+        text = handle.read()
+    found = EXTRACTED_CM.search(text)
+    if not found or len(EXTRACTED_CM.findall(text)) != 1:
+        sys.exit(f"tune_match: no single cap_cmim from RFP to RFN in {path}")
+    with open(MATCH) as handle:
+        inductance = float(re.search(r"^\.param lmatch=(\S+)$", handle.read(), re.M).group(1))
+    with open(RECT) as handle:
+        side = float(CM_LINE.search(handle.read()).group(0).split("w=")[1].split("u")[0])
+    tank = 1 / (OMEGA ** 2 * inductance)
+    workdir = tempfile.mkdtemp(prefix="tune_match_")
+    sides, currents = [], []
+    try:
+        def evaluate(cm_side):
+            resized = EXTRACTED_CM.sub(lambda m: f"{m.group(1)} w={cm_side:g}u l={cm_side:g}u{m.group(2)}", text)
+            name = f"extracted{cm_side:g}".replace(".", "_")
+            return run_deck(workdir, name, current_deck(header, resized, inductance), init)["iout"]
+
+        # coarse steps of 4% of the tank's capacitance, then 1% steps around the best
+        centre = side * side * CMIM_F_PER_UM2
+        for steps, unit in ((range(-8, 5), 0.04), (range(-3, 4), 0.01)):
+            scan = sorted({cm_side_um(centre + step * unit * tank) for step in steps} - set(sides))
+            with ThreadPoolExecutor(max_workers=4) as pool:
+                found = list(pool.map(evaluate, scan))
+            for cm_side, iout in zip(scan, found):
+                print(f"extracted: L {inductance * 1e9:6.1f} nH, Cm {cm_side:5.2f} um side, iout {iout * 1e6:6.3f} uA")
+            sides += scan
+            currents += found
+            order = sorted(range(len(sides)), key=lambda index: sides[index])
+            sides, currents = [sides[index] for index in order], [currents[index] for index in order]
+            centre = sides[max(range(len(sides)), key=lambda index: currents[index])] ** 2 * CMIM_F_PER_UM2
+    finally:
+        shutil.rmtree(workdir, ignore_errors=True)
+    best = max(range(len(sides)), key=lambda index: currents[index])
+    if best in (0, len(sides) - 1):
+        sys.exit("tune_match: the best Cm lies at the end of the scan; widen it")
+    with open(RECT) as handle:
+        rect_text = handle.read()
+    with open(RECT, "w") as handle:
+        handle.write(rect_with_cm(rect_text, sides[best]))
+    with open(LAYOUT) as handle:
+        layout_text = handle.read()
+    layout_text, count = LAYOUT_CM.subn(lambda m: f"{m.group(1)}{sides[best]:g}{m.group(2)}", layout_text)
+    if count != 1:
+        sys.exit("tune_match: the CM entry was not found exactly once in layout/hakus_rect.py")
+    with open(LAYOUT, "w") as handle:
+        handle.write(layout_text)
+    print(f"chosen on the extracted core: Cm w=l={sides[best]:g}u, iout {currents[best] * 1e6:.3f} uA at {VSTORE_HOLD} V")
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--extracted", help="extracted core, such as build/extracted/hakus_rect.spice")
+    args = parser.parse_args()
+    if args.extracted:
+        scan_extracted(args.extracted)
+        return
     header, init = kit_header()
     with open(RECT) as handle:
         rect_text = handle.read()

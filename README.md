@@ -111,11 +111,11 @@ high range's locked loads of 40, 20 and 10 kohm), and their output current at -1
 held, from `make pce-sweep CORNER=tt` with the extracted rectifier core and the other blocks as
 schematics (`runs/pce_sweep_tt.csv`; `runs/pce_sweep_ss_0C.csv` and `runs/pce_sweep_ff_70C.csv`
 hold the other corners). Each load point is where the held output current meets the load
-resistor. From -17 to -9 dBm the regulator holds VSTORE near 1.25 V. At -20 dBm into 1 Mohm the
-low range gives more than the high range at every corner (1.119 against 1.114 V at tt). At -3 dBm
-into 10 kohm the high range gives 0.12 to 0.15 points less than the low range at every corner
-(17.84 against 17.97% at tt), which stays open in `signoff/pending`. The low range delivers
-22.95 uA at 1.0 V and 24.55 uA at 0.5 V from -12 dBm at tt (20.39 and 21.38 uA at ss_0C), above
+resistor. From -17 to -9 dBm the regulator holds VSTORE near 1.25 V. Each range leads where it
+is meant to at every corner. At -20 dBm into 1 Mohm the low range gives 1.033, 1.006 and 0.910 V
+against 1.004, 0.782 and 0.821 V, and at -3 dBm into 10 kohm the high range gives 18.68, 17.15
+and 19.79% against 18.40, 16.74 and 19.66%, at tt, ss_0C and ff_70C. The low range delivers
+21.92 uA at 1.0 V and 22.39 uA at 0.5 V from -12 dBm at tt (19.85 and 19.93 uA at ss_0C), above
 the cold-start budget of 4 and 10 uA.
 
 ![PCE sweep](doc/pce_sweep_tt.png)
@@ -149,6 +149,7 @@ that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing i
 | `make bench` | every bench at tt through `signoff sim` (`CORNER=ss_0C` for another corner) |
 | `make test` | pytest on the PCE, threshold and burst scripts |
 | `make tune` | tunes L and Cm once at tt, low range, -17 dBm, and rewrites `bench/match.inc` |
+| `make tune-extracted` | scans Cm alone on the extracted core by the same rule and writes it to the schematic and the layout script; run `make extract` again afterwards |
 | `make div` | writes `spice/hakus_div.spice` from `tools/gen_div.py` |
 | `make pce-sweep` | both ranges' output current against held VSTORE and efficiency against input power at `CORNER`, to `runs/`, on the extracted core |
 | `make layout` | draws the rectifier core to `build/gds/hakus_rect.gds` and checks LU.b and the wide-line spacing rules |
