@@ -19,18 +19,8 @@ xcstore vstore 0 cap_cmim w=81.5u l=81.5u
 .save v(vstore) v(en)
 .control
 set num_threads=1
-* Steps are held to 20 ns, since longer ones stall at the trips in some mismatch
-* samples. A sample can still stop at a trip for one step size and not another, so
-* a run that ends early is run again with shorter steps.
-foreach step 20n 15n 12n
-  reset
-  tran 100n 230u 0 $step
-  let finish = time[length(time) - 1]
-  if finish gt 229.9e-6
-    break
-  end
-  echo "threshold: stopped at $&finish s with $step steps"
-end
+* steps of at most 15 ns, since longer ones stall at the trips in some mismatch samples
+tran 100n 230u 0 15n
 write threshold.raw v(vstore) v(en)
 .endc
 .end

@@ -339,9 +339,10 @@ Threshold runs that stop at a trip
    trip slowly (threshold, iq, start-up, wake) now holds its steps to 20 ns. The 1 ms start-up run
    takes 2.7 minutes. After the rectifier's stacked devices were widened, sample 16 at ff_70C
    stopped at the falling trip with 20 ns steps and at the rising trip with 10 ns, and ran
-   through with 15 ns, giving the same threshold as the others' spread allows (0.975 V rising,
-   0.135 V of hysteresis). The threshold bench now runs a sample again with 15 ns and then 12 ns
-   steps when it ends before its last point.
+   through with 15 ns (0.975 V rising, 0.135 V of hysteresis). A second run of the same sample
+   after a stop is no cure, because the stop stays in the run's log. The threshold bench now
+   holds its steps to 15 ns, and all 90 samples ran (``signoff sim signoff/hakus.toml threshold
+   --corner C --samples 30`` at each corner).
 
 Timestep too small
    ngspice stopped with 'timestep too small' at ff_70C and in 3 of 30 samples of the detector's
