@@ -18,65 +18,66 @@ with wire loads.
      - Time of all its runs (s)
    * - lowrange
      - 6
-     - 162
-     - 162
-     - 830
+     - 120
+     - 120
+     - 651
    * - highrange
      - 9
-     - 145
-     - 160
-     - 1017
+     - 162
+     - 173
+     - 1127
    * - clamp
      - 6 (both ranges)
-     - 118
-     - 122
-     - 687
+     - 132
+     - 138
+     - 766
    * - burst
      - 3
-     - 479
-     - 588
-     - 1358
+     - 392
+     - 552
+     - 1206
    * - arrival
      - 12
-     - 7
-     - 9
-     - 76
+     - 6
+     - 6
+     - 69
    * - threshold
      - 90 (30 mismatch samples a corner) and 3 nominal
-     - 43
-     - 43
-     - 2029
+     - 32
+     - 53
+     - 2192
    * - iq
      - 1
-     - 114
-     - 114
-     - 114
+     - 99
+     - 99
+     - 99
    * - loop
      - 12
      - 12
      - 14
-     - 144
+     - 130
    * - startup
      - 6
-     - 156
-     - 163
-     - 499
+     - 149
+     - 149
+     - 454
    * - wake
      - 3
-     - 9
-     - 11
-     - 30
+     - 12
+     - 12
+     - 33
    * - rect (hakus_rect.toml)
      - 3
-     - 31
-     - 33
-     - 95
+     - 22
+     - 23
+     - 67
 
-The whole CI run (tests, the drawing, then ``signoff run`` on both configurations) took 1189 s of
-wall time against the aim of 1800 s on 8 cores, ``signoff/hakus.toml`` alone 1112 s. The RF runs
-of the low-range, high-range and clamp benches stay within their 3-minute budget, the longest
-being the low range at tt and -17 dBm (162 s). The burst bench does not: it runs the whole macro
-for up to 9 us of RF until EN has fallen twice, 479 s at tt and 588 s at ss_0C, where the
-detector's rising delay of 1.46 us stretches each burst (design notes), and it stands in
-``signoff/pending``. The start-up and iq runs took 114 to 163 s, against about 10 s in earlier
-runs, after the detector's inverter was starved. The cause was not analysed.
+The whole CI run (tests, the drawing, then ``signoff run`` on both configurations) took 1147 s of
+wall time against the aim of 1800 s on 8 cores, ``signoff/hakus.toml``'s rows alone 1087 s. The RF
+runs of the low-range, high-range and clamp benches stay within their 3-minute budget, the longest
+being the high range at ss_0C (173 s). The burst bench does not: it runs the whole macro for up to
+9 us of RF until EN has fallen twice, 392 s at tt and 552 s at ss_0C, where the detector's rising
+delay of 1.46 us stretches each burst (design notes), and it stands in ``signoff/pending``. The
+threshold runs hold their steps to 15 ns (design notes, threshold runs that stop at a trip), 32 s
+at tt and up to 53 s elsewhere. The start-up and iq runs took 99 to 149 s, against about 10 s in
+earlier runs, after the detector's inverter was starved. The cause was not analysed.
