@@ -1,6 +1,6 @@
 bursts of the whole macro from a weak field
 * rvout draws at least 1.5 times the harvest at the falling threshold at every corner: 12.1 uA
-* at 0.86 V against 6.80, 5.43 and 6.99 uA at tt, ss_0C and ff_70C (make pce-sweep, extracted core)
+* at 0.86 V against 6.88, 5.61 and 7.20 uA at tt, ss_0C and ff_70C (make pce-sweep, extracted core)
 .param pin_dbm=-17 rvout=71k
 .include bench/match.inc
 .include spice/hakus_top.spice

@@ -44,7 +44,8 @@ Each figure below is the worst over the row's points, from
 ``signoff sim tools/crossings.toml BENCH --corner CROSSING`` (``make crossings`` runs them all),
 run on 2026-12-25 on the design of the CI run in the README (regulator with its fast path,
 detector with its starved second inverter, RF benches with the tap preset, rectifier with
-stacked devices 8 times the kept ones, threshold bench held to 15 ns steps).
+stacked devices 8 times the kept ones and 1.26 pF coupling capacitors, threshold bench held to
+15 ns steps).
 
 .. list-table::
    :header-rows: 1
@@ -67,8 +68,8 @@ stacked devices 8 times the kept ones, threshold bench held to 15 ns steps).
      - at least 0.12 V
      - 0.143
      - 0.131
-     - 0.135
-     - 0.137
+     - 0.136
+     - 0.138
      - 0.147
    * - ``crossing_phase_margin`` (loop, four points)
      - at least 45 deg
@@ -86,21 +87,21 @@ stacked devices 8 times the kept ones, threshold bench held to 15 ns steps).
      - 19.3
    * - ``crossing_switch_off`` (startup)
      - at most 50 mV
-     - 4.87
+     - 4.86
      - 8.36
      - 5.10
      - 8.58
-     - 5.55
+     - 5.56
    * - ``crossing_low_range`` (lowrange, -17 dBm into 1 Mohm)
      - at least 0.80 V
      - 1.256
      - 1.250
-     - 1.191
-     - 1.121
+     - 1.200
+     - 1.131
      - 1.250
 
 Every block works at every crossing and every row is met, so no crossing was added to the
 sign-off corners. At -17 dBm the low range sits near the regulator's set point at the slow
-crossings and at 1.121 to 1.250 V at the fast ones. The smallest margins are the loop's phase
+crossings and at 1.131 to 1.250 V at the fast ones. The smallest margins are the loop's phase
 margin at ff_0C (57.3 degrees, the 220 pF point at 2 uA of feed) and the hysteresis at
 ff_0C (0.131 V).

@@ -60,11 +60,13 @@ High range behind the low range at -3 dBm
       barely on, while its smaller off capacitance no longer loads the midpoints in the high
       range.
 
-   The third is drawn. Cm fell from 7.7 to 6.07 um side (make tune-extracted), and on the new
-   extracted core make pce-sweep gives the low range 1.033, 1.006 and 0.910 V at -20 dBm into
-   1 Mohm against 1.004, 0.782 and 0.821 V, and the high range 18.68, 17.15 and 19.79% at -3 dBm
-   into 10 kohm against 18.40, 16.74 and 19.66%, at tt, ss_0C and ff_70C. The low range's output
-   at -17 dBm, low range, held at 1.0 V, tt fell from 7.6 to 6.6 uA.
+   The third is drawn. The wider stacked devices raised each coupling capacitor's inner node to
+   about 0.11 pF on the extracted core (from 0.064 pF), so the coupling capacitors grew from
+   1.0 to 1.26 pF to stay above ten times their node, and Cm fell from 7.7 to 5.89 um side (make
+   tune-extracted). On that core make pce-sweep gives the low range 1.046, 1.037 and 0.937 V at
+   -20 dBm into 1 Mohm against 1.016, 0.793 and 0.866 V, and the high range 18.22, 16.89 and
+   19.18% at -3 dBm into 10 kohm against 17.91, 16.43 and 19.01%, at tt, ss_0C and ff_70C. The
+   low range's output at -17 dBm, held at 1.0 V, tt fell from 7.6 to 6.3 uA.
 
 Sign of the held current
    The rectifier's block bench first read the output current with the wrong sign in its held
@@ -268,8 +270,9 @@ Cm of the drawn core
    0.97, 1.15 and 1.09 V at tt, 1.20, 1.05 and 0.45 V at ss_0C, and 0.65, 0.90 and 1.04 V at
    ff_70C. The peak at tt, 7.7 um, was used. Cm now comes from ``make tune-extracted``, which
    scans it on the extracted core by the tuning rule of the schematic (-17 dBm, low range, held at
-   1.0 V, tt). Its peak is flat within 0.1% between 6.07 and 6.16 um, and a second scan after
-   drawing 6.07 um picked 6.16 um, so 6.07 um is kept.
+   1.0 V, tt). Its peak is flat: with the 1.0 pF coupling capacitors it was within 0.1% between
+   6.07 and 6.16 um, and a second scan after drawing 6.07 um picked 6.16 um. One scan is run after
+   a change to the core, and its pick is drawn.
 
 Well ties too short for tall devices
    With the stacked pMOS 32 um wide in one finger, LU.a found P+ in the n-well more than 20 um

@@ -160,9 +160,9 @@ Review after the first whole macro
    * - R14
      - At ss_0C and -17 dBm the low range gave less than the high range (1.372 against 1.408 V).
      - Medium
-     - The tank's resonance moves with corner and range, and at -3 dBm both ranges convert equally well, so the ranges' loading of the tank decides. The bypassed devices are 8 times the kept ones, the bypasses 1.5 times, and Cm is rescanned on the extracted core (``make tune-extracted``).
+     - The tank's resonance moves with corner and range, and at -3 dBm both ranges convert equally well, so the ranges' loading of the tank decides. The bypassed devices are 8 times the kept ones, the bypasses 1.5 times, the coupling capacitors 1.26 pF, and Cm is rescanned on the extracted core (``make tune-extracted``).
      - ``make pce-sweep CORNER=...`` for both ranges at every corner, recorded in ``runs/``.
-     - Met on the extracted core at every corner: at -20 dBm into 1 Mohm the low range gives 1.033, 1.006 and 0.910 V against 1.004, 0.782 and 0.821 V, and at -3 dBm into 10 kohm the high range 18.68, 17.15 and 19.79% against 18.40, 16.74 and 19.66% (tt, ss_0C, ff_70C).
+     - Met on the extracted core at every corner: at -20 dBm into 1 Mohm the low range gives 1.046, 1.037 and 0.937 V against 1.016, 0.793 and 0.866 V, and at -3 dBm into 10 kohm the high range 18.22, 16.89 and 19.18% against 17.91, 16.43 and 19.01% (tt, ss_0C, ff_70C).
    * - R15
      - No wire loads on the schematics, and 0.61 points of margin on the high range at -3 dBm.
      - Medium

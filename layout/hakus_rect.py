@@ -36,11 +36,11 @@ DEVICES = {
 
 # capacitors: top plate, bottom plate, w = l (um)
 CAPS = {
-    "C1P": ("RFP", "a1p", 26.0),
-    "C1N": ("RFN", "a1n", 26.0),
-    "C2P": ("RFP", "a2p", 26.0),
-    "C2N": ("RFN", "a2n", 26.0),
-    "CM": ("RFP", "RFN", 6.07),
+    "C1P": ("RFP", "a1p", 29.0),
+    "C1N": ("RFN", "a1n", 29.0),
+    "C2P": ("RFP", "a2p", 29.0),
+    "C2N": ("RFN", "a2n", 29.0),
+    "CM": ("RFP", "RFN", 5.89),
     "CV1": ("v1", "VSS", 20.0),
 }
 

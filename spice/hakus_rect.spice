@@ -1,12 +1,12 @@
 .subckt hakus_rect RFP RFN VSTORE RANGE VSS
 * junctions: as=ad=w*0.29u, ps=pd=2*(w+0.29u), single finger
 
-* coupling, 1.0 pF each, over 20 times the node's own load
-XC1P RFP a1p cap_cmim w=26u l=26u
-XC1N RFN a1n cap_cmim w=26u l=26u
-XC2P RFP a2p cap_cmim w=26u l=26u
-XC2N RFN a2n cap_cmim w=26u l=26u
-XCM RFP RFN cap_cmim w=6.07u l=6.07u ; cm, set by make tune on the schematic, then by make tune-extracted on the extracted core
+* coupling, 1.26 pF each, over 10 times the node's own load (about 0.1 pF with the wider stacked devices)
+XC1P RFP a1p cap_cmim w=29u l=29u
+XC1N RFN a1n cap_cmim w=29u l=29u
+XC2P RFP a2p cap_cmim w=29u l=29u
+XC2N RFN a2n cap_cmim w=29u l=29u
+XCM RFP RFN cap_cmim w=5.89u l=5.89u ; cm, set by make tune on the schematic, then by make tune-extracted on the extracted core
 XCV1 v1 VSS cap_cmim w=20u l=20u ; middle rail, 0.6 pF against 2f ripple
 
 * stage 1, VSS to v1

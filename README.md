@@ -112,10 +112,10 @@ held, from `make pce-sweep CORNER=tt` with the extracted rectifier core and the 
 schematics (`runs/pce_sweep_tt.csv`; `runs/pce_sweep_ss_0C.csv` and `runs/pce_sweep_ff_70C.csv`
 hold the other corners). Each load point is where the held output current meets the load
 resistor. From -17 to -9 dBm the regulator holds VSTORE near 1.25 V. Each range leads where it
-is meant to at every corner. At -20 dBm into 1 Mohm the low range gives 1.033, 1.006 and 0.910 V
-against 1.004, 0.782 and 0.821 V, and at -3 dBm into 10 kohm the high range gives 18.68, 17.15
-and 19.79% against 18.40, 16.74 and 19.66%, at tt, ss_0C and ff_70C. The low range delivers
-21.92 uA at 1.0 V and 22.39 uA at 0.5 V from -12 dBm at tt (19.85 and 19.93 uA at ss_0C), above
+is meant to at every corner. At -20 dBm into 1 Mohm the low range gives 1.046, 1.037 and 0.937 V
+against 1.016, 0.793 and 0.866 V, and at -3 dBm into 10 kohm the high range gives 18.22, 16.89
+and 19.18% against 17.91, 16.43 and 19.01%, at tt, ss_0C and ff_70C. The low range delivers
+21.80 uA at 1.0 V and 22.23 uA at 0.5 V from -12 dBm at tt (19.88 and 19.90 uA at ss_0C), above
 the cold-start budget of 4 and 10 uA.
 
 ![PCE sweep](doc/pce_sweep_tt.png)
