@@ -35,7 +35,7 @@ Plan review
      - High
      - Clamp bench presets only the storage node and switches RF on at t = 0; regulator fast path without bias.
      - ``clamp`` bench; the arrival bench is not built yet (pending).
-     - Open: 1.278 to 1.371 V with the fast path (R12, R16); pending.
+     - Open: 1.277 to 1.370 V with the fast path (R12, R16); pending.
    * - R4
      - Detector needs about 0.95 V of headroom at ss_0C, so EN falls early and hysteresis shrinks.
      - High
@@ -149,7 +149,7 @@ Review after the first whole macro
      - Fast path in the regulator driven by the storage node's own rise, reviewed before it was
        built (F1 to F6 below). Clamp bench with a 1 us envelope in both ranges.
      - ``clamp`` (locked row and own ``clamp_low_range``), ``arrival``, ``loop``, ``iq``.
-     - Open: met at ff_70C (1.278 V), 1.334 V at tt and 1.371 V at ss_0C on the extracted core. Listed in ``signoff/pending``.
+     - Open: met at ff_70C (1.277 V), 1.333 V at tt and 1.370 V at ss_0C on the extracted core. Listed in ``signoff/pending``.
    * - R13
      - The threshold rows drew their 30 mismatch samples at tt alone.
      - Medium
@@ -169,7 +169,7 @@ Review after the first whole macro
      - Estimated wire loads in every block not drawn. The rectifier core is drawn and its
        extracted netlist replaces the schematic in every whole-macro row.
      - Every row; ``highrange`` on the extracted core.
-     - Met: every high-range point at least 16.81% on the extracted core, 4.8 points above the limit.
+     - Met: every high-range point at least 16.50% on the extracted core, 4.5 points above the limit.
    * - R16
      - A fast path that wakes only above the set point has 45 to 55 ns to move 0.4 to 0.6 pC.
      - High
@@ -182,7 +182,7 @@ Review after the first whole macro
      - Medium
      - Threshold windows, range comparison moved to ``make pce-sweep``, burst run in slices.
      - ``doc/run_times.rst``; CI prints its wall time.
-     - Met: the CI run took 1147 s on 8 cores against 1800 s.
+     - Met: the CI run took 1291 s on 8 cores against 1800 s.
    * - R18
      - The model's agreement row cannot see a factor of two in the model's current.
      - Medium

@@ -18,66 +18,68 @@ with wire loads.
      - Time of all its runs (s)
    * - lowrange
      - 6
-     - 120
-     - 120
-     - 651
+     - 138
+     - 138
+     - 729
    * - highrange
      - 9
-     - 162
-     - 173
-     - 1127
+     - 180
+     - 180
+     - 1090
    * - clamp
      - 6 (both ranges)
-     - 132
-     - 138
-     - 766
+     - 154
+     - 179
+     - 856
    * - burst
      - 3
-     - 392
-     - 552
-     - 1206
+     - 438
+     - 620
+     - 1391
    * - arrival
      - 12
-     - 6
-     - 6
-     - 69
+     - 7
+     - 10
+     - 78
    * - threshold
      - 90 (30 mismatch samples a corner) and 3 nominal
-     - 32
+     - 34
      - 53
-     - 2192
+     - 2570
    * - iq
      - 1
-     - 99
-     - 99
-     - 99
+     - 121
+     - 121
+     - 121
    * - loop
      - 12
-     - 12
-     - 14
-     - 130
+     - 16
+     - 16
+     - 156
    * - startup
      - 6
-     - 149
-     - 149
-     - 454
+     - 160
+     - 166
+     - 506
    * - wake
      - 3
-     - 12
-     - 12
+     - 9
+     - 13
      - 33
    * - rect (hakus_rect.toml)
      - 3
-     - 22
-     - 23
-     - 67
+     - 34
+     - 34
+     - 92
 
-The whole CI run (tests, the drawing, then ``signoff run`` on both configurations) took 1147 s of
-wall time against the aim of 1800 s on 8 cores, ``signoff/hakus.toml``'s rows alone 1087 s. The RF
+The whole CI run (tests, the drawing, then ``signoff run`` on both configurations) took 1291 s of
+wall time against the aim of 1800 s on 8 cores, ``signoff/hakus.toml``'s rows alone 1207 s. The RF
 runs of the low-range, high-range and clamp benches stay within their 3-minute budget, the longest
-being the high range at ss_0C (173 s). The burst bench does not: it runs the whole macro for up to
-9 us of RF until EN has fallen twice, 392 s at tt and 552 s at ss_0C, where the detector's rising
-delay of 1.46 us stretches each burst (design notes), and it stands in ``signoff/pending``. The
-threshold runs hold their steps to 15 ns (design notes, threshold runs that stop at a trip), 32 s
-at tt and up to 53 s elsewhere. The start-up and iq runs took 99 to 149 s, against about 10 s in
-earlier runs, after the detector's inverter was starved. The cause was not analysed.
+being the high range at tt (180 s, at the budget) and the clamp at 179 s. Both grew by about a
+sixth once the rectifier's stacked devices were widened. The burst bench does not: it runs the
+whole macro for up to 9 us of RF until EN has fallen twice, 438 s at tt and 620 s at ss_0C, where
+the detector's rising delay of 1.46 us stretches each burst (design notes), and it stands in
+``signoff/pending``. The threshold runs hold their steps to 15 ns (design notes, threshold runs
+that stop at a trip), 34 s at tt and up to 53 s elsewhere. The start-up and iq runs took 121 to
+166 s, against about 10 s in earlier runs, after the detector's inverter was starved. The cause
+was not analysed.

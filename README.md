@@ -46,7 +46,7 @@ in ngspice.
 
 Every row of the specification's locked limits and of the project's own rows, from one run of
 `bash .ci/run` on a clean clone. `signoff run signoff/hakus.toml` ended SIGNOFF OPEN with 20 of
-26 items met and every failing item in `signoff/pending`, and the whole CI run took 1147 s of wall
+26 items met and every failing item in `signoff/pending`, and the whole CI run took 1291 s of wall
 time on 8 cores. The rectifier core is the extracted layout in every row that simulates it, and
 the other blocks are transistor schematics with junction areas and estimated wire loads (ext+sch;
 sch where the bench has no rectifier). Each cell gives the worst figure at that corner, with the
@@ -57,37 +57,37 @@ signoff/hakus.limits.toml signoff/hakus.toml --extracted lowrange highrange clam
 
 | row | figure | limit | tt | ss_0C | ff_70C |
 |---|---|---|---|---|---|
-| low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.25 ext+sch | 1.256 ext+sch | 1.191 ext+sch |
-| low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.038 ext+sch | 1.009 ext+sch | 0.9197 ext+sch |
-| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 30.62 ext+sch | 31.1 ext+sch | 30.52 ext+sch |
-| high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.6 ext+sch | 25.75 ext+sch | 27.34 ext+sch |
-| high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 18.3 ext+sch | 16.81 ext+sch | 19.33 ext+sch |
-| storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.334 ext+sch | 1.371 (1.371 to 1.371) ext+sch | 1.278 (1.278 to 1.278) ext+sch |
-| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9663 (0.9663 to 0.9986) sch | 0.972 (0.972 to 1.009) sch | 0.9644 (0.9644 to 0.9935) sch |
-| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.1364 (0.1364 to 0.1401) sch | 0.1456 (0.1456 to 0.1491) sch | 0.1329 (0.1329 to 0.1382) sch |
+| low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.25 ext+sch | 1.256 ext+sch | 1.2 ext+sch |
+| low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.052 ext+sch | 1.043 ext+sch | 0.9455 ext+sch |
+| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 30.56 ext+sch | 31.05 ext+sch | 30.42 ext+sch |
+| high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.09 ext+sch | 25.4 ext+sch | 26.81 ext+sch |
+| high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 17.83 ext+sch | 16.5 ext+sch | 18.73 ext+sch |
+| storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.333 (1.333 to 1.333) ext+sch | 1.37 (1.37 to 1.37) ext+sch | 1.277 (1.277 to 1.277) ext+sch |
+| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9663 (0.9663 to 0.9988) sch | 0.972 (0.972 to 1.009) sch | 0.9641 (0.9641 to 0.9937) sch |
+| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.1365 (0.1365 to 0.1403) sch | 0.1457 (0.1457 to 0.1491) sch | 0.1329 (0.1329 to 0.1383) sch |
 | quiescent_current | iq.iq_na | ≤ 350 nA | 231.1 sch | not run | not run |
 | function_typical | burst.bursts | ≥ 1  | 2 ext+sch | not run | not run |
 | function | burst.bursts | ≥ 1  | 2 ext+sch | 2 ext+sch | 2 ext+sch |
 | regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 64.81 (64.81 to 89.52) sch | 75.5 (75.5 to 89.72) sch | 72.72 (72.72 to 90.25) sch |
 | bias_startup | startup.ibias_na | ≥ 5 nA | 19.9 (19.9 to 19.9) sch | 11.68 (11.68 to 11.68) sch | 38.04 (38.04 to 38.04) sch |
-| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.132 (0.02245 to 7.132) sch | 5.391 (0.005717 to 5.391) sch | 8.658 (1.071 to 8.658) sch |
+| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.133 (0.02245 to 7.133) sch | 5.392 (0.005717 to 5.392) sch | 8.654 (1.071 to 8.654) sch |
 | cold_start | model.t_enable_us | ≤ 40 us | not run | not run | not run |
 | model_agreement | model.agree_pct | ≤ 6 % | not run | not run | not run |
-| clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.333 (1.333 to 1.333) ext+sch | 1.37 (1.37 to 1.37) ext+sch | 1.278 ext+sch |
-| clamp_device_voltage | clamp.device_max_v | ≤ 1.32 V | 1.137 ext+sch | 1.185 ext+sch | 1.097 ext+sch |
-| clamp_device_voltage_low_range | clamp.device_max_v | ≤ 1.32 V | 1.354 ext+sch | 1.394 ext+sch | 1.297 ext+sch |
+| clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.332 (1.332 to 1.332) ext+sch | 1.369 (1.369 to 1.369) ext+sch | 1.278 (1.278 to 1.278) ext+sch |
+| clamp_device_voltage | clamp.device_max_v | ≤ 1.32 V | 1.133 ext+sch | 1.181 ext+sch | 1.092 ext+sch |
+| clamp_device_voltage_low_range | clamp.device_max_v | ≤ 1.32 V | 1.353 ext+sch | 1.393 ext+sch | 1.296 ext+sch |
 | arrival | arrival.vstore_max_v | ≤ 1.32 V | 1.398 (1.327 to 1.398) sch | 1.477 (1.36 to 1.477) sch | 1.292 (1.272 to 1.292) sch |
 | arrival_cold_start | arrival.t_enable_us | ≤ 60 us | 40.62 sch | 40.69 sch | 44.45 sch |
 | arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.249 (1.249 to 1.249) sch | 1.284 (1.284 to 1.284) sch | 1.237 (1.237 to 1.237) sch |
 | iq_peak | iq.iq_peak_na | ≤ 350 nA | 254.2 sch | not run | not run |
 | wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1103 sch | 0.1351 sch | 1.121 sch |
 | wake_enable | wake.vth_rise_v | 0.92 to 1.08 V | 1.019 (1.019 to 1.019) sch | 1.024 (1.024 to 1.024) sch | 1.011 sch |
-| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9853 sch | 0.9933 sch | 0.9802 sch |
-| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1385 sch | 0.1473 sch | 0.1355 sch |
+| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9854 sch | 0.9935 sch | 0.9804 sch |
+| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1386 sch | 0.1475 sch | 0.1356 sch |
 
 The drawn core alone (`signoff run signoff/hakus_rect.toml`, same CI run) ends SIGNOFF PASS: DRC
 clean, LVS matched, the planted layout fault caught, and `rect.vstore_v` (core alone behind the
-match, low range, 1 Mohm and 10 pF, -17 dBm, extracted) 1.294 V at tt and ss_0C and 1.259 V at
+match, low range, 1 Mohm and 10 pF, -17 dBm, extracted) 1.294 V at tt and ss_0C and 1.269 V at
 ff_70C against at least 0.80 V.
 
 Notes on the figures:
