@@ -54,7 +54,7 @@ High range behind the low range at -3 dBm
       -20 dBm at ss_0C (-0.22 and -0.06 uA). The wider device adds input capacitance in both
       ranges, and the retuned tank then favours the range with less at ss_0C.
    3. Bypassed devices 8 times the kept one and the bypasses halved (1.5 times): on the redrawn
-      core the high range led at -3 dBm by 0.35 to 1.26 uA and the low range at -20 dBm by 0.11
+      core, still with 1.0 pF coupling capacitors, the high range led at -3 dBm by 0.35 to 1.26 uA and the low range at -20 dBm by 0.11
       to 0.86 uA at every corner. The stacked device now adds only an eighth to the high
       range's resistance, and the smaller bypass still shorts a device that a weak signal leaves
       barely on, while its smaller off capacitance no longer loads the midpoints in the high
@@ -273,6 +273,11 @@ Cm of the drawn core
    1.0 V, tt). Its peak is flat: with the 1.0 pF coupling capacitors it was within 0.1% between
    6.07 and 6.16 um, and a second scan after drawing 6.07 um picked 6.16 um. One scan is run after
    a change to the core, and its pick is drawn.
+
+Layout fault patch broken by a new Cm
+   The planted layout fault is a patch to the capacitor table of the drawing script, and its
+   context held the Cm entry, so each new Cm from make tune-extracted stopped it from applying.
+   Cm and the middle-rail capacitor now head the table, away from the patched line.
 
 Well ties too short for tall devices
    With the stacked pMOS 32 um wide in one finger, LU.a found P+ in the n-well more than 20 um

@@ -36,12 +36,12 @@ DEVICES = {
 
 # capacitors: top plate, bottom plate, w = l (um)
 CAPS = {
+    "CM": ("RFP", "RFN", 5.89),
+    "CV1": ("v1", "VSS", 20.0),
     "C1P": ("RFP", "a1p", 29.0),
     "C1N": ("RFN", "a1n", 29.0),
     "C2P": ("RFP", "a2p", 29.0),
     "C2N": ("RFN", "a2n", 29.0),
-    "CM": ("RFP", "RFN", 5.89),
-    "CV1": ("v1", "VSS", 20.0),
 }
 
 # row order from the centre outward on the P side; the N side is its mirror image

@@ -207,7 +207,7 @@ def first_estimate(header, init, bare, workdir):
 
 
 def scan_extracted(path):
-    """Cm in 1% steps of tank capacitance on the extracted core, at the inductance of the match."""
+    """Cm on the extracted core at the inductance of the match, in 4% and then 1% steps of the tank."""
     header, init = kit_header()
     with open(path) as handle:
         text = handle.read()
