@@ -53,7 +53,13 @@ layout:
 extract: layout
 	signoff extract signoff/hakus_rect.toml
 
-model coldstart datasheet:
+model: build/model/hakus.osdi
+
+build/model/hakus.osdi: model/hakus.va
+	mkdir -p build/model
+	openvaf model/hakus.va -o $@
+
+coldstart datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -1,0 +1,317 @@
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+RF_OFF_DBM = -60.0
+PLAN_PIN_TOLERANCE_DB = 0.05
+PLAN_VOLTAGE_TOLERANCE_V = 1e-3
+PLAN_RATE_TOLERANCE = 0.01
+
+RECT_RMS_LIMIT_UA = 0.6
+RECT_WORST_LIMIT_UA = 1.5
+RELATIVE_FLOOR_UA = 1.0
+
+# node residuals are log ratios, flattened below a few tens of nA where the
+# currents are too small to matter beside the rectifier's
+NODE_FLOOR_UA = 0.02
+NODE_CEILING_UA = 1000.0
+NODE_BAND_V = (1.15, 1.27)
+NODE_BAND_WEIGHT = 3.0
+NODE_BAND_LIMIT = 0.15
+NODE_WORST_LIMIT = 1.0
+MAX_DROPPED_NODE_RECORDS = 2
+
+SWITCH_ENABLED = 0.99
+
+FIELDS = {
+    "rect": ("pin_dbm", "vstore_v", "rate_v_per_us", "iout_ua"),
+    "node": ("vstore_v", "en_over_vstore", "inode_ua", "switch_ohm"),
+    "ramp": ("vmean_v", "rate_v_per_us", "inode_ua"),
+    "trip": ("vth_rise_v", "vth_fall_v"),
+    "delay": ("rise_us", "fall_us"),
+}
+
+RECT_NAMES = ("k", "a_th", "a_s", "g_loss", "i_loss", "v_loss")
+RECT_LOWER = (0.0, -0.5, 1e-3, 0.0, 1e-9, 0.02)
+RECT_UPPER = (1e4, 1.0, 1.0, 100.0, 100.0, 2.0)
+NODE_NAMES = ("g_hk", "i_hk", "v_hk", "i_sh", "v_reg", "v_sh")
+NODE_LOWER = (0.0, 0.0, 5e-3, 1e-3, 1.0, 5e-4)
+NODE_UPPER = (100.0, 100.0, 2.0, 1e5, 1.5, 0.05)
+
+SCALED_BY_RECTIFIER = ("k_lo", "g_loss_lo", "i_loss_lo", "k_hi", "g_loss_hi", "i_loss_hi")
+
+
+class FitError(Exception):
+    pass
+
+
+def parse_points(text, source="points"):
+    records = {kind: [] for kind in FIELDS}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        kind = words[0]
+        if kind not in FIELDS:
+            raise FitError(f"{source}:{number}: unknown record '{line.strip()}'")
+        try:
+            values = tuple(float(word) for word in words[1:])
+        except ValueError:
+            values = ()
+        if len(values) != len(FIELDS[kind]) or not all(math.isfinite(value) for value in values):
+            raise FitError(f"{source}:{number}: '{kind}' record does not parse: '{line.strip()}' "
+                           f"(expected {' '.join(FIELDS[kind])})")
+        records[kind].append(values)
+
+    missing = [kind for kind, rows in records.items() if not rows]
+    if missing:
+        raise FitError(f"{source}: no {', '.join(missing)} records")
+    for kind in ("ramp", "trip", "delay"):
+        if len(records[kind]) != 1:
+            raise FitError(f"{source}: {len(records[kind])} '{kind}' records, expected one")
+    return records
+
+
+def parse_plan(text, source="plan"):
+    plan = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            point = tuple(float(word) for word in words)
+        except ValueError:
+            point = ()
+        if len(point) != 3:
+            raise FitError(f"{source}:{number}: expected 'pin_dbm vstore_v rate_v_per_us', got '{line.strip()}'")
+        plan.append(point)
+    if not plan:
+        raise FitError(f"{source}: no planned points")
+    return plan
+
+
+def find_point(rect, planned):
+    pin, vstore, rate = planned
+    for row in rect:
+        if (abs(row[0] - pin) <= PLAN_PIN_TOLERANCE_DB and abs(row[1] - vstore) <= PLAN_VOLTAGE_TOLERANCE_V
+                and abs(row[2] - rate) <= PLAN_RATE_TOLERANCE * max(abs(rate), 1e-9)):
+            return row
+    return None
+
+
+def check_plan(rect, plan):
+    missing = [point for point in plan if find_point(rect, point) is None]
+    if missing:
+        listed = ", ".join(f"({pin:g} dBm, {vstore:g} V, {rate:g} V/us)" for pin, vstore, rate in missing)
+        raise FitError(f"planned rectifier points missing from the results: {listed}")
+    ramps = [point for point in plan if point[2] > 0]
+    rf = [point for point in ramps if point[0] > RF_OFF_DBM]
+    off = [point for point in ramps if point[0] <= RF_OFF_DBM]
+    if len(rf) != 1 or len(off) != 1:
+        raise FitError(f"the plan needs one ramp point under rf and one with rf off, "
+                       f"has {len(rf)} and {len(off)}")
+    return find_point(rect, rf[0]), find_point(rect, off[0])
+
+
+def softplus(z):
+    return np.maximum(z, 0.0) + np.log1p(np.exp(-np.abs(z)))
+
+
+def rectifier_current(params, pin_dbm, vstore):
+    k, a_th, a_s, g_loss, i_loss, v_loss = params
+    amplitude = np.sqrt(np.where(np.asarray(pin_dbm) > RF_OFF_DBM, 10.0 ** (np.asarray(pin_dbm) / 10.0), 0.0))
+    short_circuit = k * a_s * (softplus((amplitude - a_th) / a_s) - softplus(-a_th / a_s))
+    return short_circuit - g_loss * vstore - i_loss * np.expm1(vstore / v_loss)
+
+
+def node_current(params, vstore):
+    g_hk, i_hk, v_hk, i_sh, v_reg, v_sh = params
+    return g_hk * vstore + i_hk * np.exp((vstore - 1.0) / v_hk) + i_sh * softplus((vstore - v_reg) / v_sh)
+
+
+def best_of(residuals, starts, lower, upper):
+    best = None
+    for start in starts:
+        result = least_squares(residuals, start, bounds=(lower, upper), x_scale="jac")
+        if best is None or result.cost < best.cost:
+            best = result
+    return best.x
+
+
+def fit_rectifier(static):
+    static = np.asarray(static, dtype=float)
+    pin, vstore, current = static[:, 0], static[:, 1], static[:, 3]
+    starts = [(150.0, a_th, 0.03, 1.0, 0.01, v_loss) for a_th in (0.0, 0.05, 0.1) for v_loss in (0.1, 0.2, 0.4)]
+    params = best_of(lambda q: rectifier_current(q, pin, vstore) - current, starts, RECT_LOWER, RECT_UPPER)
+    error = rectifier_current(params, pin, vstore) - current
+    relative = error / np.maximum(np.abs(current), RELATIVE_FLOOR_UA)
+    return params, error, relative
+
+
+def in_sweep_order(node):
+    # longest rising run of voltages, so that a stray record is dropped alone
+    # and not everything after it
+    length = [1] * len(node)
+    before = [-1] * len(node)
+    for i in range(len(node)):
+        for j in range(i):
+            if node[j][0] < node[i][0] and length[j] + 1 > length[i]:
+                length[i], before[i] = length[j] + 1, j
+    index = int(np.argmax(length))
+    kept = set()
+    while index >= 0:
+        kept.add(index)
+        index = before[index]
+    rows = [row for i, row in enumerate(node) if i in kept]
+    dropped = [row for i, row in enumerate(node) if i not in kept]
+    return np.asarray(rows, dtype=float), dropped
+
+
+def fit_node(node):
+    vstore, current = node[:, 0], node[:, 2]
+    weight = np.where((vstore >= NODE_BAND_V[0]) & (vstore <= NODE_BAND_V[1]), NODE_BAND_WEIGHT, 1.0)
+    starts = [(0.2, 0.2, v_hk, 500.0, v_reg, 0.003) for v_hk in (0.03, 0.1, 0.3) for v_reg in (1.26, 1.28)]
+
+    def error(params):
+        model = np.maximum(node_current(params, vstore), 0.0)
+        return np.log((model + NODE_FLOOR_UA) / (np.maximum(current, 0.0) + NODE_FLOOR_UA))
+
+    params = best_of(lambda q: weight * error(q), starts, NODE_LOWER, NODE_UPPER)
+    return params, error(params)
+
+
+def fit(records, plan):
+    rect = records["rect"]
+    ramp_rf, ramp_off = check_plan(rect, plan)
+    static = [row for row in rect if row[2] == 0 and row[0] > RF_OFF_DBM]
+    if len(static) < len(RECT_NAMES):
+        raise FitError(f"{len(static)} static rectifier points under rf, need at least {len(RECT_NAMES)}")
+    rect_params, rect_error, rect_relative = fit_rectifier(static)
+
+    node, dropped = in_sweep_order(records["node"])
+    if len(dropped) > MAX_DROPPED_NODE_RECORDS:
+        raise FitError(f"{len(dropped)} node records break the sweep's order, at most "
+                       f"{MAX_DROPPED_NODE_RECORDS} may be dropped")
+    node = node[np.abs(node[:, 2]) <= NODE_CEILING_UA]
+    node_params, node_error = fit_node(node)
+    band = (node[:, 0] >= NODE_BAND_V[0]) & (node[:, 0] <= NODE_BAND_V[1])
+    if not band.any():
+        raise FitError(f"no node records between {NODE_BAND_V[0]} and {NODE_BAND_V[1]} V")
+
+    (vth_rise, vth_fall), = records["trip"]
+    if not vth_fall < vth_rise:
+        raise FitError(f"falling trip {vth_fall:g} V is not below rising trip {vth_rise:g} V")
+    (rise_us, fall_us), = records["delay"]
+    if rise_us <= 0 or fall_us <= 0:
+        raise FitError(f"delays must be positive, got {rise_us:g} and {fall_us:g} us")
+
+    enabled = node[(node[:, 0] > vth_rise) & (node[:, 1] > SWITCH_ENABLED)]
+    if not len(enabled):
+        raise FitError("no node records with the switch on above the rising trip")
+    r_on = float(np.median(enabled[:, 3]))
+
+    # pF from uA per V/us
+    (_, ramp_rate, ramp_current), = records["ramp"]
+    c_house = ramp_current / ramp_rate
+    c_rect_rf = (float(rectifier_current(rect_params, ramp_rf[0], ramp_rf[1])) - ramp_rf[3]) / ramp_rf[2]
+    c_rect_off = -ramp_off[3] / ramp_off[2]
+    c_node = c_house + c_rect_rf - c_rect_off
+    if c_node <= 0:
+        raise FitError(f"node capacitance comes out at {c_node:.3f} pF")
+
+    k, a_th, a_s, g_loss, i_loss, v_loss = rect_params
+    g_hk, i_hk, v_hk, i_sh, v_reg, v_sh = node_params
+    params = {
+        "k_lo": k * 1e-6, "a_th_lo": a_th, "a_s_lo": a_s,
+        "g_loss_lo": g_loss * 1e-6, "i_loss_lo": i_loss * 1e-6, "v_loss_lo": v_loss,
+        "g_hk": g_hk * 1e-6, "i_hk": i_hk * 1e-6, "v_hk": v_hk,
+        "i_sh": i_sh * 1e-6, "v_reg": v_reg, "v_sh": v_sh,
+        "c_node": c_node * 1e-12,
+        "vth_rise": vth_rise, "vth_fall": vth_fall,
+        "tau_rise": rise_us * 1e-6 / math.log(2), "tau_fall": fall_us * 1e-6 / math.log(2),
+        "r_on": r_on,
+    }
+    residuals = {
+        "rect_rms_ua": float(np.sqrt(np.mean(rect_error ** 2))),
+        "rect_worst_ua": float(np.max(np.abs(rect_error))),
+        "rect_rms_rel": float(np.sqrt(np.mean(rect_relative ** 2))),
+        "rect_worst_rel": float(np.max(np.abs(rect_relative))),
+        "node_band_rms_log": float(np.sqrt(np.mean(node_error[band] ** 2))),
+        "node_band_worst_log": float(np.max(np.abs(node_error[band]))),
+        "node_worst_log": float(np.max(np.abs(node_error))),
+        "c_house_pf": c_house, "c_rect_rf_pf": c_rect_rf, "c_rect_off_pf": c_rect_off,
+    }
+    return params, residuals, dropped
+
+
+def check_bounds(residuals):
+    failures = []
+    if residuals["rect_rms_ua"] > RECT_RMS_LIMIT_UA:
+        failures.append(f"rectifier rms residual {residuals['rect_rms_ua']:.3f} uA above {RECT_RMS_LIMIT_UA} uA")
+    if residuals["rect_worst_ua"] > RECT_WORST_LIMIT_UA:
+        failures.append(f"rectifier worst residual {residuals['rect_worst_ua']:.3f} uA above "
+                        f"{RECT_WORST_LIMIT_UA} uA")
+    if residuals["node_band_worst_log"] > NODE_BAND_LIMIT:
+        failures.append(f"node current off by a log ratio of {residuals['node_band_worst_log']:.3f} in "
+                        f"{NODE_BAND_V[0]} to {NODE_BAND_V[1]} V, limit {NODE_BAND_LIMIT}")
+    if residuals["node_worst_log"] > NODE_WORST_LIMIT:
+        failures.append(f"node current off by a log ratio of {residuals['node_worst_log']:.3f}, limit {NODE_WORST_LIMIT}")
+    if failures:
+        raise FitError("poor fit: " + "; ".join(failures))
+
+
+def instance_text(params, source):
+    lines = [f"* generated by hakus/fit.py from {source}",
+             ".model hakus_fitted hakus",
+             ".subckt hakus_model pin vstore vout en range vss",
+             "nmodel pin vstore vout en range vss hakus_fitted"]
+    lines += [f"+ {name}={value:.6g}" for name, value in params.items()]
+    lines += [".ends hakus_model", ""]
+    return "\n".join(lines)
+
+
+def scale_rectifier(text, factor):
+    def scaled(match):
+        return f"{match.group(1)}={float(match.group(2)) * factor:.6g}"
+    pattern = r"\b(" + "|".join(SCALED_BY_RECTIFIER) + r")=(\S+)"
+    result, count = re.subn(pattern, scaled, text)
+    if count == 0:
+        raise FitError("no rectifier current parameters in the instance text")
+    return result
+
+
+def report(params, residuals, dropped):
+    for row in dropped:
+        print("dropped node record out of sweep order: node " + " ".join(f"{value:g}" for value in row))
+    for name, value in residuals.items():
+        print(f"{name} = {value:.4g}")
+    for name, value in params.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="fit the hakus behavioural model to block-run results")
+    parser.add_argument("points")
+    parser.add_argument("--plan", required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        records = parse_points(Path(args.points).read_text(), args.points)
+        plan = parse_plan(Path(args.plan).read_text(), args.plan)
+        params, residuals, dropped = fit(records, plan)
+        report(params, residuals, dropped)
+        check_bounds(residuals)
+    except (OSError, FitError) as error:
+        print(f"fit: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(instance_text(params, args.points))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
