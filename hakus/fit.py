@@ -221,8 +221,6 @@ def fit(records, plan):
     c_rect_rf = (float(rectifier_current(rect_params, ramp_rf[0], ramp_rf[1])) - ramp_rf[3]) / ramp_rf[2]
     c_rect_off = -ramp_off[3] / ramp_off[2]
     c_node = c_house + c_rect_rf - c_rect_off
-    if c_node <= 0:
-        raise FitError(f"node capacitance comes out at {c_node:.3f} pF")
 
     k, a_th, a_s, g_loss, i_loss, v_loss = rect_params
     g_hk, i_hk, v_hk, i_sh, v_reg, v_sh = node_params
@@ -244,7 +242,7 @@ def fit(records, plan):
         "node_band_rms_log": float(np.sqrt(np.mean(node_error[band] ** 2))),
         "node_band_worst_log": float(np.max(np.abs(node_error[band]))),
         "node_worst_log": float(np.max(np.abs(node_error))),
-        "c_house_pf": c_house, "c_rect_rf_pf": c_rect_rf, "c_rect_off_pf": c_rect_off,
+        "c_house_pf": c_house, "c_rect_rf_pf": c_rect_rf, "c_rect_off_pf": c_rect_off, "c_node_pf": c_node,
     }
     return params, residuals, dropped
 
@@ -261,6 +259,8 @@ def check_bounds(residuals):
                         f"{NODE_BAND_V[0]} to {NODE_BAND_V[1]} V, limit {NODE_BAND_LIMIT}")
     if residuals["node_worst_log"] > NODE_WORST_LIMIT:
         failures.append(f"node current off by a log ratio of {residuals['node_worst_log']:.3f}, limit {NODE_WORST_LIMIT}")
+    if residuals["c_node_pf"] <= 0:
+        failures.append(f"node capacitance comes out at {residuals['c_node_pf']:.3f} pF")
     if failures:
         raise FitError("poor fit: " + "; ".join(failures))
 
