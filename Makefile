@@ -53,7 +53,10 @@ layout:
 extract: layout
 	signoff extract signoff/hakus_rect.toml
 
-model coldstart datasheet:
+datasheet:
+	$(PYTHON) tools/datasheet.py
+
+model coldstart:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
