@@ -59,7 +59,10 @@ build/model/hakus.osdi: model/hakus.va
 	mkdir -p build/model
 	openvaf model/hakus.va -o $@
 
-coldstart datasheet:
+datasheet:
+	$(PYTHON) tools/datasheet.py
+
+coldstart:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
