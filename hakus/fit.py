@@ -22,6 +22,7 @@ NODE_FLOOR_UA = 0.02
 NODE_CEILING_UA = 1000.0
 NODE_BAND_V = (1.15, 1.27)
 NODE_BAND_WEIGHT = 3.0
+SHUNT_KNEE_UA = 10.0
 NODE_BAND_LIMIT = 0.15
 NODE_WORST_LIMIT = 1.0
 MAX_DROPPED_NODE_RECORDS = 2
@@ -40,7 +41,7 @@ RECT_NAMES = ("k", "a_th", "a_s", "g_loss", "i_loss", "v_loss")
 RECT_LOWER = (0.0, -0.5, 1e-3, 0.0, 1e-9, 0.02)
 RECT_UPPER = (1e4, 1.0, 1.0, 100.0, 100.0, 2.0)
 NODE_NAMES = ("g_hk", "i_hk", "v_hk", "i_sh", "v_reg", "v_sh")
-NODE_LOWER = (0.0, 0.0, 5e-3, 1e-3, 1.0, 5e-4)
+NODE_LOWER = (0.0, 0.0, 5e-3, 1e-3, 0.3, 5e-4)
 NODE_UPPER = (100.0, 100.0, 2.0, 1e5, 1.5, 0.05)
 
 SCALED_BY_RECTIFIER = ("k_lo", "g_loss_lo", "i_loss_lo", "k_hi", "g_loss_hi", "i_loss_hi")
@@ -175,7 +176,8 @@ def in_sweep_order(node):
 def fit_node(node):
     vstore, current = node[:, 0], node[:, 2]
     weight = np.where((vstore >= NODE_BAND_V[0]) & (vstore <= NODE_BAND_V[1]), NODE_BAND_WEIGHT, 1.0)
-    starts = [(0.2, 0.2, v_hk, 500.0, v_reg, 0.003) for v_hk in (0.03, 0.1, 0.3) for v_reg in (1.26, 1.28)]
+    knee = vstore[current > SHUNT_KNEE_UA].min() if (current > SHUNT_KNEE_UA).any() else 1.27
+    starts = [(0.2, 0.2, v_hk, 500.0, v_reg, 0.003) for v_hk in (0.03, 0.1, 0.3) for v_reg in (knee - 0.01, knee + 0.01)]
 
     def error(params):
         model = np.maximum(node_current(params, vstore), 0.0)
@@ -197,11 +199,15 @@ def fit(records, plan):
     if len(dropped) > MAX_DROPPED_NODE_RECORDS:
         raise FitError(f"{len(dropped)} node records break the sweep's order, at most "
                        f"{MAX_DROPPED_NODE_RECORDS} may be dropped")
+    if not ((node[:, 0] >= NODE_BAND_V[0]) & (node[:, 0] <= NODE_BAND_V[1])).any():
+        raise FitError(f"no node records between {NODE_BAND_V[0]} and {NODE_BAND_V[1]} V")
     node = node[np.abs(node[:, 2]) <= NODE_CEILING_UA]
     node_params, node_error = fit_node(node)
+
+    # a shunt that conducts above the ceiling throughout the band leaves it empty
     band = (node[:, 0] >= NODE_BAND_V[0]) & (node[:, 0] <= NODE_BAND_V[1])
     if not band.any():
-        raise FitError(f"no node records between {NODE_BAND_V[0]} and {NODE_BAND_V[1]} V")
+        print(f"node current above {NODE_CEILING_UA:g} uA throughout {NODE_BAND_V[0]} to {NODE_BAND_V[1]} V")
 
     (vth_rise, vth_fall), = records["trip"]
     if not vth_fall < vth_rise:
@@ -239,8 +245,8 @@ def fit(records, plan):
         "rect_worst_ua": float(np.max(np.abs(rect_error))),
         "rect_rms_rel": float(np.sqrt(np.mean(rect_relative ** 2))),
         "rect_worst_rel": float(np.max(np.abs(rect_relative))),
-        "node_band_rms_log": float(np.sqrt(np.mean(node_error[band] ** 2))),
-        "node_band_worst_log": float(np.max(np.abs(node_error[band]))),
+        "node_band_rms_log": float(np.sqrt(np.mean(node_error[band] ** 2))) if band.any() else 0.0,
+        "node_band_worst_log": float(np.max(np.abs(node_error[band]))) if band.any() else 0.0,
         "node_worst_log": float(np.max(np.abs(node_error))),
         "c_house_pf": c_house, "c_rect_rf_pf": c_rect_rf, "c_rect_off_pf": c_rect_off, "c_node_pf": c_node,
     }

@@ -54,7 +54,7 @@ XM26 gate sense stack VSS sg13_lv_nmos w=0.5u l=8u as=0.145p ad=0.145p ps=1.58u 
 XM27 gate sense stack VSS sg13_lv_nmos w=0.5u l=8u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XM30 stack sense limit VSS sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; stack, cuts the copies' leakage
 XM19 limit VREF VSS VSS sg13_lv_nmos w=1u l=5u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; limiter on the reference, needs no bias
-XM28 sense gate VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; release, 1/20 of the shunt
+XM28 sense gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; release, 1/80 of the shunt, so the hold keeps the shunt under a few uA through a cold start
 XM31 sense EN VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; hand-over to the fast path
 
 * arming

@@ -18,6 +18,7 @@ cload vout 0 1p
 .control
 set num_threads=1
 tran 10n $&stop 0 50n
+write coldstart.raw v(vstore) v(en) v(vout)
 let half = v(en) - v(vstore) / 2
 let stop_us = 1e6 * stop
 if vecmax(half) gt 0
