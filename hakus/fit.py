@@ -201,6 +201,7 @@ def fit(records, plan):
                        f"{MAX_DROPPED_NODE_RECORDS} may be dropped")
     if not ((node[:, 0] >= NODE_BAND_V[0]) & (node[:, 0] <= NODE_BAND_V[1])).any():
         raise FitError(f"no node records between {NODE_BAND_V[0]} and {NODE_BAND_V[1]} V")
+    swept = node
     node = node[np.abs(node[:, 2]) <= NODE_CEILING_UA]
     node_params, node_error = fit_node(node)
 
@@ -216,7 +217,7 @@ def fit(records, plan):
     if rise_us <= 0 or fall_us <= 0:
         raise FitError(f"delays must be positive, got {rise_us:g} and {fall_us:g} us")
 
-    enabled = node[(node[:, 0] > vth_rise) & (node[:, 1] > SWITCH_ENABLED)]
+    enabled = swept[(swept[:, 0] > vth_rise) & (swept[:, 1] > SWITCH_ENABLED)]
     if not len(enabled):
         raise FitError("no node records with the switch on above the rising trip")
     r_on = float(np.median(enabled[:, 3]))
