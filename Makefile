@@ -62,8 +62,8 @@ build/model/hakus.osdi: model/hakus.va
 datasheet:
 	$(PYTHON) tools/datasheet.py
 
-coldstart:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+coldstart: extract model
+	$(PYTHON) tools/coldstart.py
 
 clean:
 	rm -rf build

@@ -143,6 +143,38 @@ Hold mirror leakage
    The hold mirror's copies leaked tens of nA at ff_70C. A stacked device and long copies fixed
    it. A short-channel stack device then blocked the hold at low VSTORE, so it is 8u/2u.
 
+Shunt took the cold start's current
+   The model bench's first runs showed the cold start on transistors far slower than the
+   rectifier's current allows. With an ideal 20 uA into an empty 220 pF and RF off, EN asserted
+   after 39.8 us at tt and 39.9 us at ss_0C, against 11 us of charging alone. The Miller
+   capacitor coupled the shunt gate up to about 0.33 V (tt), and the shunt took most of the
+   current. The hold's release, a copy of 1/20 of the shunt, let the hold go as soon as the gate
+   neared its threshold. The release is now 1/80 of the shunt (0.5 um), and EN asserts after
+   13.1, 12.9 and 13.2 us at tt, ss_0C and ff_70C. The arrival bench's 220 pF case then peaks at
+   1.413 and 1.503 V at tt and ss_0C instead of 1.398 and 1.477 V, and its field-return case,
+   which no row bounds, at 1.359 and 1.430 V instead of 1.295 and 1.366 V. Variants run on copies
+   of the regulator with the same feeds, none kept:
+
+   * a limiter 40 or 100 times stronger: EN after 22.1 and 24.1 us at tt;
+   * no release: 13.0 us, but the field-return case peaks at 1.391 V at tt;
+   * a strong limiter and no release: 12.8 us, field return 1.52 V;
+   * a longer release (0.5u/0.5u and 0.5u/2u): 57 and 58 us;
+   * a pull-down on the shunt gate while EN is low: 10 pF charged by 22 uA from 0.3 to 0.95 V in
+     0.52 us, but nothing then stops a field arriving below the threshold until EN rises, and the
+     field-return case peaks at 1.86 V at tt and 1.95 V at ss_0C.
+
+The shunt limits the storage node's slew below the set point
+   The shunt gate follows a rise of VSTORE almost one to one through the Miller capacitor, and
+   its sinks take it down again at only tens of mV/us. Any rise faster than about 0.1 V/us
+   therefore turns the shunt on once the gate passes about 0.3 V, wherever VSTORE is. With 22 uA
+   into 10 pF from 0.3 V and RF off, VSTORE rises freely to about 0.63 V and then climbs at about
+   0.1 V/us, reaching 0.95 V after 2.83 us at tt against 0.35 us of charging alone. The same
+   coupling is what turns the shunt on when a field arrives while EN is low, which the arrival
+   rows depend on, and the rates of the two cases overlap: a 0 dBm field into 220 pF rises at
+   about 0.55 V/us, -12 dBm into 10 pF at about 2.2 V/us. A 220 pF store at -12 dBm rises at
+   about 0.1 V/us, at the edge of the limit, which is the 2 us lost in the cold start above. Not
+   fixed. It is why the model's charging-time row misses (see the model).
+
 Loop-break inductor
    A 1e6 H break inductor loaded the tap at low frequency and bent the phase at DC. It is 1e12 H.
 
@@ -294,6 +326,40 @@ DRC on the first drawing
    M1.d (terminal pads too small), M4.c1 (the riser above) and TM1.b (a notch beside the
    middle-rail capacitor). The kit's MOS PCells draw no gate contact, so the script draws the
    poly pad, contact and Metal1 itself.
+
+Model
+-----
+
+Node current from the operating point
+   The storage-node blocks' current is taken from a DC sweep with RF off, as every RF bench starts
+   from an operating point. At 1.0 V the sweep gives 0.27 uA at tt with EN high, while the iq
+   bench, which waits 300 us, gives 0.23 uA with EN low. A first transient staircase with 12 us
+   steps was dropped: the shunt gate takes hundreds of microseconds to settle at a held voltage
+   (593 uA after 340 us at 1.27 V, against 464 uA from the operating point). The ss_0C sweep
+   prints one garbled record where 0.12 V belongs (0.8 V and 741 uA). The fit drops records
+   that break the sweep's order, at most two, and prints each one.
+
+Charging-time row against the whole macro
+   The own row ``model_charge_time`` compares the model's time to charge 10 pF from 0.3 to
+   0.95 V at -12 dBm with the whole macro's on transistors. Every attempt missed, since the
+   regulator limits the slew of VSTORE to about 0.1 V/us there (regulator, above) while the
+   model's shunt depends on VSTORE alone:
+
+   1. The first regulator: the macro's VSTORE stalled at 0.68 V 0.44 us after release (tt). The
+      model charges in 0.44 us.
+   2. The release cut to 1/80 of the shunt: 0.744 V 0.874 us after release at tt, at the end of
+      the bench's record, so the row has no transistor figure. The model is unchanged.
+   3. A model with the shunt gate as a state, coupled to the rise of VSTORE, discharged by a
+      saturating sink and a hold, and driving a second shunt term, fitted on copies of the
+      model from two forced ramps of VSTORE (2 and 0.2 V/us, RF off) with the gate probed. It
+      followed the transistors at ff_70C (10 pF fed by 22 uA: 2.22 against 3.36 us; 220 pF fed
+      by 20 uA: EN after 12.9 against 13.2 us), but at tt and ss_0C the fitted sink was 20 to
+      25 mV/us against the 0.09 V/us that the transistors' climb implies. There the model did not
+      reach 0.95 V on the 10 pF feed, and its cold start took 34.1 us (tt) and 118 us (ss_0C).
+      Not kept.
+
+   The row stays in ``signoff/pending``. A longer slow ramp and a capacitor-fed release as block
+   records, so that the sink is seen at the rates where the climb happens, are the next step.
 
 Whole macro
 -----------

@@ -1,4 +1,5 @@
 import math
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -6,10 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hakus import fit, threshold
+from hakus import fit, model_bench, threshold
 from hakus.raw import load
 
 MODEL = Path(__file__).parent.parent / "model" / "hakus.va"
+CASES = Path(__file__).parent / "cases"
 
 RECT = (150.0, 0.09, 0.03, 1.5, 0.002, 0.15)
 NODE = (0.25, 0.1, 0.1, 300.0, 1.265, 0.003)
@@ -145,3 +147,53 @@ def test_model_hysteresis(compiled, simulate, case):
     rate = 0.4 / 150.0
     assert found["vth_rise_v"] == pytest.approx(1.0, abs=0.005 + rate * 1.0)
     assert found["vth_fall_v"] == pytest.approx(0.85, abs=0.005 + rate * 0.5)
+
+
+def reference(name):
+    for line in (CASES / "model_tt_reference.txt").read_text().splitlines():
+        words = line.split()
+        if words and words[0] == name:
+            return None if words[1] == "none" else float(words[1])
+    pytest.fail(f"model_tt_reference.txt has no {name}")
+
+
+def model_figures(folder, compiled, instance):
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not models.exists():
+        pytest.fail(f"{models} is missing")
+    folder.mkdir()
+    (folder / "header.spice").write_text(f".lib {models}/cornerCAP.lib cap_typ\n.temp 27\n")
+    (folder / "instance.inc").write_text(instance)
+    (folder / ".spiceinit").write_text(f"osdi '{compiled}'\n")
+    figures = {}
+    for deck, name in [("model_steady", "vstore_v"), ("model_charge", "charge_us")]:
+        lines = model_bench.simulate(deck, f"bench/model/{deck}.sp", folder, [folder / "header.spice"])
+        figures[name] = model_bench.echoed(lines, name, deck)
+    return figures
+
+
+@pytest.fixture
+def halved(tmp_path, compiled):
+    text = (CASES / "model_tt_instance.inc").read_text()
+    return (model_figures(tmp_path / "full", compiled, text),
+            model_figures(tmp_path / "half", compiled, fit.scale_rectifier(text, 0.5)))
+
+
+def test_half_current_still_agrees(halved):
+    _, half = halved
+    transistor = reference("vstore_transistor_v")
+    assert 100 * abs(half["vstore_v"] - transistor) / transistor <= 6
+
+
+def test_half_current_doubles_charge_time(halved):
+    full, half = halved
+    assert half["charge_us"] / full["charge_us"] == pytest.approx(2.0, rel=0.1)
+
+
+@pytest.mark.xfail(reason="listed miss: the whole macro's charge stalls on the regulator's slew limit, so the "
+                          "recorded run holds no transistor charge time (design notes, charging-time row)")
+def test_half_current_fails_charge_row(halved):
+    _, half = halved
+    transistor = reference("charge_transistor_us")
+    assert transistor is not None
+    assert 100 * abs(half["charge_us"] - transistor) / transistor > 10

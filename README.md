@@ -147,7 +147,7 @@ that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing i
 | target | what it does |
 |---|---|
 | `make bench` | every bench at tt through `signoff sim` (`CORNER=ss_0C` for another corner) |
-| `make test` | pytest on the PCE, threshold and burst scripts |
+| `make test` | pytest on the PCE, threshold and burst scripts, the model's fit and the compiled model |
 | `make tune` | tunes L and Cm once at tt, low range, -17 dBm, and rewrites `bench/match.inc` |
 | `make tune-extracted` | scans Cm alone on the extracted core by the same rule and writes it to the schematic and the layout script; run `make extract` again afterwards |
 | `make div` | writes `spice/hakus_div.spice` from `tools/gen_div.py` |
@@ -156,21 +156,24 @@ that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing i
 | `make extract` | extracts the drawn core to `build/extracted/hakus_rect.spice` through `signoff extract` |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI |
 | `make plots` | redraws the committed plots from `runs/` |
-| `make model`, `coldstart`, `datasheet` | not built yet; they stop with an error |
+| `make model` | compiles `model/hakus.va` with OpenVAF to `build/model/hakus.osdi` |
+| `make coldstart` | fits the model at each corner from its block runs and writes the cold start at every corner and a modulated record to `runs/` |
+| `make datasheet` | writes the characteristics table and the curves of `doc/datasheet.rst` from the recorded runs in `runs/` |
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block; `hakus_top.spice` only connects them |
-| `bench/` | ngspice decks, one a row family; `match.inc` is the source and L-match; `dev_*` are block benches |
-| `hakus/` | the PCE, threshold and burst scripts, which read ngspice raw files with spicelib |
+| `bench/` | ngspice decks, one a row family; `match.inc` is the source and L-match; `dev_*` are block benches; `model/` holds the model bench's block runs, its transistor runs and the model's decks |
+| `hakus/` | the PCE, threshold and burst scripts, which read ngspice raw files with spicelib; the model's fit and its bench |
+| `model/` | the Verilog-A model of the whole macro |
 | `tests/` | pytest cases; the decks they simulate are in `tests/cases/`, the planted faults in `tests/faults/` |
 | `layout/` | the rectifier core's drawing script, the LU.b and wide-line spacing check, the snapshot |
 | `runs/` | recorded sweeps, each with the command that made it |
 | `signoff/` | the locked limits (copied unchanged), the project's configuration and the pending list |
-| `tools/` | match tuner, divider generator, PCE sweep, plots, results table, corner crossings |
-| `doc/` | design review table, design notes, run times, corner crossings |
+| `tools/` | match tuner, divider generator, PCE sweep, plots, results table, corner crossings, long model records, run recorder, datasheet generator |
+| `doc/` | datasheet, design review table, design notes, run times, corner crossings |
 
 The locked limits are copied into `signoff/` with `rsync -rl --exclude pending` from the project's
 shared lock folder and never edited here.
