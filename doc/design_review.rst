@@ -76,8 +76,8 @@ Plan review
      - Cold start needs about 6.3 uA from the rectifier at -12 dBm, which nothing budgeted.
      - Medium
      - Rectifier budget of 4 uA at 1.0 V and 10 uA at 0.5 V, low range, -12 dBm.
-     - ``make pce-sweep`` (output current against the storage voltage at tt).
-     - Met at tt: see the PCE sweep in the README.
+     - ``make pce-sweep`` (output current against the storage voltage at tt); the model bench's fit points at every corner.
+     - Met at tt: see the PCE sweep in the README. The model bench's block runs give 22.4 uA at 0.5 V and 22.3 uA at 0.95 V from -12 dBm at tt (rectifier core alone, extracted).
 
 Second review
 -------------
@@ -106,8 +106,8 @@ Second review
      - High
      - A capacitor of a quarter of Cmil feeds a mirror that sinks twice Cmil's current from the
        shunt gate while the storage node charges, released near regulation.
-     - Regulator block run, 6 uA into 220 pF from 0 V: 1.1 V in 41.9 us at tt, shunt under 6 nA.
-     - Fixed in the regulator (charging hold); the model is not built yet.
+     - Regulator block run, 6 uA into 220 pF from 0 V: 1.1 V in 41.9 us at tt, shunt under 6 nA; ideal feeds of 20 uA into 220 pF and 22 uA into 10 pF (design notes); model bench.
+     - Fixed for slow rises only. At 20 uA the shunt still took most of the current until the hold's release was cut to 1/80 of the shunt (EN after 13 us instead of 40 us). Rises faster than about 0.1 V/us still turn the shunt on, which the model's charging-time row shows (design notes).
    * - S3
      - A false enable at low storage voltage closes the switch early and passes every row.
      - High
@@ -187,8 +187,8 @@ Review after the first whole macro
      - The model's agreement row cannot see a factor of two in the model's current.
      - Medium
      - Own row on the charging time of 10 pF from 0.3 to 0.95 V.
-     - Model bench, not built yet.
-     - Open: listed in ``signoff/pending`` with the model.
+     - Model bench, own row ``model_charge_time``; model tests halve the fitted current.
+     - Open: the whole macro's charge is set by the regulator's slew limit, not by the rectifier, so the row misses at every attempt (three recorded in the design notes). With half the fitted current the model still agrees with the transistors within 1.2% at -17 dBm (tt) while its charge time doubles.
 
 Fast-path review
 ----------------

@@ -308,6 +308,7 @@ def coldstart_plot(runs, rows, out, command):
         axis.set_ylabel(label)
         axis.grid(True, alpha=0.3)
     axes[0].legend(fontsize=7)
+    axes[-1].set_xlim(0, 1.5 * spec_limit(rows, "cold_start", "max"))
     axes[-1].set_xlabel("time (us)")
     figure_file(figure, out / "cold_start.png", command)
     return records
