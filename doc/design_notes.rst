@@ -348,7 +348,8 @@ Charging-time row against the whole macro
    1. The first regulator: the macro's VSTORE stalled at 0.68 V 0.44 us after release (tt). The
       model charges in 0.44 us.
    2. The release cut to 1/80 of the shunt: 0.744 V 0.874 us after release at tt, at the end of
-      the bench's record, so the row has no transistor figure. The model is unchanged.
+      the bench's record, so the row has no transistor figure. The model is unchanged. The record
+      now ends 600 RF periods (0.656 us) after release, at 0.715 V, to shorten the bench.
    3. A model with the shunt gate as a state, coupled to the rise of VSTORE, discharged by a
       saturating sink and a hold, and driving a second shunt term, fitted on copies of the
       model from two forced ramps of VSTORE (2 and 0.2 V/us, RF off) with the gate probed. It

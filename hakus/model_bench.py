@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,8 +101,7 @@ def rect_plan():
     return edit, "\n".join(plan) + "\n"
 
 
-def fit_model(folder, header, netlist):
-    """Compiles the model, runs the block runs and fits; returns the fit's residuals."""
+def compile_model(folder):
     osdi = folder / "hakus.osdi"
     result = subprocess.run(["openvaf", str(ROOT / "model" / "hakus.va"), "-o", str(osdi)],
                             capture_output=True, text=True)
@@ -109,6 +109,9 @@ def fit_model(folder, header, netlist):
         raise BenchError("openvaf failed: " + (result.stdout + result.stderr).strip()[-500:])
     spiceinit(folder, osdi)
 
+
+def fit_model(folder, header, netlist):
+    """Runs the block runs and fits; returns the fit's residuals."""
     # block runs
     edit, plan = rect_plan()
     rect = simulate("rect_points", "bench/model/rect_points.sp", folder, [header, netlist], edit)
@@ -138,16 +141,20 @@ def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    residuals = fit_model(folder, header, netlist)
+    compile_model(folder)
 
-    # model records
-    coldstart = simulate("model_coldstart", "bench/model/model_coldstart.sp", folder, [header])
-    model_steady = simulate("model_steady", "bench/model/model_steady.sp", folder, [header])
-    model_charge = simulate("model_charge", "bench/model/model_charge.sp", folder, [header])
+    # The whole macro's runs need no fit, so they go beside the block runs, each its own
+    # single-threaded ngspice; this shortens the bench, not its processor time.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        charge_run = pool.submit(simulate, "charge", "bench/model/charge.sp", folder, [header, netlist])
+        steady_run = pool.submit(simulate, "steady", "bench/model/steady.sp", folder, [header, netlist])
+        residuals = fit_model(folder, header, netlist)
 
-    # transistor runs of the whole macro
-    charge = simulate("charge", "bench/model/charge.sp", folder, [header, netlist])
-    steady = simulate("steady", "bench/model/steady.sp", folder, [header, netlist])
+        # model records
+        coldstart = simulate("model_coldstart", "bench/model/model_coldstart.sp", folder, [header])
+        model_steady = simulate("model_steady", "bench/model/model_steady.sp", folder, [header])
+        model_charge = simulate("model_charge", "bench/model/model_charge.sp", folder, [header])
+        charge, steady = charge_run.result(), steady_run.result()
 
     figures = {}
     if any(line.startswith("model no_enable") for line in coldstart):

@@ -66,6 +66,7 @@ def main():
         (folder / "header.spice").write_text(header(corner))
         (folder / "cells.spice").write_text(netlist_text)
         try:
+            model_bench.compile_model(folder)
             residuals = model_bench.fit_model(folder, folder / "header.spice", folder / "cells.spice")
             note = (f"model fitted at {corner} from the model bench's block runs (extracted rectifier core, "
                     f"other blocks schematic); rectifier fit rms {residuals['rect_rms_ua']:.3g} uA, "

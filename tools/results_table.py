@@ -42,6 +42,7 @@ def main():
     parser.add_argument("--limits", nargs="+", required=True, help="toml files holding the [[spec]] rows")
     parser.add_argument("--extracted", nargs="*", default=[],
                         help="benches whose rectifier is the extracted core, marked ext+sch")
+    parser.add_argument("--model", nargs="*", default=[], help="benches whose figures come from the model")
     args = parser.parse_args()
 
     rows = load_rows(args.limits)
@@ -66,7 +67,9 @@ def main():
                 continue
             values = [value for value, _ in entries]
             netlists = sorted({MARK.get(netlist, netlist) for _, netlist in entries})
-            if row["figure"].split(".")[0] in args.extracted:
+            if row["figure"].split(".")[0] in args.model:
+                netlists = ["model"]
+            elif row["figure"].split(".")[0] in args.extracted:
                 netlists = ["ext+sch" if netlist == "sch" else netlist for netlist in netlists]
             cell = f"{worst(row, values):.4g}"
             if len(values) > 1:

@@ -1,6 +1,6 @@
 whole macro charging 10 pF from 0.3 to 0.95 V at -12 dBm, low range
 * the model bench puts the corner's header and cells in front
-.param pin_dbm=-12 hold_periods=100 charge_periods=800
+.param pin_dbm=-12 hold_periods=100 charge_periods=600
 .include bench/match.inc
 .include spice/hakus_top.spice
 
