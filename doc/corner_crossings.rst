@@ -5,6 +5,9 @@ The three sign-off corners pair slow devices with cold and fast devices with hot
 specification's ranges also allow the crossings below, so each block's shortest bench was run once
 at each of them, outside CI. The corners and rows are in ``tools/crossings.toml``. The rectifier is
 the extracted core (``build/gds/hakus_rect.gds``), every other block the schematic with wire loads.
+The start-up bench was run again at every crossing after the regulator's hold release was cut for
+the cold start (design notes) and gave the same figures to the digits below. The other benches
+were not run again.
 
 .. list-table::
    :header-rows: 1

@@ -146,6 +146,13 @@ Storage capacitor
    on VOUT must draw more than the harvest at the falling threshold for the burst to end, otherwise
    VSTORE stays on the regulator and the tag is supplied continuously.
 
+   Below its set point the regulator lets VSTORE rise by only about 0.1 V/us once a fast rise has
+   coupled the shunt on through its Miller capacitor. With 10 pF at -12 dBm the whole macro
+   reaches only 0.715 V from 0.3 V 0.656 us after its release at tt, where the rectifier's
+   current alone would reach 0.95 V (model bench, transistors with the extracted core, CI run of
+   commit fee55ee). A store of 220 pF or more rises near that rate at -12 dBm and loses little,
+   so a store much smaller than 220 pF charges no faster than this limit allows.
+
 Reference
    VREF sets the regulator's set point and both enable thresholds. It must not be derived from
    VOUT, since VOUT is off until EN is asserted, and it must be valid once VSTORE passes 0.5 V.
@@ -159,8 +166,10 @@ Range selection
 Typical curves
 --------------
 
-Efficiency and storage voltage against available power, both ranges at three corners. Each point
-is where the output current with VSTORE held meets the load resistor. The dotted lines are the
+Efficiency and storage voltage against available power, both ranges at three corners. Each point is
+where the output current with VSTORE held meets the load resistor. The sweeps were recorded before
+the regulator's hold release was cut for the cold start, which moved neither the tt nor the ff_70C
+sweep beyond the last digit when they were run again (design notes). The dotted lines are the
 specification's limits of 12% for the high range and 0.80 V for the low range.
 
 .. image:: datasheet/pce_against_power.png

@@ -173,7 +173,9 @@ The shunt limits the storage node's slew below the set point
    rows depend on, and the rates of the two cases overlap: a 0 dBm field into 220 pF rises at
    about 0.55 V/us, -12 dBm into 10 pF at about 2.2 V/us. A 220 pF store at -12 dBm rises at
    about 0.1 V/us, at the edge of the limit, which is the 2 us lost in the cold start above. Not
-   fixed. It is why the model's charging-time row misses (see the model).
+   fixed. It is why the model's charging-time row misses (see the model). The ideal-feed runs of
+   this note and the one above came from decks on copies of the regulator that are not kept; the
+   model bench's 10 pF charge at -12 dBm is the kept case.
 
 Loop-break inductor
    A 1e6 H break inductor loaded the tap at low frequency and bent the phase at DC. It is 1e12 H.
@@ -418,6 +420,16 @@ Threshold runs that stop at a trip
    after a stop is no cure, because the stop stays in the run's log. The threshold bench now
    holds its steps to 15 ns, and all 90 samples ran (``signoff sim signoff/hakus.toml threshold
    --corner C --samples 30`` at each corner).
+
+Held point at 1.3 V without an operating point
+   After the hold's release was cut, ``make pce-sweep`` gave the same figures at tt and ff_70C to
+   the last digit or two (17.92 against 17.91% at -3 dBm into 10 kohm, low range, tt), but at
+   ss_0C it stopped at its last held point (high range, -20 dBm, 1.3 V): the operating point
+   failed and the transient gave no data. A 1 Tohm shunt on every node (``.option rshunt=1e12``),
+   as in the arrival bench, let it converge, but moved the operating points of the whole ss_0C
+   sweep: -20 dBm into 1 Mohm in the low range gave 0.948 V, against 1.037 V before and 1.043 V
+   from the low-range bench of the CI run. It was not kept, and the sweeps in ``runs/`` are those
+   recorded before the release was cut.
 
 Timestep too small
    ngspice stopped with 'timestep too small' at ff_70C and in 3 of 30 samples of the detector's

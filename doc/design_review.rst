@@ -34,7 +34,7 @@ Plan review
      - A field arriving below regulation charges 10 pF at tens of mV/ns, faster than a 40 nA OTA slews.
      - High
      - Clamp bench presets only the storage node and switches RF on at t = 0; regulator fast path without bias.
-     - ``clamp`` bench; the arrival bench is not built yet (pending).
+     - ``clamp`` bench; ``arrival`` bench (own rows).
      - Open: 1.277 to 1.370 V with the fast path (R12, R16); pending.
    * - R4
      - Detector needs about 0.95 V of headroom at ss_0C, so EN falls early and hysteresis shrinks.
@@ -182,7 +182,7 @@ Review after the first whole macro
      - Medium
      - Threshold windows, range comparison moved to ``make pce-sweep``, burst run in slices.
      - ``doc/run_times.rst``; CI prints its wall time.
-     - Met: the CI run took 1291 s on 8 cores against 1800 s.
+     - Met: the CI run took 1486 s on 8 cores against 1800 s, with the model bench and its planted fault.
    * - R18
      - The model's agreement row cannot see a factor of two in the model's current.
      - Medium

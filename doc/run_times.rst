@@ -2,11 +2,11 @@ Run times
 =========
 
 Each RF run must finish within 3 minutes on one thread. Every ngspice run is single-threaded
-(``num_threads=1``), and ``signoff run`` starts several at once. The times below are wall times
-of single runs in the CI run of ``bash .ci/run`` on a clean clone, on 8 cores with eight runs at a
-time, taken from each run's command and log files. They are therefore upper bounds of a run alone.
-Every whole-macro RF run simulates the extracted rectifier core and the other blocks' schematics
-with wire loads.
+(``num_threads=1``), and ``signoff run`` starts several at once. The times below are wall times of
+single runs in the CI run of ``bash .ci/run`` on a clean clone of commit fee55ee, on 8 cores with
+eight runs at a time (ten while the model bench runs), taken from each run's files. They are
+therefore upper bounds of a run alone. Every whole-macro RF run simulates the extracted rectifier
+core and the other blocks' schematics with wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -18,68 +18,80 @@ with wire loads.
      - Time of all its runs (s)
    * - lowrange
      - 6
-     - 138
-     - 138
-     - 729
+     - 132
+     - 134
+     - 698
    * - highrange
      - 9
-     - 180
-     - 180
-     - 1090
+     - 170
+     - 170
+     - 1112
    * - clamp
      - 6 (both ranges)
-     - 154
-     - 179
-     - 856
+     - 176
+     - 176
+     - 940
    * - burst
      - 3
-     - 438
-     - 620
-     - 1391
+     - 484
+     - 664
+     - 1528
+   * - model
+     - 3 (one a corner, three ngspice processes each)
+     - 184
+     - 184
+     - 520
    * - arrival
      - 12
-     - 7
-     - 10
-     - 78
+     - 11
+     - 11
+     - 87
    * - threshold
      - 90 (30 mismatch samples a corner) and 3 nominal
-     - 34
-     - 53
-     - 2570
+     - 39
+     - 57
+     - 2651
    * - iq
      - 1
-     - 121
-     - 121
-     - 121
+     - 141
+     - 141
+     - 141
    * - loop
      - 12
-     - 16
-     - 16
-     - 156
+     - 14
+     - 19
+     - 148
    * - startup
      - 6
-     - 160
-     - 166
-     - 506
+     - 198
+     - 226
+     - 659
    * - wake
      - 3
      - 9
-     - 13
-     - 33
+     - 9
+     - 27
    * - rect (hakus_rect.toml)
      - 3
-     - 34
-     - 34
-     - 92
+     - 28
+     - 28
+     - 78
 
-The whole CI run (tests, the drawing, then ``signoff run`` on both configurations) took 1291 s of
-wall time against the aim of 1800 s on 8 cores, ``signoff/hakus.toml``'s rows alone 1207 s. The RF
-runs of the low-range, high-range and clamp benches stay within their 3-minute budget, the longest
-being the high range at tt (180 s, at the budget) and the clamp at 179 s. Both grew by about a
-sixth once the rectifier's stacked devices were widened. The burst bench does not: it runs the
-whole macro for up to 9 us of RF until EN has fallen twice, 438 s at tt and 620 s at ss_0C, where
-the detector's rising delay of 1.46 us stretches each burst (design notes), and it stands in
-``signoff/pending``. The threshold runs hold their steps to 15 ns (design notes, threshold runs
-that stop at a trip), 34 s at tt and up to 53 s elsewhere. The start-up and iq runs took 121 to
-166 s, against about 10 s in earlier runs, after the detector's inverter was starved. The cause
-was not analysed.
+The whole CI run (tests, the drawing, the model's compilation, then ``signoff run`` on both
+configurations) took 1486 s of wall time against the aim of 1800 s on 8 cores, the rows of
+``signoff/hakus.toml`` 1263 s and its two planted faults 179 s more. The burst and model benches
+stand first in the configuration, since a first run that put them after the threshold samples
+left the burst run at ss_0C to the end and took 1815 s. The RF runs of the low-range,
+high-range and clamp benches stay within their 3-minute budget, the longest being the clamp at
+tt (176 s). The burst bench does not: it runs the whole macro for up to 9 us of RF until EN has
+fallen twice, 484 s at tt and 664 s at ss_0C, where the detector's rising delay stretches each
+burst (design notes), and it stands in ``signoff/pending``.
+
+The model bench runs its two whole-macro transistor runs (the steady state at -17 dBm and the
+10 pF charge) beside its block runs, each a single-threaded ngspice, so its 184 s at tt hold
+about 6 minutes of processor time, within its budget of 8 minutes a corner on one thread
+(``signoff sim signoff/hakus.toml model --corner tt`` alone: 2 min 52 s of wall time, 6 min 3 s
+of processor time). Its planted fault runs it again at every corner. The threshold runs hold
+their steps to 15 ns (design notes, threshold runs that stop at a trip), 39 s at tt and up to
+57 s elsewhere. The start-up and iq runs took 141 to 226 s, against about 10 s in earlier runs,
+after the detector's inverter was starved. The cause was not analysed.

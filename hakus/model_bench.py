@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-# low range only (the one range that a model row uses): pin_dbm, held volts, ramp end or None
+# low range only, the one range that a model row uses: static points as pin_dbm and held
+# volts, ramps as pin_dbm and the voltages at either end
 STATIC = [(-12, 0.1), (-12, 0.5), (-12, 0.95), (-17, 0.3), (-17, 1.0), (-17, 1.2), (-17, 1.3),
           (-20, 0.6), (-20, 1.1), (-14, 0.8)]
 RAMPS = [(-12, 0.3, 0.95), (-100, 0.3, 0.95)]
@@ -94,10 +95,11 @@ def rect_plan():
             raise BenchError("bench/model/rect_points.sp lacks the lines " + ", ".join(table))
         return edited
 
-    # rate in V/us over the ramp, as the deck prints it
-    rate = lambda start, end: (end - start) / (RAMP_PERIODS / FREQ) / 1e6
+    # mean voltage and rate in V/us of each ramp, as the deck prints them
     plan = [f"{pin:g} {volt:g} 0" for pin, volt in STATIC]
-    plan += [f"{pin:g} {(start + end) / 2:g} {rate(start, end):.6g}" for pin, start, end in RAMPS]
+    for pin, start, end in RAMPS:
+        rate = (end - start) / (RAMP_PERIODS / FREQ) / 1e6
+        plan.append(f"{pin:g} {(start + end) / 2:g} {rate:.6g}")
     return edit, "\n".join(plan) + "\n"
 
 

@@ -99,7 +99,7 @@ def run_named(path, comments):
 
 
 def caption(records):
-    commands = [f"``{made_by(comments)}``" for _, comments in records]
+    commands = list(dict.fromkeys(f"``{made_by(comments)}``" for _, comments in records))
     notes = []
     for path, comments in records:
         for note in described(path, comments):

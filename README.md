@@ -45,45 +45,49 @@ in ngspice.
 ## Results
 
 Every row of the specification's locked limits and of the project's own rows, from one run of
-`bash .ci/run` on a clean clone. `signoff run signoff/hakus.toml` ended SIGNOFF OPEN with 20 of
-26 items met and every failing item in `signoff/pending`, and the whole CI run took 1291 s of wall
-time on 8 cores. The rectifier core is the extracted layout in every row that simulates it, and
-the other blocks are transistor schematics with junction areas and estimated wire loads (ext+sch;
-sch where the bench has no rectifier). Each cell gives the worst figure at that corner, with the
-range where a row has several points (its `at` values or 30 mismatch samples). "not run" means
-the row names fewer corners, or for the model rows that the model is not built yet. The table is
-printed by `python3 tools/results_table.py build/signoff/hakus/spec/values.csv --limits
-signoff/hakus.limits.toml signoff/hakus.toml --extracted lowrange highrange clamp burst`.
+`bash .ci/run` on a clean clone of commit fee55ee. `signoff run signoff/hakus.toml` ended SIGNOFF
+OPEN with 22 of 27 items met and every failing item in `signoff/pending`, and the whole CI run
+took 1486 s of wall time on 8 cores. The rectifier core is the extracted layout in every row
+whose bench holds it, RF benches and RF-off benches alike, and the other blocks are transistor
+schematics with junction areas and estimated wire loads (ext+sch; sch where the bench has no
+rectifier). Model rows come from the Verilog-A model, fitted at the same corner from the model
+bench's own block runs. Each cell gives the worst figure at that corner, with the range where a
+row has several points (its `at` values or 30 mismatch samples). "not run" means the row names
+fewer corners, or for `model_charge_time` that no figure was printed. The table is printed by
+`python3 tools/results_table.py build/signoff/hakus/spec/values.csv --limits
+signoff/hakus.limits.toml signoff/hakus.toml --extracted lowrange highrange clamp burst threshold
+iq startup wake --model model`.
 
 | row | figure | limit | tt | ss_0C | ff_70C |
 |---|---|---|---|---|---|
 | low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.25 ext+sch | 1.256 ext+sch | 1.2 ext+sch |
 | low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.052 ext+sch | 1.043 ext+sch | 0.9455 ext+sch |
-| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 30.56 ext+sch | 31.05 ext+sch | 30.42 ext+sch |
+| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 30.56 ext+sch | 31.06 ext+sch | 30.41 ext+sch |
 | high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.09 ext+sch | 25.4 ext+sch | 26.81 ext+sch |
 | high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 17.83 ext+sch | 16.5 ext+sch | 18.73 ext+sch |
-| storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.333 (1.333 to 1.333) ext+sch | 1.37 (1.37 to 1.37) ext+sch | 1.277 (1.277 to 1.277) ext+sch |
-| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9663 (0.9663 to 0.9988) sch | 0.972 (0.972 to 1.009) sch | 0.9641 (0.9641 to 0.9937) sch |
-| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.1365 (0.1365 to 0.1403) sch | 0.1457 (0.1457 to 0.1491) sch | 0.1329 (0.1329 to 0.1383) sch |
-| quiescent_current | iq.iq_na | ≤ 350 nA | 231.1 sch | not run | not run |
+| storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.333 (1.333 to 1.333) ext+sch | 1.37 ext+sch | 1.277 (1.277 to 1.277) ext+sch |
+| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9663 (0.9663 to 0.9988) ext+sch | 0.972 (0.972 to 1.009) ext+sch | 0.964 (0.964 to 0.9937) ext+sch |
+| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.1364 (0.1364 to 0.1402) ext+sch | 0.1457 (0.1457 to 0.1491) ext+sch | 0.1329 (0.1329 to 0.1382) ext+sch |
+| quiescent_current | iq.iq_na | ≤ 350 nA | 231.1 ext+sch | not run | not run |
 | function_typical | burst.bursts | ≥ 1  | 2 ext+sch | not run | not run |
 | function | burst.bursts | ≥ 1  | 2 ext+sch | 2 ext+sch | 2 ext+sch |
-| regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 64.81 (64.81 to 89.52) sch | 75.5 (75.5 to 89.72) sch | 72.72 (72.72 to 90.25) sch |
-| bias_startup | startup.ibias_na | ≥ 5 nA | 19.9 (19.9 to 19.9) sch | 11.68 (11.68 to 11.68) sch | 38.04 (38.04 to 38.04) sch |
-| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.133 (0.02245 to 7.133) sch | 5.392 (0.005717 to 5.392) sch | 8.654 (1.071 to 8.654) sch |
-| cold_start | model.t_enable_us | ≤ 40 us | not run | not run | not run |
-| model_agreement | model.agree_pct | ≤ 6 % | not run | not run | not run |
-| clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.332 (1.332 to 1.332) ext+sch | 1.369 (1.369 to 1.369) ext+sch | 1.278 (1.278 to 1.278) ext+sch |
+| regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 64.82 (64.82 to 89.52) sch | 75.51 (75.51 to 89.72) sch | 72.74 (72.74 to 90.25) sch |
+| bias_startup | startup.ibias_na | ≥ 5 nA | 19.9 (19.9 to 19.9) ext+sch | 11.68 (11.68 to 11.68) ext+sch | 38.04 (38.04 to 38.04) ext+sch |
+| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.133 (0.02245 to 7.133) ext+sch | 5.392 (0.005717 to 5.392) ext+sch | 8.654 (1.071 to 8.654) ext+sch |
+| cold_start | model.t_enable_us | ≤ 40 us | 11.24 model | 12.72 model | 10.13 model |
+| model_agreement | model.agree_pct | ≤ 6 % | 0.5752 model | 0.08438 model | 4.466 model |
+| model_charge_time | model.charge_err_pct | ≤ 10 % | not run | not run | not run |
+| clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.332 ext+sch | 1.369 (1.369 to 1.369) ext+sch | 1.278 (1.278 to 1.278) ext+sch |
 | clamp_device_voltage | clamp.device_max_v | ≤ 1.32 V | 1.133 ext+sch | 1.181 ext+sch | 1.092 ext+sch |
 | clamp_device_voltage_low_range | clamp.device_max_v | ≤ 1.32 V | 1.353 ext+sch | 1.393 ext+sch | 1.296 ext+sch |
-| arrival | arrival.vstore_max_v | ≤ 1.32 V | 1.398 (1.327 to 1.398) sch | 1.477 (1.36 to 1.477) sch | 1.292 (1.272 to 1.292) sch |
-| arrival_cold_start | arrival.t_enable_us | ≤ 60 us | 40.62 sch | 40.69 sch | 44.45 sch |
-| arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.249 (1.249 to 1.249) sch | 1.284 (1.284 to 1.284) sch | 1.237 (1.237 to 1.237) sch |
-| iq_peak | iq.iq_peak_na | ≤ 350 nA | 254.2 sch | not run | not run |
-| wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1103 sch | 0.1351 sch | 1.121 sch |
-| wake_enable | wake.vth_rise_v | 0.92 to 1.08 V | 1.019 (1.019 to 1.019) sch | 1.024 (1.024 to 1.024) sch | 1.011 sch |
-| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9854 sch | 0.9935 sch | 0.9804 sch |
-| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1386 sch | 0.1475 sch | 0.1356 sch |
+| arrival | arrival.vstore_max_v | ≤ 1.32 V | 1.413 (1.327 to 1.413) sch | 1.503 (1.36 to 1.503) sch | 1.292 (1.274 to 1.292) sch |
+| arrival_cold_start | arrival.t_enable_us | ≤ 60 us | 40.39 sch | 40.68 sch | 41.48 sch |
+| arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.263 (1.263 to 1.263) sch | 1.302 (1.302 to 1.302) sch | 1.241 (1.241 to 1.241) sch |
+| iq_peak | iq.iq_peak_na | ≤ 350 nA | 254.2 ext+sch | not run | not run |
+| wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1103 ext+sch | 0.1351 ext+sch | 1.121 ext+sch |
+| wake_enable | wake.vth_rise_v | 0.92 to 1.08 V | 1.019 (1.019 to 1.019) ext+sch | 1.024 ext+sch | 1.011 ext+sch |
+| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9854 ext+sch | 0.9935 ext+sch | 0.9803 ext+sch |
+| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1386 ext+sch | 0.1475 ext+sch | 0.1355 ext+sch |
 
 The drawn core alone (`signoff run signoff/hakus_rect.toml`, same CI run) ends SIGNOFF PASS: DRC
 clean, LVS matched, the planted layout fault caught, and `rect.vstore_v` (core alone behind the
@@ -96,45 +100,104 @@ Notes on the figures:
   bench's held runs (design notes, steady state at regulation).
 - The storage clamp misses at tt and ss_0C. The regulator's fast path wakes only after VSTORE has
   risen about 100 mV at ss_0C (design notes, field arrival outruns the regulator). The row and
-  its own low-range, device-voltage and arrival rows stand in `signoff/pending`, as do the two
-  model rows (model not built yet). The arrival row's 220 pF case from 0.95 V peaks at 1.477 V at
-  ss_0C, since the fast path waits for EN.
-- The planted circuit fault (a miscounted falling tap in the divider) is caught by the own row
-  `hysteresis_corners`, and the layout fault (a coupling capacitor on the wrong node) by LVS.
+  its own low-range, device-voltage and arrival rows stand in `signoff/pending`. The arrival
+  row's 220 pF case from 0.95 V peaks at 1.503 V at ss_0C, since the fast path waits for EN. It
+  peaked at 1.477 V before the hold's release was cut for the cold start (design notes, shunt
+  took the cold start's current).
+- The cold start and the agreement at -17 dBm are met at every corner on the model. The own row
+  `model_charge_time` has no figure: the whole macro's 10 pF reaches only 0.715, 0.777 and
+  0.646 V 0.656 us after release at tt, ss_0C and ff_70C, where the model reaches 0.95 V in
+  0.437, 0.503 and 0.402 us, because the regulator limits the storage node's slew below its set
+  point. It stands in `signoff/pending` with three recorded attempts (design notes, model).
+- Both planted circuit faults are caught: a miscounted falling tap in the divider by the own row
+  `hysteresis_corners`, and the regulator wired to the falling tap by `cold_start`, since the
+  model refitted from those blocks regulates at 0.86 V and never asserts EN. The layout fault (a
+  coupling capacitor on the wrong node) is caught by LVS.
 - The corner crossings (slow and hot, fast and cold, fast and hot at 0.6 V, passives against
-  devices) are in `doc/corner_crossings.rst`. Every block meets its rows there.
+  devices) are in `doc/corner_crossings.rst`.
 
 ## Curves
 
-Both ranges' efficiency into the load against available power (1 Mohm up to -12 dBm, then the
-high range's locked loads of 40, 20 and 10 kohm), and their output current at -12 dBm with VSTORE
-held, from `make pce-sweep CORNER=tt` with the extracted rectifier core and the other blocks as
+Both ranges' efficiency into the load against available power (1 Mohm up to -12 dBm, then the high
+range's locked loads of 40, 20 and 10 kohm), and their output current at -12 dBm with VSTORE held,
+from `make pce-sweep CORNER=tt` with the extracted rectifier core and the other blocks as
 schematics (`runs/pce_sweep_tt.csv`; `runs/pce_sweep_ss_0C.csv` and `runs/pce_sweep_ff_70C.csv`
-hold the other corners). Each load point is where the held output current meets the load
-resistor. From -17 to -9 dBm the regulator holds VSTORE near 1.25 V. Each range leads where it
-is meant to at every corner. At -20 dBm into 1 Mohm the low range gives 1.046, 1.037 and 0.937 V
-against 1.016, 0.793 and 0.866 V, and at -3 dBm into 10 kohm the high range gives 18.22, 16.89
-and 19.18% against 17.91, 16.43 and 19.01%, at tt, ss_0C and ff_70C. The low range delivers
-21.80 uA at 1.0 V and 22.23 uA at 0.5 V from -12 dBm at tt (19.88 and 19.90 uA at ss_0C), above
-the cold-start budget of 4 and 10 uA.
+hold the other corners). Each load point is where the held output current meets the load resistor.
+From -17 to -9 dBm the regulator holds VSTORE near 1.25 V. Each range leads where it is meant to at
+every corner. At -20 dBm into 1 Mohm the low range gives 1.046, 1.037 and 0.937 V against 1.016,
+0.793 and 0.866 V, and at -3 dBm into 10 kohm the high range gives 18.22, 16.89 and 19.18% against
+17.91, 16.43 and 19.01%, at tt, ss_0C and ff_70C. The low range delivers 21.80 uA at 1.0 V and
+22.23 uA at 0.5 V from -12 dBm at tt (19.88 and 19.90 uA at ss_0C), above the cold-start budget of
+4 and 10 uA. The sweeps were recorded before the regulator's hold release was cut for the cold
+start. Run again after it, tt and ff_70C agreed within the last digit, and ss_0C stopped at one
+held point (design notes, held point at 1.3 V without an operating point).
 
 ![PCE sweep](doc/pce_sweep_tt.png)
 
 The threshold bench at tt without mismatch (the nominal run of `signoff run
-signoff/hakus.toml` in the CI run, schematic): EN asserts at 0.985 V and releases at 0.847 V. The
-plots are drawn by `tools/plots.py` (`make plots THRESHOLD_RAW=...`).
+signoff/hakus.toml` in the CI run, extracted rectifier core with RF off and the other blocks as
+schematics): EN asserts at 0.985 V and releases at 0.847 V. The plots are drawn by
+`tools/plots.py` (`make plots THRESHOLD_RAW=...`).
 
 ![Threshold](doc/threshold_tt.png)
+
+The model's cold start from an empty 220 pF at -12 dBm at every corner, and its response to a
+reader's amplitude modulation at tt (a 10 nF store, 33 kohm on VOUT, and from 1.5 to 2.5 ms a
+notch of 100% depth for 6 us every 25 us), from `make coldstart` (`runs/coldstart_*.csv`,
+`runs/modulated.csv`), each corner's model fitted from its own block runs. The curves are drawn by
+`make datasheet`, and `doc/datasheet.rst` holds them all.
+
+![Cold start](doc/datasheet/cold_start.png)
+
+![Modulated record](doc/datasheet/modulated.png)
 
 The drawn rectifier core (`build/gds/hakus_rect.gds` from `make layout`, drawn to PNG by
 `layout/snapshot.py`):
 
 ![Rectifier core](doc/hakus_rect_layout.png)
 
+## Model
+
+`model/hakus.va` is a Verilog-A model of the whole macro for records too long for transistors,
+compiled with OpenVAF (`make model`). It holds the rectifier's output current for each range as
+a function of the available power and VSTORE, the current that the regulator, divider, bias,
+detector and switch driver draw from VSTORE, the shunt's current, the node's capacitance, the
+detector as a smooth hysteresis with a first-order delay, and the switch's on-resistance. Every
+parameter is an instance parameter, so one compiled file serves every corner.
+
+The `model` bench of `signoff/hakus.toml` (`python3 -m hakus.model_bench`) fits the model at the
+corner that signoff gives it, from its own block runs on the same netlists: 12 points of the
+extracted rectifier core alone behind the match in the low range, with VSTORE held for 150 RF
+periods or ramped over 300, and a DC sweep and two transients of the other blocks with RF off.
+Only the low range is fitted, since no model row uses the high range, whose current is zero in
+the model unless its parameters are given. `hakus/fit.py` prints its residuals and stops on a
+residual bound, on a planned point that is missing and on a line that does not parse. The bench
+then runs the cold start, the steady state at -17 dBm into 1 Mohm and the charge of 10 pF from
+0.3 to 0.95 V at -12 dBm on the model, and the last two on the whole macro as transistors.
+
+The model bench's figures in the CI run (the rectifier core extracted, the other blocks schematic):
+
+| corner | rectifier fit, rms (uA) | node capacitance (pF) | EN after a cold start (us) | VSTORE, model / transistors (V) | 10 pF charge, model (us) |
+|---|---|---|---|---|---|
+| tt | 0.285 | 5.23 | 11.24 | 1.257 / 1.250 | 0.437 |
+| ss_0C | 0.308 | 4.80 | 12.72 | 1.257 / 1.256 | 0.503 |
+| ff_70C | 0.242 | 6.09 | 10.13 | 1.146 / 1.200 | 0.402 |
+
+The whole macro does not finish the 10 pF charge on transistors. Below its set point the
+regulator lets VSTORE rise by only about 0.1 V/us once the Miller capacitor has coupled the shunt
+gate up, so the charge is set by the regulator and not by the rectifier, and the own row
+`model_charge_time` has no figure (design notes, the shunt limits the storage node's slew). With
+half the fitted current the model still agrees with the transistors at -17 dBm while its charge
+time doubles (`tests/test_model.py`), which is the case that row exists for.
+
+`make coldstart` fits the model at every corner in the same way and writes the cold start at each
+corner and a 3 ms record with a reader's amplitude modulation to `runs/`. Both are plotted in the
+datasheet.
+
 ## Set-up
 
-Two commands, on a machine with ngspice, the IHP SG13G2 PDK under `PDK_ROOT` and the `signoff`
-tool:
+Two commands, on a machine with ngspice, OpenVAF, the IHP SG13G2 PDK under `PDK_ROOT` and the
+`signoff` tool:
 
     python3 -m pip install -r requirements.txt && make bench    # every bench at tt, figures printed
     python3 -m pip install -r requirements.txt && make test     # the measurement scripts' tests
@@ -159,6 +222,7 @@ that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing i
 | `make model` | compiles `model/hakus.va` with OpenVAF to `build/model/hakus.osdi` |
 | `make coldstart` | fits the model at each corner from its block runs and writes the cold start at every corner and a modulated record to `runs/` |
 | `make datasheet` | writes the characteristics table and the curves of `doc/datasheet.rst` from the recorded runs in `runs/` |
+| `python3 tools/record_run.py --commit HASH` | after a whole `signoff run`, copies the figures and the threshold trace that the datasheet uses from `build/signoff` to `runs/` |
 
 ## Files
 
@@ -170,7 +234,7 @@ that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing i
 | `model/` | the Verilog-A model of the whole macro |
 | `tests/` | pytest cases; the decks they simulate are in `tests/cases/`, the planted faults in `tests/faults/` |
 | `layout/` | the rectifier core's drawing script, the LU.b and wide-line spacing check, the snapshot |
-| `runs/` | recorded sweeps, each with the command that made it |
+| `runs/` | recorded sweeps, the model's long records and the figures of the CI run that the datasheet uses, each with the command that made it |
 | `signoff/` | the locked limits (copied unchanged), the project's configuration and the pending list |
 | `tools/` | match tuner, divider generator, PCE sweep, plots, results table, corner crossings, long model records, run recorder, datasheet generator |
 | `doc/` | datasheet, design review table, design notes, run times, corner crossings |
