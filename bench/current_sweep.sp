@@ -9,6 +9,10 @@ vvref vref 0 {vref}
 vrange range 0 {range_high * vhold}
 vhold vstore 0 {vhold}
 
+* the detector's tap preset as in the rf benches, since the operating point can otherwise fail
+* with the shunt on at ss_0C
+.ic v(xtop.xdet.tap)={vhold > 0.98 ? vhold * 35 / 75 : vhold * 30 / 75}
+
 .csparam period = {1 / freq}
 .save i(vhold) v(src_p) v(src_n) i(vsp) i(vsn)
 .control

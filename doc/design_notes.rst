@@ -428,8 +428,9 @@ Held point at 1.3 V without an operating point
    failed and the transient gave no data. A 1 Tohm shunt on every node (``.option rshunt=1e12``),
    as in the arrival bench, let it converge, but moved the operating points of the whole ss_0C
    sweep: -20 dBm into 1 Mohm in the low range gave 0.948 V, against 1.037 V before and 1.043 V
-   from the low-range bench of the CI run. It was not kept, and the sweeps in ``runs/`` are those
-   recorded before the release was cut.
+   from the low-range bench of the CI run. It was not kept. The sweep's deck now presets the
+   detector's tap as the RF benches do, and all three corners agree with the sweeps before the
+   cut within the last digit.
 
 Timestep too small
    ngspice stopped with 'timestep too small' at ff_70C and in 3 of 30 samples of the detector's

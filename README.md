@@ -126,11 +126,11 @@ hold the other corners). Each load point is where the held output current meets 
 From -17 to -9 dBm the regulator holds VSTORE near 1.25 V. Each range leads where it is meant to at
 every corner. At -20 dBm into 1 Mohm the low range gives 1.046, 1.037 and 0.937 V against 1.016,
 0.793 and 0.866 V, and at -3 dBm into 10 kohm the high range gives 18.22, 16.89 and 19.18% against
-17.91, 16.43 and 19.01%, at tt, ss_0C and ff_70C. The low range delivers 21.80 uA at 1.0 V and
+17.92, 16.43 and 19.01%, at tt, ss_0C and ff_70C. The low range delivers 21.80 uA at 1.0 V and
 22.23 uA at 0.5 V from -12 dBm at tt (19.88 and 19.90 uA at ss_0C), above the cold-start budget of
-4 and 10 uA. The sweeps were recorded before the regulator's hold release was cut for the cold
-start. Run again after it, tt and ff_70C agreed within the last digit, and ss_0C stopped at one
-held point (design notes, held point at 1.3 V without an operating point).
+4 and 10 uA. The sweeps were run after the regulator's hold release was cut for the cold start,
+with the detector's tap preset as in the RF benches, and agree with the sweeps before the cut
+within the last digit (design notes, held point at 1.3 V without an operating point).
 
 ![PCE sweep](doc/pce_sweep_tt.png)
 
