@@ -150,8 +150,10 @@ Storage capacitor
    coupled the shunt on through its Miller capacitor. With 10 pF at -12 dBm the whole macro
    reaches only 0.715 V from 0.3 V 0.656 us after its release at tt, where the rectifier's
    current alone would reach 0.95 V (model bench, transistors with the extracted core, CI run of
-   commit fee55ee). A store of 220 pF or more rises near that rate at -12 dBm and loses little,
-   so a store much smaller than 220 pF charges no faster than this limit allows.
+   commit fee55ee). An empty 220 pF at -12 dBm rises near that rate, and in the ideal-feed runs
+   of the design notes EN asserted about 2 us later than charging alone would give. A store much
+   smaller than 220 pF charges no faster than this limit allows. The model does not hold the
+   limit, so its cold start is that of charging alone.
 
 Reference
    VREF sets the regulator's set point and both enable thresholds. It must not be derived from

@@ -341,6 +341,22 @@ Node current from the operating point
    prints one garbled record where 0.12 V belongs (0.8 V and 741 uA). The fit drops records
    that break the sweep's order, at most two, and prints each one.
 
+Node capacitance holds part of the shunt's current
+   The model's node capacitance comes from a ramp of VSTORE at 1 V/us with RF off, which already
+   couples the shunt gate up (the shunt limits the storage node's slew, above). At tt the ramp
+   gives 4.2 pF, while the fit of forced ramps with the gate probed (attempt 3 below) gave about
+   2.2 pF with the shunt's current taken apart. The model therefore charges a little slower than its
+   capacitance alone would, which is the conservative side for the cold start. Not mended: the
+   gate-state model that would take the two apart was not kept (below).
+
+Fit stopped on the planted regulator fault
+   With the regulator on the falling tap, the first fault run ended with the fit's error "no node
+   records with the switch on above the rising trip": the shunt conducts above 1 mA from 0.87 V,
+   the fit dropped those records before taking the switch's resistance, and the knee's start
+   values and lower bound sat at 1.26 V and 1.0 V. The switch's resistance now comes from the whole sweep and the knee's
+   start from the lowest voltage where the node current passes 10 uA (bound 0.3 V), so the fault is caught by
+   the cold start's figure (EN never asserts), not by a failed fit.
+
 Charging-time row against the whole macro
    The own row ``model_charge_time`` compares the model's time to charge 10 pF from 0.3 to
    0.95 V at -12 dBm with the whole macro's on transistors. Every attempt missed, since the

@@ -80,12 +80,14 @@ core and the other blocks' schematics with wire loads.
 The whole CI run (tests, the drawing, the model's compilation, then ``signoff run`` on both
 configurations) took 1486 s of wall time against the aim of 1800 s on 8 cores, the rows of
 ``signoff/hakus.toml`` 1263 s and its two planted faults 179 s more. The burst and model benches
-stand first in the configuration, since a first run that put them after the threshold samples
-left the burst run at ss_0C to the end and took 1815 s. The RF runs of the low-range,
-high-range and clamp benches stay within their 3-minute budget, the longest being the clamp at
-tt (176 s). The burst bench does not: it runs the whole macro for up to 9 us of RF until EN has
-fallen twice, 484 s at tt and 664 s at ss_0C, where the detector's rising delay stretches each
-burst (design notes), and it stands in ``signoff/pending``.
+stand first in the configuration, since a first run that put them after the threshold samples left
+the burst run at ss_0C to the end and took 1815 s. The RF runs of the low-range, high-range and
+clamp benches stay within their 3-minute budget, the longest being the clamp at tt (176 s). In the
+later CI runs of f4e011a and 38ec749 the high range's -9 dBm run at tt took up to 189 s with the
+machine full. Timed alone with ``signoff sim signoff/hakus.toml highrange --corner tt`` (its three
+runs at once), it took 168 s. The burst bench does not: it runs the whole macro for up to 9 us of
+RF until EN has fallen twice, 484 s at tt and 664 s at ss_0C, where the detector's rising delay
+stretches each burst (design notes), and it stands in ``signoff/pending``.
 
 The model bench runs its two whole-macro transistor runs (the steady state at -17 dBm and the
 10 pF charge) beside its block runs, each a single-threaded ngspice, so its 184 s at tt hold
