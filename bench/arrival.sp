@@ -5,7 +5,7 @@ arrival of a strong field without rf, regulator with divider, bias and detector
 
 X1 vstore t_reg t_rise t_fall 0 hakus_div
 X2 vstore pb nb 0 hakus_bias
-X3 vstore vref t_reg pb en 0 hakus_reg
+X3 vstore vref t_reg pb nb 0 hakus_reg
 X4 vstore vref t_rise t_fall pb nb en 0 hakus_det
 vvref vref 0 {vref}
 

@@ -5,8 +5,7 @@ shunt regulator loop gain and feed step
 
 X1 VSTORE tap t_rise t_fall 0 hakus_div
 X2 VSTORE pb nb 0 hakus_bias
-* EN tied high, as the detector holds it in regulation
-X3 VSTORE vref loop pb VSTORE 0 hakus_reg
+X3 VSTORE vref loop pb nb 0 hakus_reg
 vref vref 0 {vref}
 
 * storage node, ideal feed

@@ -1,10 +1,10 @@
-.subckt hakus_reg VSTORE VREF T_REG PB EN VSS
+.subckt hakus_reg VSTORE VREF T_REG PB NB VSS
 
 * junctions: as=ad=w*0.29u, ps=pd=2*(w+0.29u)
 
 * ota tail, two bias units
 XM1 tail PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit, 20 nA
-XM2 tail PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit, 20 nA
+XM2 tail PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * input pair in its own n-well on the tail
 XM3 gate VREF tail tail sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; weak inversion, 1 mV offset sigma
@@ -18,94 +18,107 @@ XM6 gate mirror VSS VSS sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.5
 XC1 VSTORE gate cap_cmim w=36.5u l=36.5u ; 2 pF, crossover at half the storage pole
 
 * shunt
-XM7 VSTORE gate VSS VSS sg13_lv_nmos w=10u l=0.13u as=2.9p ad=2.9p ps=20.6u pd=20.6u ; four fingers, 1 mA at 0.65 V ss_0C
-XM8 VSTORE gate VSS VSS sg13_lv_nmos w=10u l=0.13u as=2.9p ad=2.9p ps=20.6u pd=20.6u ; minimum l leaks least here
-XM9 VSTORE gate VSS VSS sg13_lv_nmos w=10u l=0.13u as=2.9p ad=2.9p ps=20.6u pd=20.6u
-XM10 VSTORE gate VSS VSS sg13_lv_nmos w=10u l=0.13u as=2.9p ad=2.9p ps=20.6u pd=20.6u
+XM7 VSTORE gate VSS VSS sg13_lv_nmos w=10u l=0.13u as=2.9p ad=2.9p ps=20.58u pd=20.58u ; four fingers, 1 mA at 0.65 V ss_0C
+XM8 VSTORE gate VSS VSS sg13_lv_nmos w=10u l=0.13u as=2.9p ad=2.9p ps=20.58u pd=20.58u ; minimum l leaks least here
+XM9 VSTORE gate VSS VSS sg13_lv_nmos w=10u l=0.13u as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XM10 VSTORE gate VSS VSS sg13_lv_nmos w=10u l=0.13u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
 * weak pull-down
 * About 5 nA from four bias units in series is mirrored onto the gate, so the
 * shunt stays off while the ota is starved. The same copy on the mirror node
 * keeps the ota free of systematic offset.
 XM11 weak1 PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
-XM20 weak2 PB weak1 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM21 weak3 PB weak2 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM22 weak PB weak3 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM23 weak weak VSS VSS sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM24 gate weak VSS VSS sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pull-down
-XM25 mirror weak VSS VSS sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; offset match
+XM12 weak2 PB weak1 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM13 weak3 PB weak2 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM14 weak PB weak3 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM15 weak weak VSS VSS sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM16 gate weak VSS VSS sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; pull-down
+XM17 mirror weak VSS VSS sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; offset match
 
-* charging hold
-* While the storage node charges, the miller capacitor drives its current into
-* the shunt gate. A capacitor of a quarter of its size feeds a 1:8 mirror that
-* sinks twice that current from the gate, with no bias. A small copy of the
-* shunt steals the mirror's input once the gate nears threshold, so the hold
-* lets go when the ota pulls the gate up near regulation. The limiter lets a
-* strong field, with a far steeper rise, pass straight through to the shunt.
-XC2 VSTORE sense cap_cmim w=18.2u l=18.2u ; 0.5 pF
-XM12 sense sense VSS VSS sg13_lv_nmos w=0.5u l=8u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; mirror input, long against leakage at ff_70C
-XM13 gate sense stack VSS sg13_lv_nmos w=0.5u l=8u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; eight copies
-XM14 gate sense stack VSS sg13_lv_nmos w=0.5u l=8u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM15 gate sense stack VSS sg13_lv_nmos w=0.5u l=8u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM16 gate sense stack VSS sg13_lv_nmos w=0.5u l=8u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM17 gate sense stack VSS sg13_lv_nmos w=0.5u l=8u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM18 gate sense stack VSS sg13_lv_nmos w=0.5u l=8u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM26 gate sense stack VSS sg13_lv_nmos w=0.5u l=8u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM27 gate sense stack VSS sg13_lv_nmos w=0.5u l=8u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM30 stack sense limit VSS sg13_lv_nmos w=8u l=2u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; stack, cuts the copies' leakage
-XM19 limit VREF VSS VSS sg13_lv_nmos w=1u l=5u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; limiter on the reference, needs no bias
-XM28 sense gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; release, 1/80 of the shunt, so the hold keeps the shunt under a few uA through a cold start
-XM31 sense EN VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; hand-over to the fast path
+* surge steering
+* The store's rise drives its current through the capacitor into a second pair
+* on VREF and the tap. Below the set point that current leaves on the tap side
+* and is mirrored out of the shunt gate against the miller capacitor, at any
+* rate. Above it, it leaves on the reference side and is mirrored into the gate
+* with a gain of 20. The sinks take a quarter more than the rest unit on either
+* side, so a steady store puts nothing on the gate.
+XM20 steer PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; rest, one unit
+XC2 VSTORE steer cap_cmim w=20u l=20u ; 0.6 pF, 1.8 uA at 3 V/us
+XM21 above VREF steer steer sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; short, for speed at microamps
+XM22 below T_REG steer steer sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM23 sink PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
+XM24 sink sink VSS VSS sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM25 above sink VSS VSS sg13_lv_nmos w=1.25u l=4u as=0.3625p ad=0.3625p ps=3.08u pd=3.08u ; dead zone, 1.25 units
+XM26 below sink VSS VSS sg13_lv_nmos w=1.25u l=4u as=0.3625p ad=0.3625p ps=3.08u pd=3.08u
+
+* push
+XM27 above above VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM28 pushd above VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM29 pushd pushd VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM30 gate pushd VSTORE VSTORE sg13_lv_pmos w=10u l=0.13u as=2.9p ad=2.9p ps=20.58u pd=20.58u ; gain 20
+* A bias unit holds the diode up, since the copy leaks onto the gate at ff_70C
+* with the diode's node a few tens of millivolts below the store.
+XM31 pushd PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
+
+* hold
+XM32 below below VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM33 gate below VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; gain 8, twice the miller current at half the split
+
+* bias ready
+* PB sits low before the bias core runs, so every PB copy pulls up at start.
+* Four units in series against one NB unit leave unready high until NB conducts.
+XM40 ready1 PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM41 ready2 PB ready1 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM42 ready3 PB ready2 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM43 unready PB ready3 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM44 unready NB VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit
 
 * arming
-* The fast path runs on its own bias of about 0.3 uA at tt, drawn only with EN
-* high and the storage node above about 1.17 V, where a field is paying for
-* it. The tap side of the ota falls below the reference copy there.
-XM32 alarm PB VSTORE VSTORE sg13_lv_pmos w=5.6u l=4u as=1.624p ad=1.624p ps=11.78u pd=11.78u ; reference, 0.7 of the tail
-XM33 alarm mirror VSS VSS sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; tap-side copy
-XM34 hot hot VSTORE VSTORE sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u ; armed bias, weak inversion, low dibl
-XM35 hot EN hoten VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; enable
-XM36 hoten alarm hotsrc VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; arm
-XM37 hotsrc weak VSS VSS sg13_lv_nmos w=6u l=1u as=1.74p ad=1.74p ps=12.58u pd=12.58u ; 48 pull-down units
+* A third pair on VREF and the tap arms once its reference side carries more
+* than a quarter of its unit, about 1.13 V at tt, and disarms below a twentieth,
+* about 0.95 V at tt. A starved pair needs no bias-ready term to read disarmed.
+XM45 atail PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
+XM46 alarm VREF atail atail sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM47 VSS T_REG atail atail sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM48 aref PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
+XM49 aref aref VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM50 alarm aref VSS VSS sg13_lv_nmos w=0.2u l=4u as=0.058p ad=0.058p ps=0.98u pd=0.98u ; a twentieth, armed
+XM51 alarm aref hysteresis VSS sg13_lv_nmos w=0.8u l=4u as=0.232p ad=0.232p ps=2.18u pd=2.18u ; a fifth more, disarmed
+XM52 hysteresis armed_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM53 alarm unready VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; held disarmed until the bias runs
+XM54 armed_bar PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; starved inverter
+XM55 armed_bar alarm VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-* fast path
-* The copy carries about half the rest against a dead zone of the whole rest,
-* so the capacitor must inject about the rest current (20 to 140 mV/us over the
-* corners) before the pmos mirror conducts. The diode's current grows only
-* exponentially with the rate node, so the path wakes after VSTORE has risen
-* 50 to 100 mV at ss_0C. Cold start is kept out by the arming, not the dead zone.
-XC3 VSTORE rate cap_cmim w=45u l=45u ; 3 pF
-XM40 rate hot VSTORE VSTORE sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u ; rest, one armed unit
-XM41 rate rate VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; sense diode, two halves
-XM42 rate rate VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM43 riseen rate VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; copy, half the rest
-XM44 riseon alarm riseen VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; arm
-XM45 rise EN riseon VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; enable, off until the bias is ready
-XM46 rise hot VSTORE VSTORE sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u ; dead zone, one armed unit
-XM47 rise PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; keeper against leakage while disarmed
-XM48 rise rise VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.3u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; pmos diode
-XM50 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; ten copies, gain 20, l against ff_70C leakage
-XM51 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM52 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM53 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM54 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM55 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM56 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM57 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM58 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM59 gate rise VSTORE VSTORE sg13_lv_pmos w=1u l=0.3u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* armed rest
+* While armed, a follower holds the shunt gate up at the replica's level, about
+* 1 uA of shunt current at ss_0C and 2 uA at ff_70C at 1.2 V. The replica sits at
+* a few hundred millivolts of drain against the shunt's volt, so its 1:10 ratio
+* is worth about 1:60 in current.
+XM56 restbias PB VSTORE VSTORE sg13_lv_pmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; a quarter unit
+XM57 restbias restbias replica VSS sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; follower copy
+XM58 replica replica VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; a tenth of the shunt
+XM59 floor armed_bar VSTORE VSTORE sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; enable
+XM60 floor restbias gate VSS sg13_lv_nmos w=2.5u l=0.5u as=0.725p ad=0.725p ps=5.58u pd=5.58u ; follower, pulls up only
 
 * wire loads
 * Estimated from the floor plan: the shunt's gate line runs along its 40 um,
 * the rest are local nets beside their devices.
 cw1 gate VSS 20f
-cw2 rate VSS 5f
-cw3 rise VSS 5f
-cw4 hot VSS 4f
-cw5 alarm VSS 3f
-cw6 sense VSS 3f
-cw7 tail VSS 3f
-cw8 mirror VSS 2f
-cw9 weak VSS 2f
-cw10 stack VSS 2f
+cw2 tail VSS 3f
+cw3 mirror VSS 2f
+cw4 weak VSS 2f
+cw5 steer VSS 4f
+cw6 above VSS 3f
+cw7 below VSS 3f
+cw8 pushd VSS 4f
+cw9 sink VSS 2f
+cw10 alarm VSS 2f
+cw11 aref VSS 2f
+cw12 atail VSS 2f
+cw13 armed_bar VSS 3f
+cw14 unready VSS 2f
+cw15 restbias VSS 2f
+cw16 replica VSS 2f
+cw17 floor VSS 2f
+cw18 hysteresis VSS 1f
 .ends hakus_reg
