@@ -100,7 +100,7 @@ meas tran vfree avg v(vstore) from=$free_from to=$free_stop
 meas tran vstore_first avg v(vstore) from=$free_from to=$first_to
 meas tran vstore_last avg v(vstore) from=$last_from to=$free_stop
 meas tran en_end find v(en) at=$free_stop
-let en = en_end / vfree
+let en_share = en_end / vfree
 let drift_pct = 100 * (vstore_last - vstore_first) / vfree
 let steady = $vtry
 if $converged = 0
@@ -113,7 +113,7 @@ echo "held_runs = $runs"
 echo "vpreset_v = $vtry"
 echo "vfree_v = $&vfree"
 echo "vstore_v = $&steady"
-echo "en = $&en"
+echo "en = $&en_share"
 echo "drift_pct = $&drift_pct"
 write $rawfile v(vstore) v(en) v(src_p) v(src_n) i(vsp) i(vsn)
 .endc
