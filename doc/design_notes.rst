@@ -287,6 +287,18 @@ EN chatter at ff_70C over mismatch
    at tt in the CI run, against 1.298 and 1.239 V before. Arming the fast path from a bias-ready
    flag instead of EN is the next candidate.
 
+Delay budget dropped
+   The plan gave the detector 0.3 us of delay at 20 mV of overdrive so that a burst keeps VSTORE
+   at or above 0.60 V. While EN is still high after the falling trip, the load's net discharge
+   must fit in 10 pF times 0.25 V. The detector alone gives 0.43 to 0.47 us, and EN rises about
+   1 us later still since the crowbar is bounded (EN chatter at ff_70C over mismatch, above). The
+   burst bench measures that floor itself at every corner on the extracted core. In the CI run it
+   counts two bursts at every corner, and at ss_0C, with 0.79 us of falling delay, VSTORE stays at
+   or above 0.668 V. Since the function rows show directly what the budget was set for, the
+   budget was dropped. The rising delay still sets the peak of the arrival bench's 220 pF case,
+   where the fast path waits for EN, and the length of the burst run. Both are carried by their
+   own rows in the pending list.
+
 Drawn core
 ----------
 
