@@ -146,8 +146,8 @@ Review after the first whole macro
      - A 0 dBm field rising in 1 us lifts 10 pF from 1.20 V to 1.48 to 1.64 V, because the OTA
        slews the shunt gate at 20 mV/us and the charging hold cancels the Miller coupling.
      - High
-     - Fast path in the regulator driven by the storage node's own rise, reviewed before it was
-       built (F1 to F6 below). Clamp bench with a 1 us envelope in both ranges.
+     - Fast path in the regulator driven by the storage node's own rise, run on a copy of the
+       regulator before it was built (F1 to F6 below). Clamp bench with a 1 us envelope in both ranges.
      - ``clamp`` (locked row and own ``clamp_low_range``), ``arrival``, ``loop``, ``iq``.
      - Open: met at ff_70C (1.277 V), 1.333 V at tt and 1.370 V at ss_0C on the extracted core. Listed in ``signoff/pending``.
    * - R13
@@ -174,7 +174,7 @@ Review after the first whole macro
      - A fast path that wakes only above the set point has 45 to 55 ns to move 0.4 to 0.6 pC.
      - High
      - The fast path senses the rate of rise of the storage node, with gain, a dead zone and a
-       release (see the fast-path review).
+       release (see the fast-path trial runs).
      - ``clamp``, ``arrival``, ``loop``, ``iq``.
      - Open: the arrival bench's 10 pF case peaks at 1.292 V (ff_70C), 1.327 V (tt) and 1.360 V (ss_0C), against 1.48 to 1.64 V before, and its 220 pF case at up to 1.477 V (ss_0C) since the path waits for EN. Six further variants are in the design notes.
    * - R17
@@ -190,13 +190,14 @@ Review after the first whole macro
      - Model bench, own row ``model_charge_time``; model tests halve the fitted current.
      - Open: the whole macro's charge is set by the regulator's slew limit, not by the rectifier, so the row misses at every attempt (three recorded in the design notes). With half the fitted current the model still agrees with the transistors within 1.2% at -17 dBm (tt) while its charge time doubles.
 
-Fast-path review
-----------------
+Fast-path trial runs
+--------------------
 
 A first proposal for the fast path was built on a copy of the regulator and run before the
 design was taken further: a 0.5 pF rate capacitor into an nMOS diode, a 1:15 pMOS mirror into the
 shunt gate, a dead zone from one NB unit, release through the Miller capacitor and the OTA, and
 the charging hold cut while EN is high. The runs used ideal current feeds and no wire loads.
+Nothing reviewed the proposal before it was built, so the rows below are what its trial runs found.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +250,133 @@ the charging hold cut while EN is high. The runs used ideal current feeds and no
      - A dead zone that does not depend on the bias.
      - ``arrival`` bench, 220 pF case.
      - Not fixed: the dead zone is one armed unit, 56 nA at ss_0C to 412 nA at ff_70C at 1.20 V. It sets how far VSTORE rises before the path wakes.
+
+Review of the second phase
+--------------------------
+
+The plan's clamp by level was reviewed against the specification, the rest of the plan and the
+first phase's regulator before any of it was built. The cases were worked by hand, with the
+rectifier's surge current fitted to the clamp bench's waveform at tt, and nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 20 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Status
+   * - R19
+     - 10 pF preset at 0.86 V, 0 dBm rising in 1 us, 100 kohm, ss_0C. VSTORE crosses the set point
+       at about 3.1 V/us, so 50 mV above it lasts about 15 ns. The shunt gate still needs about
+       0.38 V on 2.3 pF, about 0.9 pC, while the planned 10 to 20 uA for 30 ns gives 0.3 to 0.6 pC,
+       and the case peaks near 1.36 V. The locked case sags to 1.062 V, below the arming window,
+       so it arms during its own surge as well.
+     - High
+     - While armed, the shunt gate rests just below conduction, set by a replica to about 1 uA of
+       shunt current at every corner and built within about 60 ns of arming. A fast path of about
+       20 uA for 10 ns adds what the Miller coupling does not. The clamp is sized on the 0.86 V case.
+     - Own clamp row from a 0.86 V preset in the high range, beside ``storage_clamp`` and
+       ``clamp_low_range``, at every corner.
+     - Open
+   * - R20
+     - Locked clamp case at tt with a fast path that turns off as slowly as it turns on. After the
+       peak the conducting shunt integrates the gate's charge into VSTORE, which falls about 0.3 V
+       to near 1.0 V, below the arming window. The hold then grounds the gate, the surplus lifts
+       VSTORE again and the cycle repeats. The loop bench breaks the loop at the OTA input and
+       cannot see this second loop through Cmil.
+     - High
+     - Once the error reverses, the fast path returns at most 50 fC to the gate, which at 20 uA
+       means off within about 2.5 ns. Arming falls back only near 1.0 V. The loop bench forces the
+       arming flag on and keeps the clamp's own gain inside the loop.
+     - Own row on the arrival bench's 10 pF case, the lowest VSTORE after the first peak at least
+       1.15 V at every corner, and ``regulator_phase_margin`` with the arming flag forced on.
+     - Open
+   * - R21
+     - ``arrival_field_return`` ends at 1.302 V at ss_0C, 46 mV above the set point there. Above the
+       set point only the OTA moves the shunt gate, with a time constant of about 11 us at tt and
+       19 us at ss_0C, so an error shrinks only to 0.77 of itself in 5 us.
+     - Medium
+     - Above the set point the armed path stays proportional to the error down to within 25 mV of
+       the set point at ss_0C over mismatch.
+     - Own row on the arrival bench's 10 pF case, VSTORE at 6 us within 20 mV of its mean over 9 to
+       10 us at every corner.
+     - Open
+   * - R22
+     - In the low range the largest device voltage exceeds the VSTORE peak by 18 to 24 mV in the CI
+       run. The set point plus 50 mV at ss_0C, 1.306 V, would put about 1.330 V across a bypassed
+       stack against 1.32 V. The plan's case list left that row out, and its two tables gave
+       different peak budgets.
+     - High
+     - One peak budget of 1.29 V absolute at every corner in both ranges, and both device-voltage
+       rows in the plan's case list.
+     - ``clamp_device_voltage`` and ``clamp_device_voltage_low_range`` at every corner.
+     - Open
+   * - R23
+     - A separate level comparator whose trip falls inside the regulation loop crosses over near
+       24 MHz against a storage pole near 35 kHz and oscillates, so its trip must lie above the
+       OTA's set point in every sample. With the detector pair's mismatch that is a dead zone of 30
+       to 35 mV, which leaves about 5 ns to deliver about 0.8 pC. The first phase's separate
+       comparator gave 1.367 V at ss_0C and regulated at 1.13 V at ff_70C.
+     - Medium
+     - The armed rest of R19 is preferred. A separate comparator, if one is kept, has its trip
+       budgeted against the OTA over 30 samples at every corner.
+     - ``storage_clamp``, ``clamp_low_range`` and ``regulator_phase_margin`` with mismatch samples,
+       wherever a comparator is kept.
+     - Open
+
+Review of the landed macro
+--------------------------
+
+After every row of the specification had a bench, the landed macro was reviewed block by block
+and bench by bench. Short variants of the clamp, arrival and loop benches were run on a copy, with
+the rectifier core extracted and the other blocks as schematics. Misses already listed above are
+not repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 20 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Status
+   * - R24
+     - The locked clamp bench with only its preset moved from 1.20 to 1.10 V, with EN high and the
+       fast path disarmed, peaked at 1.417 V at tt and 1.508 V at ss_0C, against 1.333 and 1.370 V
+       from 1.20 V. The ideal-feed arrival with EN preset high gave 1.389 V from 1.10 V at tt and
+       1.479 V from 1.05 V at ss_0C. The low range's own steady state at -20 dBm is 1.052 V, so
+       such a start is ordinary. The loop bench's 130 uA ramp from regulation prints a
+       ``ramp_peak_v`` of 1.324 to 1.331 V, which no row reads.
+     - High
+     - The clamp by level of the second phase, with arming by level and hysteresis, the armed rest
+       and the fast path, sized so that a start below the arming window passes.
+     - Own clamp rows from a 0.86 V preset with EN low and from a 1.05 V preset with EN high, and
+       an own row on the loop bench's ``ramp_peak_v``, each at most 1.32 V at every corner.
+     - Open
+   * - R25
+     - The model gives no rectifier current with RANGE high, while the specification asks for each
+       range's output current fitted from block runs. At -3 dBm and a held 1.2 V the transistors
+       give 93.17 uA in the high range (PCE sweep at tt), so a long model record in a strong field
+       with RANGE high would show the store collapsing. The part was missing from the pending list.
+     - High
+     - The model bench fits the high range from its own high-range block points at the corner, as
+       it fits the low range.
+     - Own row on the model against the whole macro on transistors at -3 dBm into 10 kohm, high
+       range, VSTORE within 6% at every corner.
+     - Not built yet
+   * - R26
+     - The loop bench at 220 pF with an ideal feed, still regulating at 1.249 to 1.251 V, gives 36.7
+       degrees at 0.7 uA (tt) and 30.4 degrees at 0.38 uA (ss_0C), against 64.8 and 75.5 degrees at
+       the locked points. With 1 Mohm beside the feed it gives 41.1 degrees at tt. The rectifier's
+       output conductance probably covers the gap, but no bench shows it.
+     - Medium
+     - A least shunt current in regulation, which the armed rest of R19 sets, or the rectifier's
+       measured output conductance beside the feed.
+     - Own row on the phase margin at the lightest feed that still regulates at each corner, at
+       least 45 degrees.
+     - Open
