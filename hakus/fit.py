@@ -40,9 +40,11 @@ FIELDS = {
 RECT_NAMES = ("k", "a_th", "a_s", "g_loss", "i_loss", "v_loss")
 RECT_LOWER = (0.0, -0.5, 1e-3, 0.0, 1e-9, 0.02)
 RECT_UPPER = (1e4, 1.0, 1.0, 100.0, 100.0, 2.0)
-NODE_NAMES = ("g_hk", "i_hk", "v_hk", "i_sh", "v_reg", "v_sh")
-NODE_LOWER = (0.0, 0.0, 5e-3, 1e-3, 0.3, 5e-4)
-NODE_UPPER = (100.0, 100.0, 2.0, 1e5, 1.5, 0.05)
+NODE_NAMES = ("g_hk", "i_hk", "v_hk", "i_sh", "v_reg", "v_sh", "i_arm", "v_arm")
+NODE_LOWER = (0.0, 0.0, 5e-3, 1e-3, 0.3, 5e-4, 0.0, 0.8)
+NODE_UPPER = (100.0, 100.0, 2.0, 1e5, 1.5, 0.05, 20.0, 1.3)
+# the armed rest is a step on the way up, as wide as the sweep's step
+ARM_WIDTH_V = 0.005
 
 SCALED_BY_RECTIFIER = ("k_lo", "g_loss_lo", "i_loss_lo", "k_hi", "g_loss_hi", "i_loss_hi")
 
@@ -130,9 +132,14 @@ def rectifier_current(params, pin_dbm, vstore):
     return short_circuit - g_loss * vstore - i_loss * np.expm1(vstore / v_loss)
 
 
+def step(z):
+    return 0.5 * (1.0 + np.tanh(z))
+
+
 def node_current(params, vstore):
-    g_hk, i_hk, v_hk, i_sh, v_reg, v_sh = params
-    return g_hk * vstore + i_hk * np.exp((vstore - 1.0) / v_hk) + i_sh * softplus((vstore - v_reg) / v_sh)
+    g_hk, i_hk, v_hk, i_sh, v_reg, v_sh, i_arm, v_arm = params
+    return (g_hk * vstore + i_hk * np.exp((vstore - 1.0) / v_hk) + i_sh * softplus((vstore - v_reg) / v_sh)
+            + i_arm * step((vstore - v_arm) / ARM_WIDTH_V))
 
 
 def best_of(residuals, starts, lower, upper):
@@ -177,7 +184,15 @@ def fit_node(node):
     vstore, current = node[:, 0], node[:, 2]
     weight = np.where((vstore >= NODE_BAND_V[0]) & (vstore <= NODE_BAND_V[1]), NODE_BAND_WEIGHT, 1.0)
     knee = vstore[current > SHUNT_KNEE_UA].min() if (current > SHUNT_KNEE_UA).any() else 1.27
-    starts = [(0.2, 0.2, v_hk, 500.0, v_reg, 0.003) for v_hk in (0.03, 0.1, 0.3) for v_reg in (knee - 0.01, knee + 0.01)]
+    below = vstore < knee
+    # the arming step is the largest ratio between neighbouring records below the knee
+    positive = np.maximum(current[below], NODE_FLOOR_UA)
+    jumps = np.diff(np.log(positive)) if below.sum() > 1 else np.zeros(1)
+    jump = int(np.argmax(jumps)) if len(jumps) else 0
+    i_arm = max(float(np.diff(current[below])[jump]), 0.0) if below.sum() > 1 else 0.0
+    v_arm = float(np.clip(vstore[below][jump] + 0.005, 0.81, 1.29)) if below.sum() > 1 else 1.1
+    starts = [(0.2, 0.2, v_hk, 500.0, v_reg, 0.003, arm, v_arm) for v_hk in (0.03, 0.1, 0.3)
+              for v_reg in (knee - 0.01, knee + 0.01) for arm in (0.0, i_arm)]
 
     def error(params):
         model = np.maximum(node_current(params, vstore), 0.0)
@@ -230,12 +245,13 @@ def fit(records, plan):
     c_node = c_house + c_rect_rf - c_rect_off
 
     k, a_th, a_s, g_loss, i_loss, v_loss = rect_params
-    g_hk, i_hk, v_hk, i_sh, v_reg, v_sh = node_params
+    g_hk, i_hk, v_hk, i_sh, v_reg, v_sh, i_arm, v_arm = node_params
     params = {
         "k_lo": k * 1e-6, "a_th_lo": a_th, "a_s_lo": a_s,
         "g_loss_lo": g_loss * 1e-6, "i_loss_lo": i_loss * 1e-6, "v_loss_lo": v_loss,
         "g_hk": g_hk * 1e-6, "i_hk": i_hk * 1e-6, "v_hk": v_hk,
         "i_sh": i_sh * 1e-6, "v_reg": v_reg, "v_sh": v_sh,
+        "i_arm": i_arm * 1e-6, "v_arm": v_arm, "w_arm": ARM_WIDTH_V,
         "c_node": c_node * 1e-12,
         "vth_rise": vth_rise, "vth_fall": vth_fall,
         "tau_rise": rise_us * 1e-6 / math.log(2), "tau_fall": fall_us * 1e-6 / math.log(2),

@@ -36,6 +36,9 @@ module hakus(pin, vstore, vout, en, range, vss);
     (*type="instance"*) parameter real i_sh = 1e-3 from [0:inf);
     (*type="instance"*) parameter real v_reg = 1.27 from (0:inf);
     (*type="instance"*) parameter real v_sh = 0.003 from (0:inf);
+    (*type="instance"*) parameter real i_arm = 0.0 from [0:inf);
+    (*type="instance"*) parameter real v_arm = 1.12 from (0:inf);
+    (*type="instance"*) parameter real w_arm = 0.005 from (0:inf);
     (*type="instance"*) parameter real c_node = 5e-12 from [0:inf);
 
     // detector and switch
@@ -68,7 +71,7 @@ module hakus(pin, vstore, vout, en, range, vss);
         i_rect = (1.0 - high) * (isc_lo - iloss_lo) + high * (isc_hi - iloss_hi);
 
         // storage node
-        i_hk_total = g_hk * v + i_hk * limexp((v - 1.0) / v_hk);
+        i_hk_total = g_hk * v + i_hk * limexp((v - 1.0) / v_hk) + i_arm * `step((v - v_arm) / w_arm);
         i_shunt = i_sh * `softplus((v - v_reg) / v_sh);
         I(vstore, vss) <+ -i_rect + i_hk_total + i_shunt + c_node * ddt(v);
 
