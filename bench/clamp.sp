@@ -28,7 +28,7 @@ rload vstore 0 {rload}
 .option rshunt=1e12
 
 .csparam period = {1 / freq}
-.save v(vstore) v(en) v(xtop.xreg.gate) v(vstore) v(xtop.xrect.a1n) v(xtop.xrect.a1p) v(xtop.xrect.a2n) v(xtop.xrect.a2p) v(xtop.xrect.n1n) v(xtop.xrect.n1p) v(xtop.xrect.n2n) v(xtop.xrect.n2p) v(xtop.xrect.p1n) v(xtop.xrect.p1p) v(xtop.xrect.p2n) v(xtop.xrect.p2p) v(xtop.xrect.rangeb) v(xtop.xrect.rangeh) v(xtop.xrect.v1)
+.save v(vstore) v(en) v(xtop.xreg.gate) v(xtop.xrect.a1n) v(xtop.xrect.a1p) v(xtop.xrect.a2n) v(xtop.xrect.a2p) v(xtop.xrect.n1n) v(xtop.xrect.n1p) v(xtop.xrect.n2n) v(xtop.xrect.n2p) v(xtop.xrect.p1n) v(xtop.xrect.p1p) v(xtop.xrect.p2n) v(xtop.xrect.p2p) v(xtop.xrect.rangeb) v(xtop.xrect.rangeh) v(xtop.xrect.v1)
 .control
 set num_threads=1
 
@@ -45,160 +45,25 @@ meas tran vstore_end_v avg v(vstore) from=$tfrom to=$tstop
 meas tran gate_v avg v(xtop.xreg.gate) from=$tfrom to=$tstop
 meas tran gate_max_v max v(xtop.xreg.gate)
 meas tran en_end avg v(en) from=$tfrom to=$tstop
-let en = en_end / vstore_end_v
+* en as a fraction of the storage voltage, under a name of its own, since
+* let en would replace the node vector en
+let en_fraction = en_end / vstore_end_v
+echo "en = $&en_fraction"
 
-* drain-source, gate-source and gate-drain of every rectifier device
+* drain-source, gate-source and gate-drain of every rectifier device, each pair once
+foreach node a1p a1n n1p n1n p1p p1n v1 a2p a2n n2p n2n p2p p2n rangeb rangeh
+  let $node = v(xtop.xrect.$node)
+end
 let stress = 0
-let peak = vecmax(abs(v(xtop.xrect.a1p) - v(xtop.xrect.n1p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1n) - v(xtop.xrect.n1p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1n) - v(xtop.xrect.a1p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.n1p) - 0))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1n) - 0))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1n) - v(xtop.xrect.n1p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.p1p) - v(xtop.xrect.a1p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1n) - v(xtop.xrect.a1p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1n) - v(xtop.xrect.p1p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.v1) - v(xtop.xrect.p1p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1n) - v(xtop.xrect.p1p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1n) - v(xtop.xrect.v1)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1n) - v(xtop.xrect.n1n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1p) - v(xtop.xrect.n1n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1p) - v(xtop.xrect.a1n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.n1n) - 0))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1p) - 0))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1p) - v(xtop.xrect.n1n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.p1n) - v(xtop.xrect.a1n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1p) - v(xtop.xrect.a1n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1p) - v(xtop.xrect.p1n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.v1) - v(xtop.xrect.p1n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1p) - v(xtop.xrect.p1n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a1p) - v(xtop.xrect.v1)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2p) - v(xtop.xrect.n2p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2n) - v(xtop.xrect.n2p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2n) - v(xtop.xrect.a2p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.n2p) - v(xtop.xrect.v1)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2n) - v(xtop.xrect.v1)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2n) - v(xtop.xrect.n2p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.p2p) - v(xtop.xrect.a2p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2n) - v(xtop.xrect.a2p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2n) - v(xtop.xrect.p2p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(vstore) - v(xtop.xrect.p2p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2n) - v(xtop.xrect.p2p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2n) - v(vstore)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2n) - v(xtop.xrect.n2n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2p) - v(xtop.xrect.n2n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2p) - v(xtop.xrect.a2n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.n2n) - v(xtop.xrect.v1)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2p) - v(xtop.xrect.v1)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2p) - v(xtop.xrect.n2n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.p2n) - v(xtop.xrect.a2n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2p) - v(xtop.xrect.a2n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2p) - v(xtop.xrect.p2n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(vstore) - v(xtop.xrect.p2n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2p) - v(xtop.xrect.p2n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.a2p) - v(vstore)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.n1p) - 0))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeb) - 0))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeb) - v(xtop.xrect.n1p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.n1n) - 0))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeb) - 0))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeb) - v(xtop.xrect.n1n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.p2p) - v(vstore)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeh) - v(vstore)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeh) - v(xtop.xrect.p2p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.p2n) - v(vstore)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeh) - v(vstore)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeh) - v(xtop.xrect.p2n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.v1) - v(xtop.xrect.p1p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeh) - v(xtop.xrect.p1p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeh) - v(xtop.xrect.v1)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.v1) - v(xtop.xrect.p1n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeh) - v(xtop.xrect.p1n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeh) - v(xtop.xrect.v1)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.n2p) - v(xtop.xrect.v1)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeb) - v(xtop.xrect.v1)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeb) - v(xtop.xrect.n2p)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.n2n) - v(xtop.xrect.v1)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeb) - v(xtop.xrect.v1)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let peak = vecmax(abs(v(xtop.xrect.rangeb) - v(xtop.xrect.n2n)))
-let stress = stress + (peak - stress) * (peak gt stress)
-let device_max_v = stress
-echo "vstore_max_v = $&vstore_max_v"
-echo "vstore_end_v = $&vstore_end_v"
-echo "gate_v = $&gate_v"
-echo "gate_max_v = $&gate_max_v"
-echo "device_max_v = $&device_max_v"
-echo "en = $&en"
+foreach pair a1p-n1p a1n-n1p a1n-a1p n1p a1n a1p-p1p a1n-p1p p1p-v1 a1n-v1
++ a1n-n1n a1p-n1n n1n a1p a1n-p1n a1p-p1n p1n-v1 a1p-v1
++ a2p-n2p a2n-n2p a2n-a2p n2p-v1 a2n-v1 a2p-p2p a2n-p2p p2p-vstore a2n-vstore
++ a2n-n2n a2p-n2n n2n-v1 a2p-v1 a2n-p2n a2p-p2n p2n-vstore a2p-vstore
++ rangeb n1p-rangeb n1n-rangeb rangeh-vstore p2p-rangeh p2n-rangeh
++ p1p-rangeh rangeh-v1 p1n-rangeh rangeb-v1 n2p-rangeb n2n-rangeb
+  let peak = vecmax(abs($pair))
+  let stress = stress + (peak - stress) * (peak gt stress)
+end
+echo "device_max_v = $&stress"
 .endc
 .end
