@@ -1,5 +1,5 @@
 strong field arriving on a preset storage node
-.param pin_dbm=0 rload=100e3 range_high=1
+.param pin_dbm=0 rload=100e3 range_high=1 vpreset=1.20
 .include bench/match.inc
 .include spice/hakus_top.spice
 
@@ -21,8 +21,11 @@ rstrap_low range 0 {1 + range_high * 1e12}
 xcstore vstore 0 cap_cmim w=81.5u l=81.5u
 rload vstore 0 {rload}
 
-* only the storage node is preset
-.ic v(vstore)=1.20
+* The storage node is preset, and EN with it, high above the rising threshold
+* and low below it, since the operating point can otherwise settle the
+* detector's latch half way. Presets in the hysteresis band take EN low, as
+* after a notch.
+.ic v(vstore)={vpreset} v(en)={vpreset > 1.0 ? vpreset : 0}
 * A 1 Tohm shunt on every node lets the operating point converge at ss_0C.
 * 100 Gohm would pull the divider taps 0.9% low through the resistors' internal nodes.
 .option rshunt=1e12
