@@ -43,13 +43,28 @@ else
   meas tran gate_end_v avg v(x3.gate) from=9u to=10u
   meas tran vstore_low_v min v(vstore) from=2u to=10u
   meas tran en_end find v(en) at=10u
-  let en = en_end / vstore_end_v
-  echo "vstore_max_v = $&vstore_max_v"
-  echo "gate_max_v = $&gate_max_v"
-  echo "vstore_end_v = $&vstore_end_v"
-  echo "vstore_low_v = $&vstore_low_v"
-  echo "gate_end_v = $&gate_end_v"
-  echo "en = $&en"
+  * en as a fraction of the storage voltage, under a name of its own, since
+  * let en would replace the node vector en
+  let en_fraction = en_end / vstore_end_v
+  echo "en = $&en_fraction"
+
+  * lowest storage voltage after the first peak
+  * The first peak is where VSTORE first stops rising after it passes 1.22 V,
+  * above the 1.20 V preset and below every corner's set point. A wiggle
+  * before the true peak can only open the window early, which never hides an
+  * undershoot. Each figure below goes through let, so that a failed meas
+  * voids the run instead of leaving a figure out.
+  let slope = deriv(v(vstore))
+  meas tran t_pass when v(vstore)=1.22 rise=1
+  meas tran t_peak when slope=0 fall=1 td=t_pass
+  meas tran low_after_peak min v(vstore) from=t_peak to=10u
+  let vstore_low_after_peak_v = low_after_peak
+  echo "vstore_low_after_peak_v = $&vstore_low_after_peak_v"
+
+  * settling: VSTORE at 6 us against its mean over 9 to 10 us
+  meas tran vstore_at_6us find v(vstore) at=6u
+  let settling_error_mv = 1000 * abs(vstore_at_6us - vstore_end_v)
+  echo "settling_error_mv = $&settling_error_mv"
 end
 .endc
 .end
