@@ -51,14 +51,21 @@ XM24 sink sink VSS VSS sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58
 XM25 above sink VSS VSS sg13_lv_nmos w=1.25u l=4u as=0.3625p ad=0.3625p ps=3.08u pd=3.08u ; dead zone, 1.25 units
 XM26 below sink VSS VSS sg13_lv_nmos w=1.25u l=4u as=0.3625p ad=0.3625p ps=3.08u pd=3.08u
 
+XM34 steer PB armrest VSTORE sg13_lv_pmos w=8u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM35 armrest armed_bar VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM36 above sink abovearm VSS sg13_lv_nmos w=1.5u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM37 abovearm armed VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM38 below sink belowarm VSS sg13_lv_nmos w=2.5u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM39 belowarm armed VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
 * push
 XM27 above above VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM28 pushd above VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM29 pushd pushd VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM30 gate pushd VSTORE VSTORE sg13_lv_pmos w=10u l=0.13u as=2.9p ad=2.9p ps=20.58u pd=20.58u ; gain 20
+XM28 pushd above VSS VSS sg13_lv_nmos w=2.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM29 pushd pushd VSTORE VSTORE sg13_lv_pmos w=2.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM30 gate pushd VSTORE VSTORE sg13_lv_pmos w=15u l=0.13u as=2.9p ad=2.9p ps=20.58u pd=20.58u ; gain 20
 * A bias unit holds the diode up, since the copy leaks onto the gate at ff_70C
 * with the diode's node a few tens of millivolts below the store.
-XM31 pushd PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
+XM31 pushd PB VSTORE VSTORE sg13_lv_pmos w=8u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
 
 * hold
 XM32 below below VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -88,17 +95,15 @@ XM52 hysteresis armed_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145
 XM53 alarm unready VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; held disarmed until the bias runs
 XM54 armed_bar PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; starved inverter
 XM55 armed_bar alarm VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM61 armed armed_bar VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM62 armed armed_bar VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * armed rest
-* While armed, a follower holds the shunt gate up at the replica's level, about
-* 1 uA of shunt current at ss_0C and 2 uA at ff_70C at 1.2 V. The replica sits at
-* a few hundred millivolts of drain against the shunt's volt, so its 1:10 ratio
-* is worth about 1:60 in current.
-XM56 restbias PB VSTORE VSTORE sg13_lv_pmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; a quarter unit
-XM57 restbias restbias replica VSS sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; follower copy
-XM58 replica replica VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; a tenth of the shunt
-XM59 floor armed_bar VSTORE VSTORE sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; enable
-XM60 floor restbias gate VSS sg13_lv_nmos w=2.5u l=0.5u as=0.725p ad=0.725p ps=5.58u pd=5.58u ; follower, pulls up only
+XM56 restbias PB VSTORE VSTORE sg13_lv_pmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM57 restbias restbias replica VSS sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM58 replica replica VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XM59 floor armed_bar VSTORE VSTORE sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM60 floor restbias gate VSS sg13_lv_nmos w=2.5u l=0.5u as=0.725p ad=0.725p ps=5.58u pd=5.58u
 
 * wire loads
 * Estimated from the floor plan: the shunt's gate line runs along its 40 um,
