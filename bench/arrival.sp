@@ -49,14 +49,14 @@ else
   echo "en = $&en_fraction"
 
   * lowest storage voltage after the first peak
-  * The first peak is where VSTORE first stops rising after it passes 1.22 V,
-  * above the 1.20 V preset and below every corner's set point. A wiggle
-  * before the true peak can only open the window early, which never hides an
+  * The first peak is the highest VSTORE while the feed ramps and settles, up
+  * to 2 us, taken where VSTORE first comes within 0.1 mV of it. A store that
+  * still rises at 2 us puts the peak there, so the window never misses an
   * undershoot. Each figure below goes through let, so that a failed meas
   * voids the run instead of leaving a figure out.
-  let slope = deriv(v(vstore))
-  meas tran t_pass when v(vstore)=1.22 rise=1
-  meas tran t_peak when slope=0 fall=1 td=t_pass
+  meas tran first_peak max v(vstore) from=0 to=2u
+  let peak_level = first_peak - 1e-4
+  meas tran t_peak when v(vstore)=peak_level rise=1
   meas tran low_after_peak min v(vstore) from=t_peak to=10u
   let vstore_low_after_peak_v = low_after_peak
   echo "vstore_low_after_peak_v = $&vstore_low_after_peak_v"

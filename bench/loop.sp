@@ -21,7 +21,7 @@ cinj loop inject {cinj}
 vinject inject 0 dc 0 ac 1
 
 * the self-biased core has a zero-current operating point too
-.nodeset v(pb)=0.9 v(nb)=0.25 v(VSTORE)=1.25
+.nodeset v(pb)=0.9 v(nb)=0.25 v(VSTORE)=1.25 v(x3.armed_bar)=0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
