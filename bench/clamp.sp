@@ -31,16 +31,19 @@ rload vstore 0 {rload}
 .option rshunt=1e12
 
 .csparam period = {1 / freq}
+* A store preset below the arming window climbs for about a microsecond before
+* it reaches the set point, so those runs last 1000 periods longer.
+.csparam run_periods = {vpreset < 1.1 ? 2010 : 1010}
 .save v(vstore) v(en) v(xtop.xreg.gate) v(xtop.xrect.a1n) v(xtop.xrect.a1p) v(xtop.xrect.a2n) v(xtop.xrect.a2p) v(xtop.xrect.n1n) v(xtop.xrect.n1p) v(xtop.xrect.n2n) v(xtop.xrect.n2p) v(xtop.xrect.p1n) v(xtop.xrect.p1p) v(xtop.xrect.p2n) v(xtop.xrect.p2p) v(xtop.xrect.rangeb) v(xtop.xrect.rangeh) v(xtop.xrect.v1)
 .control
 set num_threads=1
 
-* 1010 periods: the envelope's rise and 100 periods after it
+* the envelope's rise and at least 100 periods after it
 let value = period / 32
 set tmax = "$&value"
-let value = 1010 * period
+let value = run_periods * period
 set tstop = "$&value"
-let value = 910 * period
+let value = (run_periods - 100) * period
 set tfrom = "$&value"
 tran $tmax $tstop 0 $tmax
 meas tran vstore_max_v max v(vstore)

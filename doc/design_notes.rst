@@ -227,8 +227,8 @@ Field arrival outruns the regulator
    * a release from the arming comparator through a starved inverter: acts only below about
      1.15 V, so the recovery stays as slow.
 
-   The clamp row and its own low-range and arrival rows stay pending. A release that is linear in
-   the OTA's error, or an OTA whose tail grows with its error, is the next candidate.
+   The clamp row and its own low-range and arrival rows stayed pending, and the second phase
+   replaced this path with the clamp by level below.
 
 Detector latch half way at the operating point
    Some arrival runs started with EN at 0.3 V and the fast path unarmed, so the same regulator gave
@@ -239,6 +239,72 @@ Detector latch half way at the operating point
 Clamp bench length
    The 2 us clamp run took 4.4 minutes at tt. The peak comes within 200 ns, so the bench now runs
    600 ns and averages its settled values over the last 100 ns.
+
+Clamp by level
+   The first phase told a strong field from a fast charge by the rate of VSTORE, and the two
+   rates overlap. The regulator now decides by level. A pair on VREF and the tap carries the
+   current that the store's rise drives through a 0.6 pF capacitor. Below the set point that
+   current leaves on the tap side and is mirrored out of the shunt gate against the Miller
+   capacitor (hold, no rate cap). Above it, it leaves on the reference side and is mirrored into
+   the gate with a gain of 30 (push). An arming pair with hysteresis adds an armed rest: a
+   follower holds the gate up at a replica's level, so a surge that starts inside the armed band
+   meets a gate already near conduction. The attempts, each on the schematic at ss_0C first, in
+   the order they were made:
+
+   1. Steering alone, push gain 20 in one pMOS mirror, no armed rest: the ideal-feed surge from
+      0.85 V peaked at 1.237 V, but the clamp bench gave 1.381 V at ss_0C. The preset's sag from
+      1.20 to 1.06 V drags the steering node down 0.13 V through its capacitor, and the pair then
+      needs another 0.08 V of rise before it carries the surge current, so the push came at
+      1.30 V. At ff_70C the push copy leaked onto the gate while its diode's node sat 0.11 V below
+      the store, and VSTORE settled at 0.89 V with 130 uA fed. A bias unit now holds that node up.
+   2. An armed rest from a replica of a twentieth of the shunt, fed by one unit: the clamp bench
+      gave 1.243, 1.240 and 1.205 V at ss_0C, tt and ff_70C, but the rest was 18 uA at 1.2 V,
+      since the replica sits at about 0.3 V of drain against the shunt's 1.2 V. The loop bench's
+      2 uA point then settled at 1.080 V with no phase margin.
+   3. The rest cut to 0.4 to 0.9 uA (replica 1:5, a quarter unit): 1.327, 1.322 and 1.313 V. While
+      the sag draws the Miller capacitor's 1.8 uA through the follower, its gate-source voltage
+      grows by n vt ln of the current ratio, and the gate drooped 0.13 V.
+   4. The rest sensed on a 1/80 copy of the shunt at the gate, against 2 nA: 1.302 and 1.297 V at
+      ss_0C and tt. Its comparison node slews at 2 nA and does not catch the sag either, its rest
+      spread over the corners as the replica's did (2.9 uA at ff_70C), and it closes a second
+      loop around the gate. Not kept.
+   5. The push's pMOS diode carried the pair's whole share into the gate of a 10 um copy and moved
+      only after the peak. With the gain split 5 by 6 (a 2.5 um diode) the ideal-feed surge from
+      1.20 V fell from 1.311 to 1.297 V at ss_0C. More gain made it worse: 5 by 8 gave 1.313 V,
+      8 by 6 gave 1.328 V, and 10 by 2 undershot to 1.089 V after the peak of a sagging start.
+   6. Two more rest units on the steering pair while armed, with the reference side's sink grown
+      by three quarters of them: 1.290 V on the same case. Eight units gave 1.353 V.
+
+   The kept regulator has the armed rest of attempt 3 and the push and steering of attempts 5
+   and 6. A replica of a third of the shunt, for a rest two thirds as large, raised the clamp
+   bench's peak at ss_0C from 1.303 to 1.308 V and still left the 2 uA feed below regulation at
+   ff_70C (1.196 V), so it was not kept. Its figures are in the README. Two own rows
+   stay open. The low range's device voltage is 1.329 V at ss_0C, where the clamp peaks at
+   1.305 V and the bypassed stack adds 24 mV. The loop bench's 130 uA ramp from regulation at
+   2 uA peaks at 1.325 to 1.329 V at tt and ss_0C: from a steady store the steering pair's rest of
+   60 nA lets its node rise about 80 mV before it carries the 0.6 uA that a 1 V/us rise drives,
+   and the attempts above moved that figure by at most 4 mV.
+
+Armed rest against the corners
+   The ``arming`` bench ramps the regulator with divider and bias through the arming level at
+   10 mV/us to 1.22 V and holds it there. Armed, they draw 0.57 uA at ss_0C, 0.94 uA at tt and
+   4.60 uA at ff_70C, against 0.20, 0.27 and 0.61 uA disarmed at 1.0 V. The replica's rest grows
+   with temperature and with the storage voltage through the shunt's drain-induced barrier
+   lowering, which the replica at a few hundred millivolts of drain does not see. At ff_70C the
+   feed of 2 uA therefore no longer regulates at 1.25 V but settles near 1.19 V on the rest,
+   which the loop and light-feed benches' operating points show. The plan's 1 uA at every corner
+   would need a replica at the shunt's drain voltage, and attempt 4 above did not give one.
+
+Arming levels
+   The first arming sink of a quarter unit armed at 1.113, 1.138 and 1.204 V at ss_0C, tt and
+   ff_70C, above the plan's window at ff_70C. A sink of 0.235 unit arms at 1.105, 1.132 and
+   1.199 V and disarms at 0.822, 0.946 and 1.059 V (``arming`` bench, no mismatch).
+
+Arming latch half way at the operating point
+   The loop bench's 2 uA point at tt settled at 1.116 V with a phase margin of -57 degrees: the
+   operating point put the arming latch half way, where its own positive feedback lies inside the
+   measured loop. Regulation at the set point leaves the regulator armed, so the loop and
+   light-feed benches preset it armed.
 
 Detector and switch
 -------------------

@@ -42,9 +42,11 @@ RECT_LOWER = (0.0, -0.5, 1e-3, 0.0, 1e-9, 0.02)
 RECT_UPPER = (1e4, 1.0, 1.0, 100.0, 100.0, 2.0)
 NODE_NAMES = ("g_hk", "i_hk", "v_hk", "i_sh", "v_reg", "v_sh", "i_arm", "v_arm")
 NODE_LOWER = (0.0, 0.0, 5e-3, 1e-3, 0.3, 5e-4, 0.0, 0.8)
-NODE_UPPER = (100.0, 100.0, 2.0, 1e5, 1.5, 0.05, 20.0, 1.3)
-# the armed rest is a step on the way up, as wide as the sweep's step
+NODE_UPPER = (100.0, 100.0, 2.0, 1e5, 1.5, 0.05, 20.0, 1.21)
+# the armed rest is a step on the way up, as wide as the sweep's step, and the
+# regulator arms below its set point
 ARM_WIDTH_V = 0.005
+ARM_HIGHEST_V = 1.21
 
 SCALED_BY_RECTIFIER = ("k_lo", "g_loss_lo", "i_loss_lo", "k_hi", "g_loss_hi", "i_loss_hi")
 
@@ -184,7 +186,7 @@ def fit_node(node):
     vstore, current = node[:, 0], node[:, 2]
     weight = np.where((vstore >= NODE_BAND_V[0]) & (vstore <= NODE_BAND_V[1]), NODE_BAND_WEIGHT, 1.0)
     knee = vstore[current > SHUNT_KNEE_UA].min() if (current > SHUNT_KNEE_UA).any() else 1.27
-    below = vstore < knee
+    below = vstore < min(knee, ARM_HIGHEST_V)
     # the arming step is the largest ratio between neighbouring records below the knee
     positive = np.maximum(current[below], NODE_FLOOR_UA)
     jumps = np.diff(np.log(positive)) if below.sum() > 1 else np.zeros(1)

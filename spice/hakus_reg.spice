@@ -1,6 +1,7 @@
 .subckt hakus_reg VSTORE VREF T_REG PB NB VSS
 
 * junctions: as=ad=w*0.29u, ps=pd=2*(w+0.29u)
+* PB and NB set 20 nA in a unit device, pmos or nmos w=4u l=4u
 
 * ota tail, two bias units
 XM1 tail PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit, 20 nA
@@ -36,40 +37,48 @@ XM16 gate weak VSS VSS sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58
 XM17 mirror weak VSS VSS sg13_lv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; offset match
 
 * surge steering
-* The store's rise drives its current through the capacitor into a second pair
-* on VREF and the tap. Below the set point that current leaves on the tap side
-* and is mirrored out of the shunt gate against the miller capacitor, at any
-* rate. Above it, it leaves on the reference side and is mirrored into the gate
-* with a gain of 20. The sinks take a quarter more than the rest unit on either
-* side, so a steady store puts nothing on the gate.
+* A rise of the store drives its current through the capacitor into a pair on
+* VREF and the tap. Below the set point the current leaves on the tap side and
+* is mirrored out of the shunt gate against the miller capacitor, at any rate.
+* Above it, it leaves on the reference side and is mirrored into the gate.
+* Each side's sink takes more than that side can carry from the rest alone,
+* so a steady store puts nothing on the gate.
 XM20 steer PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; rest, one unit
 XC2 VSTORE steer cap_cmim w=20u l=20u ; 0.6 pF, 1.8 uA at 3 V/us
 XM21 above VREF steer steer sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; short, for speed at microamps
 XM22 below T_REG steer steer sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XM23 sink PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
 XM24 sink sink VSS VSS sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM25 above sink VSS VSS sg13_lv_nmos w=1.25u l=4u as=0.3625p ad=0.3625p ps=3.08u pd=3.08u ; dead zone, 1.25 units
+XM25 above sink VSS VSS sg13_lv_nmos w=1.25u l=4u as=0.3625p ad=0.3625p ps=3.08u pd=3.08u ; 1.25 units, over the whole rest
 XM26 below sink VSS VSS sg13_lv_nmos w=1.25u l=4u as=0.3625p ad=0.3625p ps=3.08u pd=3.08u
 
-XM34 steer PB armrest VSTORE sg13_lv_pmos w=8u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM35 armrest armed_bar VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM36 above sink abovearm VSS sg13_lv_nmos w=1.5u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* armed steering rest
+* Two more rest units while armed shorten the pair's lag from a steady store.
+* The reference side's sink grows by only three quarters of them, since a
+* share above that needs the store well above the set point, where a push is
+* wanted anyway.
+XM34 steer PB armrest VSTORE sg13_lv_pmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; two units
+XM35 armrest armed_bar VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; enable
+XM36 above sink abovearm VSS sg13_lv_nmos w=1.5u l=4u as=0.435p ad=0.435p ps=3.58u pd=3.58u ; 1.5 units
 XM37 abovearm armed VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM38 below sink belowarm VSS sg13_lv_nmos w=2.5u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM38 below sink belowarm VSS sg13_lv_nmos w=2.5u l=4u as=0.725p ad=0.725p ps=5.58u pd=5.58u ; 2.5 units, over the whole rest
 XM39 belowarm armed VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* push
+* push, gain 30
+* The gain is split 5 by 6 so that the pmos diode's node, which carries the
+* copy's gate, moves within the surge. More gain in either stage pushed later
+* or overshot.
 XM27 above above VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM28 pushd above VSS VSS sg13_lv_nmos w=2.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM29 pushd pushd VSTORE VSTORE sg13_lv_pmos w=2.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM30 gate pushd VSTORE VSTORE sg13_lv_pmos w=15u l=0.13u as=2.9p ad=2.9p ps=20.58u pd=20.58u ; gain 20
-* A bias unit holds the diode up, since the copy leaks onto the gate at ff_70C
-* with the diode's node a few tens of millivolts below the store.
-XM31 pushd PB VSTORE VSTORE sg13_lv_pmos w=8u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
+XM28 pushd above VSS VSS sg13_lv_nmos w=2.5u l=0.5u as=0.725p ad=0.725p ps=5.58u pd=5.58u ; x5
+XM29 pushd pushd VSTORE VSTORE sg13_lv_pmos w=2.5u l=0.13u as=0.725p ad=0.725p ps=5.58u pd=5.58u
+XM30 gate pushd VSTORE VSTORE sg13_lv_pmos w=15u l=0.13u as=4.35p ad=4.35p ps=30.58u pd=30.58u ; x6
+* Two bias units hold the diode up, since the copy leaks onto the gate at
+* ff_70C with its gate a few tens of millivolts below the store.
+XM31 pushd PB VSTORE VSTORE sg13_lv_pmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; two units
 
 * hold
 XM32 below below VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM33 gate below VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; gain 8, twice the miller current at half the split
+XM33 gate below VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; x8, twice the miller current at half the split
 
 * bias ready
 * PB sits low before the bias core runs, so every PB copy pulls up at start.
@@ -82,15 +91,15 @@ XM44 unready NB VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.5
 
 * arming
 * A third pair on VREF and the tap arms once its reference side carries more
-* than a quarter of its unit, about 1.13 V at tt, and disarms below a twentieth,
-* about 0.95 V at tt. A starved pair needs no bias-ready term to read disarmed.
+* than 0.235 of its unit (1.13 V at tt on a slow ramp) and disarms below 0.05
+* of it (0.95 V). A starved pair reads disarmed.
 XM45 atail PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
 XM46 alarm VREF atail atail sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM47 VSS T_REG atail atail sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM48 aref PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
 XM49 aref aref VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XM50 alarm aref VSS VSS sg13_lv_nmos w=0.2u l=4u as=0.058p ad=0.058p ps=0.98u pd=0.98u ; a twentieth, armed
-XM51 alarm aref hysteresis VSS sg13_lv_nmos w=0.8u l=4u as=0.232p ad=0.232p ps=2.18u pd=2.18u ; a fifth more, disarmed
+XM51 alarm aref hysteresis VSS sg13_lv_nmos w=0.74u l=4u as=0.2146p ad=0.2146p ps=2.06u pd=2.06u ; 0.185 more, disarmed
 XM52 hysteresis armed_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XM53 alarm unready VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; held disarmed until the bias runs
 XM54 armed_bar PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; starved inverter
@@ -99,11 +108,16 @@ XM61 armed armed_bar VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087
 XM62 armed armed_bar VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * armed rest
-XM56 restbias PB VSTORE VSTORE sg13_lv_pmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM57 restbias restbias replica VSS sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM58 replica replica VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-XM59 floor armed_bar VSTORE VSTORE sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM60 floor restbias gate VSS sg13_lv_nmos w=2.5u l=0.5u as=0.725p ad=0.725p ps=5.58u pd=5.58u
+* While armed, a follower holds the shunt gate up at a replica's level, so a
+* surge meets a gate near conduction. The replica sits at a few hundred
+* millivolts of drain against the shunt's volt, so its 1:5 ratio is worth far
+* more in current: about 0.4 uA at ss_0C, 0.7 uA at tt and 4 uA at ff_70C at
+* 1.22 V.
+XM56 restbias PB VSTORE VSTORE sg13_lv_pmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; a quarter unit
+XM57 restbias restbias replica VSS sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; follower copy
+XM58 replica replica VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; a fifth of the shunt
+XM59 floor armed_bar VSTORE VSTORE sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; enable
+XM60 floor restbias gate VSS sg13_lv_nmos w=2.5u l=0.5u as=0.725p ad=0.725p ps=5.58u pd=5.58u ; follower, pulls up only
 
 * wire loads
 * Estimated from the floor plan: the shunt's gate line runs along its 40 um,
@@ -117,13 +131,17 @@ cw6 above VSS 3f
 cw7 below VSS 3f
 cw8 pushd VSS 4f
 cw9 sink VSS 2f
-cw10 alarm VSS 2f
-cw11 aref VSS 2f
-cw12 atail VSS 2f
-cw13 armed_bar VSS 3f
-cw14 unready VSS 2f
-cw15 restbias VSS 2f
-cw16 replica VSS 2f
-cw17 floor VSS 2f
-cw18 hysteresis VSS 1f
+cw10 armrest VSS 1f
+cw11 abovearm VSS 1f
+cw12 belowarm VSS 1f
+cw13 alarm VSS 2f
+cw14 aref VSS 2f
+cw15 atail VSS 2f
+cw16 armed_bar VSS 3f
+cw17 armed VSS 2f
+cw18 unready VSS 2f
+cw19 restbias VSS 2f
+cw20 replica VSS 2f
+cw21 floor VSS 2f
+cw22 hysteresis VSS 1f
 .ends hakus_reg
