@@ -273,7 +273,10 @@ Clamp by level
       1.20 V fell from 1.311 to 1.297 V at ss_0C. More gain made it worse: 5 by 8 gave 1.313 V,
       8 by 6 gave 1.328 V, and 10 by 2 undershot to 1.089 V after the peak of a sagging start.
    6. Two more rest units on the steering pair while armed, with the reference side's sink grown
-      by three quarters of them: 1.290 V on the same case. Eight units gave 1.353 V.
+      by three quarters of them: 1.290 V on the same case, and eight units gave 1.353 V. Four
+      units with that sink at 0.6 of the whole rest, so that it leaves a push only about 45 mV
+      above the set point, took the loop bench's ramp from regulation (10 pF, 2 uA) from 1.327
+      to 1.317 V at ss_0C. Six units gave 1.336 V.
 
    The kept regulator has the armed rest of attempt 3 and the push and steering of attempts 5
    and 6. A replica of a third of the shunt, for a rest two thirds as large, raised the clamp

@@ -53,15 +53,15 @@ XM25 above sink VSS VSS sg13_lv_nmos w=1.25u l=4u as=0.3625p ad=0.3625p ps=3.08u
 XM26 below sink VSS VSS sg13_lv_nmos w=1.25u l=4u as=0.3625p ad=0.3625p ps=3.08u pd=3.08u
 
 * armed steering rest
-* Two more rest units while armed shorten the pair's lag from a steady store.
-* The reference side's sink grows by only three quarters of them, since a
-* share above that needs the store well above the set point, where a push is
+* Four more rest units while armed shorten the pair's lag from a steady store.
+* The reference side's sink then takes only 0.6 of the whole rest, since a share
+* above that needs the store about 45 mV above the set point, where a push is
 * wanted anyway.
-XM34 steer PB armrest VSTORE sg13_lv_pmos w=8u l=4u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; two units
+XM34 steer PB armrest VSTORE sg13_lv_pmos w=16u l=4u as=4.64p ad=4.64p ps=32.58u pd=32.58u ; four units
 XM35 armrest armed_bar VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; enable
-XM36 above sink abovearm VSS sg13_lv_nmos w=1.5u l=4u as=0.435p ad=0.435p ps=3.58u pd=3.58u ; 1.5 units
+XM36 above sink abovearm VSS sg13_lv_nmos w=1.75u l=4u as=0.5075p ad=0.5075p ps=4.08u pd=4.08u ; 1.75 units, 0.6 of the armed rest with XM25
 XM37 abovearm armed VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM38 below sink belowarm VSS sg13_lv_nmos w=2.5u l=4u as=0.725p ad=0.725p ps=5.58u pd=5.58u ; 2.5 units, over the whole rest
+XM38 below sink belowarm VSS sg13_lv_nmos w=5u l=4u as=1.45p ad=1.45p ps=10.58u pd=10.58u ; 5 units, over the whole rest
 XM39 belowarm armed VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * push, gain 30
