@@ -11,7 +11,10 @@ vvref vref 0 {vref}
 * the source takes the place of the storage node and its feed
 vdrive vstore 0 dc 1.35 ac 1
 
-.nodeset v(pb)=0.9 v(nb)=0.25 v(en)=1.35 v(x3.armed_bar)=0
+.nodeset v(pb)=0.9 v(nb)=0.25 v(en)=1.35
+
+* the arming flag forced on, as regulation leaves it and as in the loop bench
+varm x3.armed_bar 0 dc 0
 * A 1 Tohm shunt on every node lets the operating point converge at ss_0C.
 .option rshunt=1e12
 

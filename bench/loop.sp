@@ -21,7 +21,12 @@ cinj loop inject {cinj}
 vinject inject 0 dc 0 ac 1
 
 * the self-biased core has a zero-current operating point too
-.nodeset v(pb)=0.9 v(nb)=0.25 v(VSTORE)=1.25 v(x3.armed_bar)=0
+.nodeset v(pb)=0.9 v(nb)=0.25 v(VSTORE)=1.25
+
+* The arming flag is forced on, as regulation at the set point leaves it. Left
+* free, the operating point can settle the arming latch half way, at 1.05 V and
+* 2 uA at ss_70C, and the loop through the latch then stands in the figure.
+varm x3.armed_bar 0 dc 0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

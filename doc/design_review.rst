@@ -35,7 +35,7 @@ Plan review
      - High
      - Clamp bench presets only the storage node and switches RF on at t = 0; regulator fast path without bias.
      - ``clamp`` bench; ``arrival`` bench (own rows).
-     - Open: 1.277 to 1.370 V with the fast path (R12, R16); pending.
+     - Met with the clamp by level of the second phase (R19): 1.219 to 1.287 V at three corners (extracted core, other blocks schematic).
    * - R4
      - Detector needs about 0.95 V of headroom at ss_0C, so EN falls early and hysteresis shrinks.
      - High
@@ -65,7 +65,7 @@ Plan review
      - Medium
      - 10 pF preset at 0.95 V, VOUT loaded with 100 kohm and 1 pF; a burst counts only above 0.60 V.
      - ``burst`` bench, ``function_typical`` and ``function``.
-     - Bench in place; no burst, since the rectifier outdrives the load; pending.
+     - Replaced by R11: the function rows run at -17 dBm with 71 kohm on VOUT, and give two bursts at every corner.
    * - R9
      - The planned run count does not fit 30 minutes of CI on 8 cores.
      - Medium
@@ -149,7 +149,7 @@ Review after the first whole macro
      - Fast path in the regulator driven by the storage node's own rise, run on a copy of the
        regulator before it was built (F1 to F6 below). Clamp bench with a 1 us envelope in both ranges.
      - ``clamp`` (locked row and own ``clamp_low_range``), ``arrival``, ``loop``, ``iq``.
-     - Open: met at ff_70C (1.277 V), 1.333 V at tt and 1.370 V at ss_0C on the extracted core. Listed in ``signoff/pending``.
+     - Met with the clamp by level (R19): 1.219 to 1.287 V in the high range and 1.221 to 1.289 V in the low range.
    * - R13
      - The threshold rows drew their 30 mismatch samples at tt alone.
      - Medium
@@ -176,7 +176,7 @@ Review after the first whole macro
      - The fast path senses the rate of rise of the storage node, with gain, a dead zone and a
        release (see the fast-path trial runs).
      - ``clamp``, ``arrival``, ``loop``, ``iq``.
-     - Open: the arrival bench's 10 pF case peaks at 1.292 V (ff_70C), 1.327 V (tt) and 1.360 V (ss_0C), against 1.48 to 1.64 V before, and its 220 pF case at up to 1.477 V (ss_0C) since the path waits for EN. Six further variants are in the design notes.
+     - Superseded: the rate-sensed path was replaced by the clamp by level (R19). The arrival bench's 10 pF case now peaks at 1.250 to 1.296 V and its 220 pF case at 1.234 to 1.247 V (schematic).
    * - R17
      - The CI budget counted only the new threshold samples.
      - Medium
@@ -188,7 +188,7 @@ Review after the first whole macro
      - Medium
      - Own row on the charging time of 10 pF from 0.3 to 0.95 V.
      - Model bench, own row ``model_charge_time``; model tests halve the fitted current.
-     - Open: the whole macro's charge is set by the regulator's slew limit, not by the rectifier, so the row misses at every attempt (three recorded in the design notes). With half the fitted current the model still agrees with the transistors within 1.2% at -17 dBm (tt) while its charge time doubles.
+     - Met once the regulator clamped by level: the model's charging time lies within 0.5, 9.1 and 5.3% of the whole macro's at tt, ss_0C and ff_70C (model bench). With half the fitted current the model still agrees with the transistors within 1.2% at -17 dBm (tt) while its charge time doubles (model tests).
 
 Fast-path trial runs
 --------------------
@@ -216,7 +216,7 @@ Nothing reviewed the proposal before it was built, so the rows below are what it
      - Fast path held off until the bias runs and the storage node is high; a dead zone that
        does not need the bias.
      - ``arrival`` bench, cold start of an empty 220 pF at 6 uA (own row ``arrival_cold_start``).
-     - Fixed: the path is armed only with EN high and VSTORE above about 1.17 V. EN asserts after 40.6 to 44.4 us (schematic).
+     - Fixed: the path was armed only with EN high and VSTORE above about 1.17 V. With the clamp by level that replaced it, EN asserts after 40.9 to 43.6 us (``arrival_cold_start``, schematic).
    * - F2
      - The sense node rests at 0 V, so the path wakes only after the storage node has risen
        0.25 V: 1.467 V (tt) and 1.571 V (ss_0C) on the 10 pF arrival case.
@@ -237,7 +237,7 @@ Nothing reviewed the proposal before it was built, so the rows below are what it
      - Medium
      - A release that bleeds the gate back to the OTA's level.
      - ``arrival`` bench, notch and return.
-     - Fixed in part: the field-return case ends at 1.237 to 1.284 V (own row ``arrival_field_return``, at least 1.20 V). After the 220 pF case VSTORE still sits at 1.16 to 1.20 V 9 us later, since the OTA moves the gate against Cmil at only 10 to 20 mV/us. A hard release tried in its place oscillated (design notes).
+     - Fixed in part: with the clamp by level the field-return case ends at 1.231 to 1.250 V (own row ``arrival_field_return``, at least 1.20 V, schematic). A hard release tried in the first phase oscillated (design notes).
    * - F5
      - The sense node sits at 1 uV at the operating point, so ``.ac`` cannot see the fast path.
      - Medium
@@ -280,7 +280,7 @@ rectifier's surge current fitted to the clamp bench's waveform at tt, and nothin
        20 uA for 10 ns adds what the Miller coupling does not. The clamp is sized on the 0.86 V case.
      - Own clamp row from a 0.86 V preset in the high range, beside ``storage_clamp`` and
        ``clamp_low_range``, at every corner.
-     - Open
+     - Met: from 0.86 V (own row ``clamp_after_notch``) 1.209, 1.213 and 1.222 V, ``storage_clamp`` 1.287, 1.272 and 1.219 V, ``clamp_low_range`` 1.289, 1.274 and 1.221 V at ss_0C, tt and ff_70C (extracted core, other blocks schematic), with the clamp by level of the design notes.
    * - R20
      - Locked clamp case at tt with a fast path that turns off as slowly as it turns on. After the
        peak the conducting shunt integrates the gate's charge into VSTORE, which falls about 0.3 V
@@ -293,7 +293,7 @@ rectifier's surge current fitted to the clamp bench's waveform at tt, and nothin
        arming flag on and keeps the clamp's own gain inside the loop.
      - Own row on the arrival bench's 10 pF case, the lowest VSTORE after the first peak at least
        1.15 V at every corner, and ``regulator_phase_margin`` with the arming flag forced on.
-     - Open
+     - Met: the lowest VSTORE after the first peak (own row ``arrival_undershoot``) is 1.201, 1.197 and 1.221 V, and ``regulator_phase_margin`` with the regulator preset armed is at least 74 degrees at every point (schematic). The push returns its charge through the OTA alone; the 50 fC turn-off budget was not measured.
    * - R21
      - ``arrival_field_return`` ends at 1.302 V at ss_0C, 46 mV above the set point there. Above the
        set point only the OTA moves the shunt gate, with a time constant of about 11 us at tt and
@@ -303,7 +303,7 @@ rectifier's surge current fitted to the clamp bench's waveform at tt, and nothin
        the set point at ss_0C over mismatch.
      - Own row on the arrival bench's 10 pF case, VSTORE at 6 us within 20 mV of its mean over 9 to
        10 us at every corner.
-     - Open
+     - Met: VSTORE at 6 us lies within 1.3, 1.4 and 2.8 mV of its mean over 9 to 10 us (own row ``arrival_settling``) at ss_0C, tt and ff_70C (schematic). No proportional path above the set point was built; the figure is met because the push leaves VSTORE near its final level.
    * - R22
      - In the low range the largest device voltage exceeds the VSTORE peak by 18 to 24 mV in the CI
        run. The set point plus 50 mV at ss_0C, 1.306 V, would put about 1.330 V across a bypassed
@@ -313,7 +313,7 @@ rectifier's surge current fitted to the clamp bench's waveform at tt, and nothin
      - One peak budget of 1.29 V absolute at every corner in both ranges, and both device-voltage
        rows in the plan's case list.
      - ``clamp_device_voltage`` and ``clamp_device_voltage_low_range`` at every corner.
-     - Open
+     - Met: ``clamp_device_voltage`` 1.177 V and ``clamp_device_voltage_low_range`` 1.313 V at ss_0C, the worst corner (extracted core, other blocks schematic). The clamp peaks at 1.287 to 1.289 V at ss_0C, inside the 1.29 V budget.
    * - R23
      - A separate level comparator whose trip falls inside the regulation loop crosses over near
        24 MHz against a storage pole near 35 kHz and oscillates, so its trip must lie above the
@@ -325,7 +325,7 @@ rectifier's surge current fitted to the clamp bench's waveform at tt, and nothin
        budgeted against the OTA over 30 samples at every corner.
      - ``storage_clamp``, ``clamp_low_range`` and ``regulator_phase_margin`` with mismatch samples,
        wherever a comparator is kept.
-     - Open
+     - No separate comparator is kept. The surge path's pair is steered by the same tap and reference as the OTA and acts only on a rise, so it has no trip to budget against the OTA. The clamp rows were not run with mismatch samples.
 
 Review of the landed macro
 --------------------------
@@ -357,7 +357,7 @@ not repeated.
        and the fast path, sized so that a start below the arming window passes.
      - Own clamp rows from a 0.86 V preset with EN low and from a 1.05 V preset with EN high, and
        an own row on the loop bench's ``ramp_peak_v``, each at most 1.32 V at every corner.
-     - Open
+     - Met: from 1.05 V with EN high (own row ``clamp_from_low_range_level``) 1.276, 1.262 and 1.231 V, and the loop bench's ramp from regulation (own row ``loop_feed_ramp``) at most 1.317 V at ss_0C and 1.319 V at tt (schematic), against 1.32 V.
    * - R25
      - The model gives no rectifier current with RANGE high, while the specification asks for each
        range's output current fitted from block runs. At -3 dBm and a held 1.2 V the transistors
@@ -379,4 +379,75 @@ not repeated.
        measured output conductance beside the feed.
      - Own row on the phase margin at the lightest feed that still regulates at each corner, at
        least 45 degrees.
-     - Open
+     - Met: at the lightest feed that still regulates, 1.5 uA at tt and ss_0C, the margin with 220 pF is 83.3 and 79.7 degrees (own row ``light_feed_phase_margin``, schematic). At ff_70C no feed below 2 uA regulates, since the armed rest draws about 1.9 uA at 1.2 V there, and the margin at 2 uA is 96.3 degrees.
+
+Review of the clamp by level
+----------------------------
+
+The regulator that clamps by level was given, as a netlist with a page of intent and its first
+ideal-feed figures, to one fresh reviewer with the specification, the plan and the earlier
+findings. The reviewer worked the plan's cases by hand for about twenty minutes and stopped at
+five faults. Nothing was simulated for the review. Each finding was then run on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 20 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Status
+   * - R27
+     - Cold start from an empty 220 pF at -12 dBm. The hold works only where the steering pair has
+       headroom, above about 0.5 to 0.8 V, so below that the Miller capacitor couples the shunt on
+       and VSTORE stalls at 0.35 to 0.5 V. The 10 pF charge from 0.3 V at ss_0C meets the same gap.
+     - High
+     - A hold needing one nMOS gate-source voltage, and a power-on clamp of the shunt gate.
+     - ``arrival_cold_start`` at every corner; the model bench's 10 pF charge on transistors
+       (``model_charge_time``).
+     - Not seen: EN asserts after 40.9 to 43.6 us with 6 uA into 220 pF, and the transistors charge
+       10 pF from 0.3 to 0.95 V within 9.1% of the model at every corner. No change was made.
+   * - R28
+     - The arming flag needs 130 to 400 ns to flip, while a surge passes from the arming level to
+       the set point in 40 to 55 ns, so every start below the arming level meets the surge
+       disarmed. Its levels also missed the plan's window (1.097 V at ss_0C).
+     - High
+     - A tap of its own at a 1:1 ratio, a rate-boosted tail and a tap switch for hysteresis.
+     - Own rows from 0.86 and 1.05 V presets; own row ``regulator_arming``.
+     - Partly taken: the surge path needs no arming, so starts below the arming level are caught
+       (1.209 to 1.276 V). The arming sink was trimmed so the flag arms at 1.105 to 1.199 V at the
+       three corners. The flag stays slow, since it only sets the rests.
+   * - R29
+     - The armed rest is set by the follower's current and by the shunt's drain-induced barrier
+       lowering, not by the replica: 1 to 48 uA, where the plan asks for about 1 uA, so the loop
+       bench's 2 uA point and the -17 dBm steady state lose regulation.
+     - High
+     - A sense device on the shunt gate at the shunt's drain voltage, or a fixed follower bias and
+       a cascoded replica.
+     - ``loop`` and ``light_feed`` operating points; ``low_range_vstore`` at -17 dBm.
+     - Confirmed and sized down: the first replica gave 18 uA, and the kept one 0.4 to 4 uA over the
+       corners. The sense device was built and not kept (design notes, clamp by level). At ff_70C
+       the 2 uA feed settles near 1.19 V on the rest; the loop rows are met at every point.
+   * - R30
+     - The push is a one-way charge pump on a pair that sees the tap in weak inversion: 40% of its
+       gain at the set point, 0.64 pC delivered by 35 mV above it, up to 0.3 pC after the peak with
+       nothing to release it.
+     - High
+     - A path proportional to level with the rate boosting its tail, a release from a falling
+       rate, and a steering node with a short memory.
+     - ``storage_clamp``, ``clamp_low_range``, the own clamp rows, ``arrival_undershoot`` and
+       ``arrival_settling``.
+     - Partly taken: the push gain was split so its mirror moves within the surge, and an armed rest
+       on the steering pair shortens its lag. No release was built. Every clamp and arrival row is
+       met at every corner (figures above).
+   * - R31
+     - The candidate adds 105 nA of standing current, so the quiescent current comes to 305 to
+       325 nA against 350 nA.
+     - High
+     - NB-derived sinks, a smaller steering rest and arming tail, and a rest bias switched by the
+       flag.
+     - ``quiescent_current`` and ``iq_peak`` at tt.
+     - Met without change: 294.7 nA at 1.0 V and 308.9 nA at the peak (tt, extracted core and
+       schematics).

@@ -98,17 +98,15 @@ Notes on the figures:
 
 - The low range at -17 dBm is held by the regulator, so its figure is a lower bound from the
   bench's held runs (design notes, steady state at regulation).
-- The storage clamp misses at tt and ss_0C. The regulator's fast path wakes only after VSTORE has
-  risen about 100 mV at ss_0C (design notes, field arrival outruns the regulator). The row and
-  its own low-range, device-voltage and arrival rows stand in `signoff/pending`. The arrival
-  row's 220 pF case from 0.95 V peaks at 1.503 V at ss_0C, since the fast path waits for EN. It
-  peaked at 1.477 V before the hold's release was cut for the cold start (design notes, shunt
-  took the cold start's current).
-- The cold start and the agreement at -17 dBm are met at every corner on the model. The own row
-  `model_charge_time` has no figure: the whole macro's 10 pF reaches only 0.715, 0.777 and
-  0.646 V 0.656 us after release at tt, ss_0C and ff_70C, where the model reaches 0.95 V in
-  0.437, 0.503 and 0.402 us, because the regulator limits the storage node's slew below its set
-  point. It stands in `signoff/pending` with three recorded attempts (design notes, model).
+- The regulator clamps by level. A pair on VREF and the tap carries the current that the store's
+  rise drives through a small capacitor and steers it by level: below the set point it holds the
+  shunt gate down against the Miller capacitor, above it it pushes the gate up with a gain of 30.
+  Once the store has passed about 1.13 V an armed rest holds the gate near conduction. The clamp
+  rows, the device-voltage rows and the arrival rows are met at every corner (design notes,
+  clamp by level).
+- The cold start and the agreement at -17 dBm are met at every corner on the model, and so is the
+  own row `model_charge_time`, which compares the model's charging time of 10 pF with the whole
+  macro's on transistors.
 - Both planted circuit faults are caught: a miscounted falling tap in the divider by the own row
   `hysteresis_corners`, and the regulator wired to the falling tap by `cold_start`, since the
   model refitted from those blocks regulates at 0.86 V and never asserts EN. The layout fault (a
@@ -169,8 +167,8 @@ The `model` bench of `signoff/hakus.toml` (`python3 -m hakus.model_bench`) fits 
 corner that signoff gives it, from its own block runs on the same netlists: 12 points of the
 extracted rectifier core alone behind the match in the low range, with VSTORE held for 150 RF
 periods or ramped over 300, and a DC sweep and two transients of the other blocks with RF off.
-Only the low range is fitted, since no model row uses the high range, whose current is zero in
-the model unless its parameters are given. `hakus/fit.py` prints its residuals and stops on a
+Only the low range is fitted. The high range's current is zero in the model unless its
+parameters are given, a missing part that stands in `signoff/pending` (design review, R25). `hakus/fit.py` prints its residuals and stops on a
 residual bound, on a planned point that is missing and on a line that does not parse. The bench
 then runs the cold start, the steady state at -17 dBm into 1 Mohm and the charge of 10 pF from
 0.3 to 0.95 V at -12 dBm on the model, and the last two on the whole macro as transistors.
@@ -183,12 +181,11 @@ The model bench's figures in the CI run (the rectifier core extracted, the other
 | ss_0C | 0.308 | 4.80 | 12.72 | 1.257 / 1.256 | 0.503 |
 | ff_70C | 0.242 | 6.09 | 10.13 | 1.146 / 1.200 | 0.402 |
 
-The whole macro does not finish the 10 pF charge on transistors. Below its set point the
-regulator lets VSTORE rise by only about 0.1 V/us once the Miller capacitor has coupled the shunt
-gate up, so the charge is set by the regulator and not by the rectifier, and the own row
-`model_charge_time` has no figure (design notes, the shunt limits the storage node's slew). With
-half the fitted current the model still agrees with the transistors at -17 dBm while its charge
-time doubles (`tests/test_model.py`), which is the case that row exists for.
+The whole macro charges 10 pF from 0.3 to 0.95 V at -12 dBm within 10% of the model at every
+corner, so a model with half the fitted current, which still agrees with the transistors at
+-17 dBm while its charge time doubles (`tests/test_model.py`), would fail that row. The node
+current holds the regulator's armed rest as a step at its arming level, fitted from the node
+sweep, which climbs through it from below.
 
 `make coldstart` fits the model at every corner in the same way and writes the cold start at each
 corner and a 3 ms record with a reader's amplitude modulation to `runs/`. Both are plotted in the
