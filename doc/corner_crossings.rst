@@ -5,9 +5,8 @@ The three sign-off corners pair slow devices with cold and fast devices with hot
 specification's ranges also allow the crossings below, so each block's shortest bench was run once
 at each of them, outside CI. The corners and rows are in ``tools/crossings.toml``. The rectifier is
 the extracted core (``build/gds/hakus_rect.gds``), every other block the schematic with wire loads.
-The start-up bench was run again at every crossing after the regulator's hold release was cut for
-the cold start (design notes) and gave the same figures to the digits below. The other benches
-were not run again.
+Every bench below was run again on the regulator that clamps by level (commit d79a4be; the
+threshold, start-up and low-range runs on b9c36d6, whose regulator is the same).
 
 .. list-table::
    :header-rows: 1
@@ -45,10 +44,10 @@ were not run again.
 
 Each figure below is the worst over the row's points, from
 ``signoff sim tools/crossings.toml BENCH --corner CROSSING`` (``make crossings`` runs them all),
-run on 2026-12-25 on the design of the CI run in the README (regulator with its fast path,
-detector with its starved second inverter, RF benches with the tap preset, rectifier with
-stacked devices 8 times the kept ones and 1.26 pF coupling capacitors, threshold bench held to
-15 ns steps).
+run on 2026-12-25 on the design of commit d79a4be (regulator clamping by level, detector with
+its starved second inverter, RF benches with the tap preset and the regulator preset disarmed,
+rectifier with stacked devices 8 times the kept ones and 1.26 pF coupling capacitors, threshold
+bench held to 15 ns steps).
 
 .. list-table::
    :header-rows: 1
@@ -62,49 +61,52 @@ stacked devices 8 times the kept ones and 1.26 pF coupling capacitors, threshold
      - ss_bcs
    * - ``crossing_threshold`` (threshold, rising trip)
      - 0.92 to 1.08 V
-     - 0.988
-     - 0.982
-     - 0.980
+     - 0.989
+     - 0.984
      - 0.981
-     - 0.994
+     - 0.981
+     - 0.996
    * - ``crossing_hysteresis`` (threshold)
      - at least 0.12 V
-     - 0.143
-     - 0.131
+     - 0.145
+     - 0.133
      - 0.136
      - 0.138
-     - 0.147
+     - 0.148
    * - ``crossing_phase_margin`` (loop, four points)
      - at least 45 deg
-     - 69.0
-     - 57.3
-     - 72.7
-     - 69.7
-     - 62.9
+     - 76.9
+     - 73.9
+     - 89.2
+     - 80.9
+     - 73.1
    * - ``crossing_bias_startup`` (startup, 1 us and 1 ms ramps)
      - at least 5 nA
      - 17.9
      - 24.4
-     - 33.2
+     - 33.1
      - 23.7
      - 19.3
    * - ``crossing_switch_off`` (startup)
      - at most 50 mV
-     - 4.86
-     - 8.36
-     - 5.10
-     - 8.58
-     - 5.56
+     - 4.85
+     - 8.34
+     - 5.08
+     - 8.55
+     - 5.53
    * - ``crossing_low_range`` (lowrange, -17 dBm into 1 Mohm)
      - at least 0.80 V
-     - 1.256
+     - 1.263
      - 1.250
-     - 1.200
-     - 1.131
+     - 1.208
+     - 1.135
      - 1.250
 
 Every block works at every crossing and every row is met, so no crossing was added to the
 sign-off corners. At -17 dBm the low range sits near the regulator's set point at the slow
-crossings and at 1.131 to 1.250 V at the fast ones. The smallest margins are the loop's phase
-margin at ff_0C (57.3 degrees, the 220 pF point at 2 uA of feed) and the hysteresis at
-ff_0C (0.131 V).
+crossings and at 1.135 to 1.250 V at the fast ones. The smallest margins are the hysteresis at
+ff_0C (0.133 V) and the loop's phase margin at ss_bcs and ff_0C (73.1 and 73.9 degrees, the
+220 pF points at 2 uA of feed). Before the loop bench forced the arming flag on, its operating
+point at ss_70C and 2 uA settled the arming latch half way at 1.050 V, and at ff_0C it gave
+-51 degrees at the 10 pF point. A transient at the same points with the regulator left free
+regulated at 1.250 V (ss_70C) and 1.238 V (ff_0C) with under 3.5 mV of ripple (design notes).

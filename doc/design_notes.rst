@@ -306,8 +306,20 @@ Arming levels
 Arming latch half way at the operating point
    The loop bench's 2 uA point at tt settled at 1.116 V with a phase margin of -57 degrees: the
    operating point put the arming latch half way, where its own positive feedback lies inside the
-   measured loop. Regulation at the set point leaves the regulator armed, so the loop and
-   light-feed benches preset it armed.
+   measured loop. Nodesets on the latch's nodes only moved the failure, to ss_70C (1.050 V) and
+   ff_0C (-51 degrees) at the corner crossings. A transient at those points from 1.25 V with the
+   latch left free regulated at 1.250 and 1.238 V with under 3.5 mV of ripple (a scratch deck of
+   the loop bench's blocks and feed, not kept). Regulation at the set point leaves the regulator
+   armed, so the loop and light-feed benches now force the flag on with a source on its node, as
+   the plan asks of the loop bench.
+
+Held runs with the shunt on
+   With the clamp by level, the model bench's steady state at -17 dBm gave 1.078 V at ss_0C
+   against the model's 1.257 V. Its held run at 1.1 V showed 94 uA sunk: the operating point from
+   nothing had left the arming latch half way with the shunt on. The RF benches' held runs and the
+   current sweep now preset the regulator disarmed, as a store charging from below arrives, and
+   above the arming level the arming pair flips it within the run. The same point then gave
+   1.256 V, against the model's 1.256 V.
 
 Detector and switch
 -------------------
@@ -438,6 +450,15 @@ Fit stopped on the planted regulator fault
    start from the lowest voltage where the node current passes 10 uA (bound 0.3 V), so the fault is caught by
    the cold start's figure (EN never asserts), not by a failed fit.
 
+Armed rest in the node current
+   The regulator's armed rest puts a step into the node sweep where it arms (0.40 to 0.99 uA at
+   1.12 V at tt), which the housekeeping and shunt terms could not follow: the fit stopped with a
+   band residual of 0.171 against 0.15. The node current now has a step term whose start is the
+   largest ratio between neighbouring records. At ss_0C that ratio lay at the shunt's knee
+   (1.24 to 1.25 V), the fit put the step there and stopped at 0.220, so the step is now sought
+   and bounded below 1.21 V, where the regulator arms at every corner. The bands' worst residuals
+   are then 0.037 to 0.057.
+
 Charging-time row against the whole macro
    The own row ``model_charge_time`` compares the model's time to charge 10 pF from 0.3 to
    0.95 V at -12 dBm with the whole macro's on transistors. Every attempt missed, since the
@@ -458,8 +479,9 @@ Charging-time row against the whole macro
       reach 0.95 V on the 10 pF feed, and its cold start took 34.1 us (tt) and 118 us (ss_0C).
       Not kept.
 
-   The row stays in ``signoff/pending``. A longer slow ramp and a capacitor-fed release as block
-   records, so that the sink is seen at the rates where the climb happens, are the next step.
+   The row was met once the regulator clamped by level, since the hold no longer caps the rate
+   below the set point: the transistors charge 10 pF within 0.5, 9.1 and 5.3% of the model at
+   tt, ss_0C and ff_70C (model bench, schematic blocks and extracted core).
 
 Whole macro
 -----------
