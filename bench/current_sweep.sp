@@ -12,11 +12,12 @@ vhold vstore 0 {vhold}
 * the detector's tap preset as in the rf benches, since the operating point can otherwise fail
 * with the shunt on at ss_0C
 .ic v(xtop.xdet.tap)={vhold > 0.98 ? vhold * 35 / 75 : vhold * 30 / 75}
-* The regulator is preset disarmed, as a store charging from below arrives, and
-* above its arming level the arming pair flips it within nanoseconds. Left free,
+* The regulator is preset armed from 1.20 V, above its arming level at every
+* corner, as a store charging from below arrives there, and disarmed below it,
+* where the arming pair arms it in a few hundred nanoseconds if it must. Left free,
 * the operating point can settle the arming latch half way with the shunt on
 * (94 uA sunk at a held 1.1 V at ss_0C).
-.ic v(xtop.xreg.armed_bar)={vhold}
+.ic v(xtop.xreg.armed_bar)={vhold < 1.2 ? vhold : 0}
 
 .csparam period = {1 / freq}
 .save i(vhold) v(src_p) v(src_n) i(vsp) i(vsn)
