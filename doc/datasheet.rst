@@ -26,7 +26,7 @@ bursts. The macro's only supply is VSTORE.
               +------+------+    +------+------+         +------+------+     +-----+----+   |
               | hakus_reg   |    | hakus_det   |--EN-----| hakus_sw    |-----| VOUT     |   |
               | OTA, shunt  |    | comparator, |         | driver,     |     | to tag   |   |
-              | Cmil, fast  |    | tap switch  |         | pMOS switch |     +----------+   |
+              | Cmil, surge |    | tap switch  |         | pMOS switch |     +----------+   |
               +------+------+    +------+------+         +-------------+                    |
                      | t_reg            | t_rise / t_fall                                   |
               +------+------------------+------+        +-------------+                     |
@@ -113,7 +113,7 @@ stay at or below 1.32 V. The highest drain-source, gate-source or gate-drain vol
 rectifier device is held to 1.32 V over a field that arrives at 0 dBm (rows
 ``clamp_device_voltage`` and ``clamp_device_voltage_low_range``). Whether the regulator keeps VSTORE at or
 below 1.32 V when a field arrives is given by the rows ``storage_clamp``, ``clamp_low_range`` and
-``arrival``, and the table below shows where they are not met. The project has no figure for the highest input power above
+``arrival``, which are met at every corner. The project has no figure for the highest input power above
 0 dBm, for ESD, for latch-up current or for storage temperature.
 
 Electrical characteristics
@@ -146,14 +146,12 @@ Storage capacitor
    on VOUT must draw more than the harvest at the falling threshold for the burst to end, otherwise
    VSTORE stays on the regulator and the tag is supplied continuously.
 
-   Below its set point the regulator lets VSTORE rise by only about 0.1 V/us once a fast rise has
-   coupled the shunt on through its Miller capacitor. With 10 pF at -12 dBm the whole macro
-   reaches only 0.715 V from 0.3 V 0.656 us after its release at tt, where the rectifier's
-   current alone would reach 0.95 V (model bench, transistors with the extracted core, CI run of
-   commit fee55ee). An empty 220 pF at -12 dBm rises near that rate, and in the ideal-feed runs
-   of the design notes EN asserted about 2 us later than charging alone would give. A store much
-   smaller than 220 pF charges no faster than this limit allows. The model does not hold the
-   limit, so its cold start is that of charging alone.
+   Below its set point the regulator holds its shunt off against a rise of any rate, so the store
+   charges at the rate the rectifier allows. With 10 pF at -12 dBm the whole macro charges from
+   0.3 to 0.95 V in 0.448 us at tt against the model's 0.450 us (model bench, transistors with the
+   extracted core, CI run of commit dcfe58c). Once VSTORE has passed the regulator's arming level,
+   1.105 to 1.199 V over the corners, the regulator draws a rest of about 0.4 uA at ss_0C, 0.7 uA
+   at tt and 4 uA at ff_70C more at 1.22 V, which lowers the steady state at weak fields.
 
 Reference
    VREF sets the regulator's set point and both enable thresholds. It must not be derived from

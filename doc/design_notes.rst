@@ -493,6 +493,12 @@ One burst in 4 us at ss_0C
    thread. The bench now runs in slices of 0.4 us, starting at 2.4 us, and stops once EN has
    fallen twice, at most 6 us: 2.4 us at ff_70C (2.5 minutes) and about 4.6 us at ss_0C.
 
+One burst at ss_0C after the clamp by level
+   In the CI run of dcfe58c the burst bench gave one burst at ss_0C in its 9 us, against two
+   before the regulator was rebuilt, and two at tt and ff_70C. The function rows need one. The
+   cause was not analysed. The one change in that path is the regulator's armed rest, which
+   draws about 0.37 uA more above 1.105 V at ss_0C (``arming`` bench).
+
 Coarser time steps were no faster
    Holding the burst bench's steps to a twentieth of the RF period instead of a fortieth made
    the run no faster per simulated microsecond (75 s against 60 s, tt and ss_0C, with other runs

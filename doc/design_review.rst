@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again later by reading the plan and the
 specification alone. Each finding below names the failing case, its severity, the fix taken and
-the bench or test that answers it. Status is as of the last sign-off run recorded in the README.
+the bench or test that answers it. Status is as of the sign-off run recorded in the README, the
+CI run of commit dcfe58c.
 
 Plan review
 -----------
@@ -182,7 +183,7 @@ Review after the first whole macro
      - Medium
      - Threshold windows, range comparison moved to ``make pce-sweep``, burst run in slices.
      - ``doc/run_times.rst``; CI prints its wall time.
-     - Met: the CI run took 1486 s on 8 cores against 1800 s, with the model bench and its planted fault.
+     - Met: the CI run of dcfe58c took 1401 s on 8 cores against 1800 s, with the model bench and its planted faults. The burst runs and the clamp runs from 0.86 and 1.05 V exceed the 3-minute budget of an RF run (``signoff/pending``).
    * - R18
      - The model's agreement row cannot see a factor of two in the model's current.
      - Medium
@@ -313,7 +314,7 @@ rectifier's surge current fitted to the clamp bench's waveform at tt, and nothin
      - One peak budget of 1.29 V absolute at every corner in both ranges, and both device-voltage
        rows in the plan's case list.
      - ``clamp_device_voltage`` and ``clamp_device_voltage_low_range`` at every corner.
-     - Met: ``clamp_device_voltage`` 1.177 V and ``clamp_device_voltage_low_range`` 1.313 V at ss_0C, the worst corner (extracted core, other blocks schematic). The clamp peaks at 1.287 to 1.289 V at ss_0C, inside the 1.29 V budget.
+     - Met: ``clamp_device_voltage`` 1.177 V and ``clamp_device_voltage_low_range`` 1.312 V at ss_0C, the worst corner (extracted core, other blocks schematic). The clamp peaks at 1.287 to 1.289 V at ss_0C, inside the 1.29 V budget.
    * - R23
      - A separate level comparator whose trip falls inside the regulation loop crosses over near
        24 MHz against a storage pole near 35 kHz and oscillates, so its trip must lie above the
@@ -357,7 +358,7 @@ not repeated.
        and the fast path, sized so that a start below the arming window passes.
      - Own clamp rows from a 0.86 V preset with EN low and from a 1.05 V preset with EN high, and
        an own row on the loop bench's ``ramp_peak_v``, each at most 1.32 V at every corner.
-     - Met: from 1.05 V with EN high (own row ``clamp_from_low_range_level``) 1.276, 1.262 and 1.231 V, and the loop bench's ramp from regulation (own row ``loop_feed_ramp``) at most 1.317 V at ss_0C and 1.319 V at tt (schematic), against 1.32 V.
+     - Met: from 1.05 V with EN high (own row ``clamp_from_low_range_level``) 1.276, 1.262 and 1.231 V, and the loop bench's ramp from regulation (own row ``loop_feed_ramp``) at most 1.317 V at ss_0C and 1.309 V at tt (schematic), against 1.32 V.
    * - R25
      - The model gives no rectifier current with RANGE high, while the specification asks for each
        range's output current fitted from block runs. At -3 dBm and a held 1.2 V the transistors

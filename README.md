@@ -22,7 +22,7 @@ in ngspice.
           +------+------+    +------+------+         +------+------+     +-----+----+   |
           | hakus_reg   |    | hakus_det   |--EN-----| hakus_sw    |-----| VOUT     |   |
           | OTA, shunt  |    | comparator, |         | driver,     |     | to tag   |   |
-          | Cmil, fast  |    | tap switch  |         | pMOS switch |     +----------+   |
+          | Cmil, surge |    | tap switch  |         | pMOS switch |     +----------+   |
           +------+------+    +------+------+         +-------------+                    |
                  | t_reg            | t_rise / t_fall                                   |
           +------+------------------+------+        +-------------+                     |
@@ -45,49 +45,55 @@ in ngspice.
 ## Results
 
 Every row of the specification's locked limits and of the project's own rows, from one run of
-`bash .ci/run` on a clean clone of commit fee55ee. `signoff run signoff/hakus.toml` ended SIGNOFF
-OPEN with 22 of 27 items met and every failing item in `signoff/pending`, and the whole CI run
-took 1486 s of wall time on 8 cores. The rectifier core is the extracted layout in every row
-whose bench holds it, RF benches and RF-off benches alike, and the other blocks are transistor
+`bash .ci/run` on a clean clone of commit dcfe58c. `signoff run signoff/hakus.toml` ended SIGNOFF
+PASS with all 34 items met and both planted circuit faults caught, and the whole CI run took
+1401 s of wall time on 8 cores. The rectifier core is the extracted layout in every row whose
+bench holds it, RF benches and RF-off benches alike, and the other blocks are transistor
 schematics with junction areas and estimated wire loads (ext+sch; sch where the bench has no
 rectifier). Model rows come from the Verilog-A model, fitted at the same corner from the model
 bench's own block runs. Each cell gives the worst figure at that corner, with the range where a
 row has several points (its `at` values or 30 mismatch samples). "not run" means the row names
-fewer corners, or for `model_charge_time` that no figure was printed. The table is printed by
-`python3 tools/results_table.py build/signoff/hakus/spec/values.csv --limits
-signoff/hakus.limits.toml signoff/hakus.toml --extracted lowrange highrange clamp burst threshold
-iq startup wake --model model`.
+fewer corners. The table is printed by `python3 tools/results_table.py
+build/signoff/hakus/spec/values.csv --limits signoff/hakus.limits.toml signoff/hakus.toml
+--extracted lowrange highrange clamp burst threshold iq startup wake --model model`.
 
 | row | figure | limit | tt | ss_0C | ff_70C |
 |---|---|---|---|---|---|
-| low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.25 ext+sch | 1.256 ext+sch | 1.2 ext+sch |
-| low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.052 ext+sch | 1.043 ext+sch | 0.9455 ext+sch |
-| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 30.56 ext+sch | 31.06 ext+sch | 30.41 ext+sch |
-| high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.09 ext+sch | 25.4 ext+sch | 26.81 ext+sch |
-| high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 17.83 ext+sch | 16.5 ext+sch | 18.73 ext+sch |
-| storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.333 (1.333 to 1.333) ext+sch | 1.37 ext+sch | 1.277 (1.277 to 1.277) ext+sch |
-| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9663 (0.9663 to 0.9988) ext+sch | 0.972 (0.972 to 1.009) ext+sch | 0.964 (0.964 to 0.9937) ext+sch |
-| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.1364 (0.1364 to 0.1402) ext+sch | 0.1457 (0.1457 to 0.1491) ext+sch | 0.1329 (0.1329 to 0.1382) ext+sch |
-| quiescent_current | iq.iq_na | ≤ 350 nA | 231.1 ext+sch | not run | not run |
+| low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.251 ext+sch | 1.25 ext+sch | 1.188 ext+sch |
+| low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.045 ext+sch | 1.035 ext+sch | 0.9313 ext+sch |
+| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 31.15 ext+sch | 31.03 ext+sch | 27.76 ext+sch |
+| high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.1 ext+sch | 25.24 ext+sch | 27.2 ext+sch |
+| high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 17.81 ext+sch | 16.49 ext+sch | 18.67 ext+sch |
+| storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.272 ext+sch | 1.287 ext+sch | 1.219 ext+sch |
+| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9642 (0.9642 to 1.005) ext+sch | 0.9709 (0.9709 to 1.012) ext+sch | 0.9589 (0.9589 to 0.9987) ext+sch |
+| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.138 (0.138 to 0.1424) ext+sch | 0.1466 (0.1466 to 0.1514) ext+sch | 0.1322 (0.1322 to 0.1387) ext+sch |
+| quiescent_current | iq.iq_na | ≤ 350 nA | 294.7 ext+sch | not run | not run |
 | function_typical | burst.bursts | ≥ 1  | 2 ext+sch | not run | not run |
-| function | burst.bursts | ≥ 1  | 2 ext+sch | 2 ext+sch | 2 ext+sch |
-| regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 64.82 (64.82 to 89.52) sch | 75.51 (75.51 to 89.72) sch | 72.74 (72.74 to 90.25) sch |
-| bias_startup | startup.ibias_na | ≥ 5 nA | 19.9 (19.9 to 19.9) ext+sch | 11.68 (11.68 to 11.68) ext+sch | 38.04 (38.04 to 38.04) ext+sch |
-| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.133 (0.02245 to 7.133) ext+sch | 5.392 (0.005717 to 5.392) ext+sch | 8.654 (1.071 to 8.654) ext+sch |
-| cold_start | model.t_enable_us | ≤ 40 us | 11.24 model | 12.72 model | 10.13 model |
-| model_agreement | model.agree_pct | ≤ 6 % | 0.5752 model | 0.08438 model | 4.466 model |
-| model_charge_time | model.charge_err_pct | ≤ 10 % | not run | not run | not run |
-| clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.332 ext+sch | 1.369 (1.369 to 1.369) ext+sch | 1.278 (1.278 to 1.278) ext+sch |
-| clamp_device_voltage | clamp.device_max_v | ≤ 1.32 V | 1.133 ext+sch | 1.181 ext+sch | 1.092 ext+sch |
-| clamp_device_voltage_low_range | clamp.device_max_v | ≤ 1.32 V | 1.353 ext+sch | 1.393 ext+sch | 1.296 ext+sch |
-| arrival | arrival.vstore_max_v | ≤ 1.32 V | 1.413 (1.327 to 1.413) sch | 1.503 (1.36 to 1.503) sch | 1.292 (1.274 to 1.292) sch |
-| arrival_cold_start | arrival.t_enable_us | ≤ 60 us | 40.39 sch | 40.68 sch | 41.48 sch |
-| arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.263 (1.263 to 1.263) sch | 1.302 (1.302 to 1.302) sch | 1.241 (1.241 to 1.241) sch |
-| iq_peak | iq.iq_peak_na | ≤ 350 nA | 254.2 ext+sch | not run | not run |
-| wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1103 ext+sch | 0.1351 ext+sch | 1.121 ext+sch |
-| wake_enable | wake.vth_rise_v | 0.92 to 1.08 V | 1.019 (1.019 to 1.019) ext+sch | 1.024 ext+sch | 1.011 ext+sch |
-| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9854 ext+sch | 0.9935 ext+sch | 0.9803 ext+sch |
-| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1386 ext+sch | 0.1475 ext+sch | 0.1355 ext+sch |
+| function | burst.bursts | ≥ 1  | 2 ext+sch | 1 ext+sch | 2 ext+sch |
+| regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 74.37 (74.37 to 89.8) sch | 78.41 (78.41 to 89.87) sch | 89.24 (89.24 to 94.43) sch |
+| bias_startup | startup.ibias_na | ≥ 5 nA | 19.89 (19.89 to 19.89) ext+sch | 11.64 (11.64 to 11.67) ext+sch | 38.08 (38.08 to 38.08) ext+sch |
+| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.119 (0.02245 to 7.119) ext+sch | 5.375 (0.005701 to 5.375) ext+sch | 8.631 (1.071 to 8.631) ext+sch |
+| cold_start | model.t_enable_us | ≤ 40 us | 11.32 model | 12.66 model | 10.17 model |
+| model_agreement | model.agree_pct | ≤ 6 % | 0.1239 model | 0.4512 model | 2.7 model |
+| model_charge_time | model.charge_err_pct | ≤ 10 % | 0.54 model | 9.099 model | 5.321 model |
+| clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.274 ext+sch | 1.289 ext+sch | 1.221 ext+sch |
+| clamp_device_voltage | clamp.device_max_v | ≤ 1.32 V | 1.13 ext+sch | 1.177 ext+sch | 1.089 ext+sch |
+| clamp_device_voltage_low_range | clamp.device_max_v | ≤ 1.32 V | 1.294 ext+sch | 1.312 ext+sch | 1.256 ext+sch |
+| clamp_after_notch | clamp.vstore_max_v | ≤ 1.32 V | 1.213 ext+sch | 1.209 ext+sch | 1.222 ext+sch |
+| clamp_from_low_range_level | clamp.vstore_max_v | ≤ 1.32 V | 1.262 ext+sch | 1.276 ext+sch | 1.231 ext+sch |
+| loop_feed_ramp | loop.ramp_peak_v | ≤ 1.32 V | 1.309 (1.293 to 1.309) sch | 1.317 (1.288 to 1.317) sch | 1.251 (1.241 to 1.251) sch |
+| light_feed_phase_margin | light_feed.pm_light_deg | ≥ 45 deg | 83.29 (83.29 to 100.1) sch | 79.69 (79.69 to 99.41) sch | 96.26 (96.26 to 102.4) sch |
+| arrival | arrival.vstore_max_v | ≤ 1.32 V | 1.288 (1.24 to 1.288) sch | 1.296 (1.247 to 1.296) sch | 1.25 (1.234 to 1.25) sch |
+| arrival_cold_start | arrival.t_enable_us | ≤ 60 us | 40.94 sch | 41.79 sch | 43.63 sch |
+| arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.25 sch | 1.239 sch | 1.231 sch |
+| arrival_undershoot | arrival.vstore_low_after_peak_v | ≥ 1.15 V | 1.197 sch | 1.201 sch | 1.221 sch |
+| arrival_settling | arrival.settling_error_mv | ≤ 20 mV | 1.446 sch | 1.284 sch | 2.758 sch |
+| regulator_arming | arming.arm_v | 1.1 to 1.2 V | 1.132 sch | 1.105 sch | 1.199 sch |
+| iq_peak | iq.iq_peak_na | ≤ 350 nA | 308.9 ext+sch | not run | not run |
+| wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1098 ext+sch | 0.1344 ext+sch | 1.121 ext+sch |
+| wake_enable | wake.vth_rise_v | 0.92 to 1.08 V | 1.019 (1.019 to 1.019) ext+sch | 1.023 (1.023 to 1.023) ext+sch | 1.011 (1.011 to 1.011) ext+sch |
+| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9872 ext+sch | 0.995 ext+sch | 0.9805 ext+sch |
+| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1403 ext+sch | 0.1489 ext+sch | 0.1358 ext+sch |
 
 The drawn core alone (`signoff run signoff/hakus_rect.toml`, same CI run) ends SIGNOFF PASS: DRC
 clean, LVS matched, the planted layout fault caught, and `rect.vstore_v` (core alone behind the
@@ -107,6 +113,9 @@ Notes on the figures:
 - The cold start and the agreement at -17 dBm are met at every corner on the model, and so is the
   own row `model_charge_time`, which compares the model's charging time of 10 pF with the whole
   macro's on transistors.
+- The function row gives one burst at ss_0C in the 9 us that the burst bench runs (two before the
+  regulator clamped by level), and two at tt and ff_70C. Its run at ss_0C took 707 s, against the
+  3-minute budget of an RF run (`signoff/pending`).
 - Both planted circuit faults are caught: a miscounted falling tap in the divider by the own row
   `hysteresis_corners`, and the regulator wired to the falling tap by `cold_start`, since the
   model refitted from those blocks regulates at 0.86 V and never asserts EN. The layout fault (a
@@ -175,11 +184,11 @@ then runs the cold start, the steady state at -17 dBm into 1 Mohm and the charge
 
 The model bench's figures in the CI run (the rectifier core extracted, the other blocks schematic):
 
-| corner | rectifier fit, rms (uA) | node capacitance (pF) | EN after a cold start (us) | VSTORE, model / transistors (V) | 10 pF charge, model (us) |
+| corner | rectifier fit, rms (uA) | node capacitance (pF) | EN after a cold start (us) | VSTORE, model / transistors (V) | 10 pF charge, model / transistors (us) |
 |---|---|---|---|---|---|
-| tt | 0.285 | 5.23 | 11.24 | 1.257 / 1.250 | 0.437 |
-| ss_0C | 0.308 | 4.80 | 12.72 | 1.257 / 1.256 | 0.503 |
-| ff_70C | 0.242 | 6.09 | 10.13 | 1.146 / 1.200 | 0.402 |
+| tt | 0.285 | 5.67 | 11.32 | 1.252 / 1.251 | 0.450 / 0.448 |
+| ss_0C | 0.308 | 4.10 | 12.66 | 1.256 / 1.250 | 0.481 / 0.530 |
+| ff_70C | 0.242 | 5.10 | 10.17 | 1.156 / 1.188 | 0.379 / 0.400 |
 
 The whole macro charges 10 pF from 0.3 to 0.95 V at -12 dBm within 10% of the model at every
 corner, so a model with half the fitted current, which still agrees with the transistors at
