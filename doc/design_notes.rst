@@ -236,6 +236,12 @@ Detector latch half way at the operating point
    the detector's latch half way inside its hysteresis. The arrival bench presets EN high where
    VSTORE starts above the rising threshold.
 
+First peak of the arrival bench
+   The arrival bench took its first peak as the point where VSTORE first stops rising after
+   1.22 V. With the clamp by level the store can rise to its level without a turn, and at ff_70C
+   it never passed 1.22 V in the 10 pF case, so the measure failed and voided the run. The first
+   peak is now the highest VSTORE up to 2 us, taken where VSTORE first comes within 0.1 mV of it.
+
 Clamp bench length
    The 2 us clamp run took 4.4 minutes at tt. The peak comes within 200 ns, so the bench now runs
    600 ns and averages its settled values over the last 100 ns.
