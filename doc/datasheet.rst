@@ -167,10 +167,9 @@ Typical curves
 --------------
 
 Efficiency and storage voltage against available power, both ranges at three corners. Each point is
-where the output current with VSTORE held meets the load resistor. The sweeps were run after the
-regulator's hold release was cut for the cold start, and agree with those before the cut within the
-last digit (design notes). The dotted lines are the specification's limits of 12% for the high
-range and 0.80 V for the low range.
+where the output current with VSTORE held meets the load resistor. The sweeps were run with the
+regulator that clamps by level (``make pce-sweep`` on a clean clone of commit dcfe58c). The dotted
+lines are the specification's limits of 12% for the high range and 0.80 V for the low range.
 
 .. image:: datasheet/pce_against_power.png
 

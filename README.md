@@ -131,19 +131,19 @@ from `make pce-sweep CORNER=tt` with the extracted rectifier core and the other 
 schematics (`runs/pce_sweep_tt.csv`; `runs/pce_sweep_ss_0C.csv` and `runs/pce_sweep_ff_70C.csv`
 hold the other corners). Each load point is where the held output current meets the load resistor.
 From -17 to -9 dBm the regulator holds VSTORE near 1.25 V. Each range leads where it is meant to at
-every corner. At -20 dBm into 1 Mohm the low range gives 1.046, 1.037 and 0.937 V against 1.016,
-0.793 and 0.866 V, and at -3 dBm into 10 kohm the high range gives 18.22, 16.89 and 19.18% against
-17.92, 16.43 and 19.01%, at tt, ss_0C and ff_70C. The low range delivers 21.80 uA at 1.0 V and
-22.23 uA at 0.5 V from -12 dBm at tt (19.88 and 19.90 uA at ss_0C), above the cold-start budget of
-4 and 10 uA. The sweeps were run after the regulator's hold release was cut for the cold start,
-with the detector's tap preset as in the RF benches, and agree with the sweeps before the cut
-within the last digit (design notes, held point at 1.3 V without an operating point).
+every corner. At -20 dBm into 1 Mohm the low range gives 1.040, 1.024 and 0.922 V against 1.008,
+0.768 and 0.846 V, and at -3 dBm into 10 kohm the high range gives 18.19, 16.88 and 19.12% against
+17.89, 16.42 and 18.95%, at tt, ss_0C and ff_70C. The low range delivers 21.74 uA at 1.0 V and
+22.17 uA at 0.5 V from -12 dBm at tt (19.84 and 19.86 uA at ss_0C), above the cold-start budget of
+4 and 10 uA. The sweeps were run on a clean clone of commit dcfe58c, with the regulator that clamps
+by level, the detector's tap preset as in the RF benches and the regulator preset armed from
+1.20 V.
 
 ![PCE sweep](doc/pce_sweep_tt.png)
 
 The threshold bench at tt without mismatch (the nominal run of `signoff run
 signoff/hakus.toml` in the CI run, extracted rectifier core with RF off and the other blocks as
-schematics): EN asserts at 0.985 V and releases at 0.847 V. The plots are drawn by
+schematics): EN asserts at 0.987 V and releases at 0.847 V. The plots are drawn by
 `tools/plots.py` (`make plots THRESHOLD_RAW=...`).
 
 ![Threshold](doc/threshold_tt.png)
