@@ -379,12 +379,11 @@ Delay budget dropped
    at or above 0.60 V. While EN is still high after the falling trip, the load's net discharge
    must fit in 10 pF times 0.25 V. The detector alone gives 0.43 to 0.47 us, and EN rises about
    1 us later still since the crowbar is bounded (EN chatter at ff_70C over mismatch, above). The
-   burst bench measures that floor itself at every corner on the extracted core. In the CI run it
-   counts two bursts at every corner, and at ss_0C, with 0.79 us of falling delay, VSTORE stays at
-   or above 0.668 V. Since the function rows show directly what the budget was set for, the
-   budget was dropped. The rising delay still sets the peak of the arrival bench's 220 pF case,
-   where the fast path waits for EN, and the length of the burst run. Both are carried by their
-   own rows in the pending list.
+   burst bench measures that floor itself at every corner on the extracted core. In the CI run of
+   dcfe58c it counts two bursts at tt and ff_70C and one at ss_0C, and at ss_0C, with 0.63 us of
+   falling delay, VSTORE stays at or above 0.672 V. Since the function rows show directly what
+   the budget was set for, the budget was dropped. The rising delay still sets the length of the
+   burst run, which stands in the pending list.
 
 Drawn core
 ----------
@@ -503,7 +502,8 @@ One burst at ss_0C after the clamp by level
    In the CI run of dcfe58c the burst bench gave one burst at ss_0C in its 9 us, against two
    before the regulator was rebuilt, and two at tt and ff_70C. The function rows need one. The
    cause was not analysed. The one change in that path is the regulator's armed rest, which
-   draws about 0.37 uA more above 1.105 V at ss_0C (``arming`` bench).
+   draws about 0.37 uA more above 1.105 V at ss_0C (``arming`` bench). The rising delay there was
+   1.56 us, against 1.46 us before.
 
 Coarser time steps were no faster
    Holding the burst bench's steps to a twentieth of the RF period instead of a fortieth made
