@@ -28,7 +28,7 @@ rload vstore 0 {rload}
 .ic v(vstore)={vpreset} v(en)={vpreset > 1.0 ? vpreset : 0}
 * The regulator is preset armed from 1.20 V, above its arming level at every
 * corner, as a store charging from below arrives there, and disarmed below it,
-* where the arming pair arms it in a few hundred nanoseconds if it must.
+* where the arming pair must arm it itself.
 .ic v(xtop.xreg.armed_bar)={vpreset < 1.2 ? vpreset : 0}
 * A 1 Tohm shunt on every node lets the operating point converge at ss_0C.
 * 100 Gohm would pull the divider taps 0.9% low through the resistors' internal nodes.

@@ -14,9 +14,9 @@ vhold vstore 0 {vhold}
 .ic v(xtop.xdet.tap)={vhold > 0.98 ? vhold * 35 / 75 : vhold * 30 / 75}
 * The regulator is preset armed from 1.20 V, above its arming level at every
 * corner, as a store charging from below arrives there, and disarmed below it,
-* where the arming pair arms it in a few hundred nanoseconds if it must. Left free,
-* the operating point can settle the arming latch half way with the shunt on
-* (94 uA sunk at a held 1.1 V at ss_0C).
+* where the arming pair must arm it itself. Left free, the operating point can
+* settle the arming latch half way with the shunt on (94 uA sunk at a held 1.1 V
+* at ss_0C).
 .ic v(xtop.xreg.armed_bar)={vhold < 1.2 ? vhold : 0}
 
 .csparam period = {1 / freq}

@@ -317,7 +317,22 @@ Arming latch half way at the operating point
    latch left free regulated at 1.250 and 1.238 V with under 3.5 mV of ripple (a scratch deck of
    the loop bench's blocks and feed, not kept). Regulation at the set point leaves the regulator
    armed, so the loop and light-feed benches now force the flag on with a source on its node, as
-   the plan asks of the loop bench.
+   the plan asks of the loop bench. The light-feed bench had failed the same way at ff_70C: its
+   operating points solved from nothing drew 1.66 uA at 1.188 V where its sweep from above drew
+   2 uA at 1.182 V, and its secant search for the feed's operating point stopped with an error.
+
+Regulator's state at the clamp bench's preset
+   Preset disarmed at 1.20 V, the clamp bench peaked at 1.299, 1.295 and 1.242 V at ss_0C, tt
+   and ff_70C, against 1.287, 1.272 and 1.219 V preset armed. The sag to 1.06 V comes before the
+   arming pair has armed, so the armed rest is missing when the surge arrives. A store at 1.20 V
+   has passed the arming level on its way up at every corner, so the clamp bench, the RF held runs
+   and the current sweep preset the regulator armed from 1.20 V and disarmed below.
+
+Clamp runs from low presets
+   From 0.86 V the clamp bench's 1.1 us run ended with VSTORE still rising (peak at 1.10 us at
+   ss_0C), so its figure was only a lower bound. Runs from presets below 1.1 V last 1000 periods
+   longer, 2.2 us, and then end on the regulated level (1.209 V at ss_0C). They take 233 to 254 s,
+   over the 3-minute budget of an RF run, which stands in the pending list.
 
 Held runs with the shunt on
    With the clamp by level, the model bench's steady state at -17 dBm gave 1.078 V at ss_0C
@@ -463,6 +478,9 @@ Armed rest in the node current
    (1.24 to 1.25 V), the fit put the step there and stopped at 0.220, so the step is now sought
    and bounded below 1.21 V, where the regulator arms at every corner. The bands' worst residuals
    are then 0.037 to 0.057.
+   The model's step has no hysteresis: it drops out at the same level, while the transistors
+   disarm only at 0.82 to 1.06 V, so a model record that falls back through the arming level
+   loses the rest early. No model row runs there.
 
 Charging-time row against the whole macro
    The own row ``model_charge_time`` compares the model's time to charge 10 pF from 0.3 to

@@ -187,12 +187,13 @@ def fit_node(node):
     weight = np.where((vstore >= NODE_BAND_V[0]) & (vstore <= NODE_BAND_V[1]), NODE_BAND_WEIGHT, 1.0)
     knee = vstore[current > SHUNT_KNEE_UA].min() if (current > SHUNT_KNEE_UA).any() else 1.27
     below = vstore < min(knee, ARM_HIGHEST_V)
-    # the arming step is the largest ratio between neighbouring records below the knee
+    # the arming step is the largest ratio between neighbouring records below the
+    # knee and below the highest arming level
     positive = np.maximum(current[below], NODE_FLOOR_UA)
     jumps = np.diff(np.log(positive)) if below.sum() > 1 else np.zeros(1)
     jump = int(np.argmax(jumps)) if len(jumps) else 0
     i_arm = max(float(np.diff(current[below])[jump]), 0.0) if below.sum() > 1 else 0.0
-    v_arm = float(np.clip(vstore[below][jump] + 0.005, 0.81, 1.29)) if below.sum() > 1 else 1.1
+    v_arm = float(np.clip(vstore[below][jump] + 0.005, 0.81, ARM_HIGHEST_V)) if below.sum() > 1 else 1.1
     starts = [(0.2, 0.2, v_hk, 500.0, v_reg, 0.003, arm, v_arm) for v_hk in (0.03, 0.1, 0.3)
               for v_reg in (knee - 0.01, knee + 0.01) for arm in (0.0, i_arm)]
 
