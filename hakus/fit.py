@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -31,6 +30,7 @@ SWITCH_ENABLED = 0.99
 
 FIELDS = {
     "rect": ("pin_dbm", "vstore_v", "rate_v_per_us", "iout_ua"),
+    "rect_high": ("pin_dbm", "vstore_v", "rate_v_per_us", "iout_ua"),
     "node": ("vstore_v", "en_over_vstore", "inode_ua", "switch_ohm"),
     "ramp": ("vmean_v", "rate_v_per_us", "inode_ua"),
     "trip": ("vth_rise_v", "vth_fall_v"),
@@ -47,8 +47,6 @@ NODE_UPPER = (100.0, 100.0, 2.0, 1e5, 1.5, 0.05, 20.0, 1.21)
 # regulator arms below its set point
 ARM_WIDTH_V = 0.005
 ARM_HIGHEST_V = 1.21
-
-SCALED_BY_RECTIFIER = ("k_lo", "g_loss_lo", "i_loss_lo", "k_hi", "g_loss_hi", "i_loss_hi")
 
 
 class FitError(Exception):
@@ -83,20 +81,22 @@ def parse_points(text, source="points"):
 
 
 def parse_plan(text, source="plan"):
-    plan = []
+    plan = {"rect": [], "rect_high": []}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
         try:
-            point = tuple(float(word) for word in words)
+            point = tuple(float(word) for word in words[1:])
         except ValueError:
             point = ()
-        if len(point) != 3:
-            raise FitError(f"{source}:{number}: expected 'pin_dbm vstore_v rate_v_per_us', got '{line.strip()}'")
-        plan.append(point)
-    if not plan:
-        raise FitError(f"{source}: no planned points")
+        if words[0] not in plan or len(point) != 3:
+            raise FitError(f"{source}:{number}: expected 'rect|rect_high pin_dbm vstore_v rate_v_per_us', "
+                           f"got '{line.strip()}'")
+        plan[words[0]].append(point)
+    empty = [kind for kind, points in plan.items() if not points]
+    if empty:
+        raise FitError(f"{source}: no planned {' or '.join(empty)} points")
     return plan
 
 
@@ -109,18 +109,22 @@ def find_point(rect, planned):
     return None
 
 
-def check_plan(rect, plan):
-    missing = [point for point in plan if find_point(rect, point) is None]
+def check_plan(records, plan):
+    missing = [(kind, point) for kind, points in plan.items() for point in points
+               if find_point(records[kind], point) is None]
     if missing:
-        listed = ", ".join(f"({pin:g} dBm, {vstore:g} V, {rate:g} V/us)" for pin, vstore, rate in missing)
+        listed = ", ".join(f"{kind} ({pin:g} dBm, {vstore:g} V, {rate:g} V/us)"
+                           for kind, (pin, vstore, rate) in missing)
         raise FitError(f"planned rectifier points missing from the results: {listed}")
-    ramps = [point for point in plan if point[2] > 0]
+    if any(point[2] > 0 for point in plan["rect_high"]):
+        raise FitError("the plan has a high-range ramp; the node's capacitance comes from low-range ramps")
+    ramps = [point for point in plan["rect"] if point[2] > 0]
     rf = [point for point in ramps if point[0] > RF_OFF_DBM]
     off = [point for point in ramps if point[0] <= RF_OFF_DBM]
     if len(rf) != 1 or len(off) != 1:
         raise FitError(f"the plan needs one ramp point under rf and one with rf off, "
                        f"has {len(rf)} and {len(off)}")
-    return find_point(rect, rf[0]), find_point(rect, off[0])
+    return find_point(records["rect"], rf[0]), find_point(records["rect"], off[0])
 
 
 def softplus(z):
@@ -206,12 +210,14 @@ def fit_node(node):
 
 
 def fit(records, plan):
-    rect = records["rect"]
-    ramp_rf, ramp_off = check_plan(rect, plan)
-    static = [row for row in rect if row[2] == 0 and row[0] > RF_OFF_DBM]
-    if len(static) < len(RECT_NAMES):
-        raise FitError(f"{len(static)} static rectifier points under rf, need at least {len(RECT_NAMES)}")
-    rect_params, rect_error, rect_relative = fit_rectifier(static)
+    ramp_rf, ramp_off = check_plan(records, plan)
+    fitted = {}
+    for kind in ("rect", "rect_high"):
+        static = [row for row in records[kind] if row[2] == 0 and row[0] > RF_OFF_DBM]
+        if len(static) < len(RECT_NAMES):
+            raise FitError(f"{len(static)} static {kind} points under rf, need at least {len(RECT_NAMES)}")
+        fitted[kind] = fit_rectifier(static)
+    rect_params = fitted["rect"][0]
 
     node, dropped = in_sweep_order(records["node"])
     if len(dropped) > MAX_DROPPED_NODE_RECORDS:
@@ -221,12 +227,11 @@ def fit(records, plan):
         raise FitError(f"no node records between {NODE_BAND_V[0]} and {NODE_BAND_V[1]} V")
     swept = node
     node = node[np.abs(node[:, 2]) <= NODE_CEILING_UA]
-    node_params, node_error = fit_node(node)
-
-    # a shunt that conducts above the ceiling throughout the band leaves it empty
     band = (node[:, 0] >= NODE_BAND_V[0]) & (node[:, 0] <= NODE_BAND_V[1])
     if not band.any():
-        print(f"node current above {NODE_CEILING_UA:g} uA throughout {NODE_BAND_V[0]} to {NODE_BAND_V[1]} V")
+        raise FitError(f"node current above {NODE_CEILING_UA:g} uA throughout {NODE_BAND_V[0]} to "
+                       f"{NODE_BAND_V[1]} V, so the regulation band holds no record to fit")
+    node_params, node_error = fit_node(node)
 
     (vth_rise, vth_fall), = records["trip"]
     if not vth_fall < vth_rise:
@@ -248,10 +253,13 @@ def fit(records, plan):
     c_node = c_house + c_rect_rf - c_rect_off
 
     k, a_th, a_s, g_loss, i_loss, v_loss = rect_params
+    k_hi, a_th_hi, a_s_hi, g_loss_hi, i_loss_hi, v_loss_hi = fitted["rect_high"][0]
     g_hk, i_hk, v_hk, i_sh, v_reg, v_sh, i_arm, v_arm = node_params
     params = {
         "k_lo": k * 1e-6, "a_th_lo": a_th, "a_s_lo": a_s,
         "g_loss_lo": g_loss * 1e-6, "i_loss_lo": i_loss * 1e-6, "v_loss_lo": v_loss,
+        "k_hi": k_hi * 1e-6, "a_th_hi": a_th_hi, "a_s_hi": a_s_hi,
+        "g_loss_hi": g_loss_hi * 1e-6, "i_loss_hi": i_loss_hi * 1e-6, "v_loss_hi": v_loss_hi,
         "g_hk": g_hk * 1e-6, "i_hk": i_hk * 1e-6, "v_hk": v_hk,
         "i_sh": i_sh * 1e-6, "v_reg": v_reg, "v_sh": v_sh,
         "i_arm": i_arm * 1e-6, "v_arm": v_arm, "w_arm": ARM_WIDTH_V,
@@ -260,26 +268,32 @@ def fit(records, plan):
         "tau_rise": rise_us * 1e-6 / math.log(2), "tau_fall": fall_us * 1e-6 / math.log(2),
         "r_on": r_on,
     }
-    residuals = {
-        "rect_rms_ua": float(np.sqrt(np.mean(rect_error ** 2))),
-        "rect_worst_ua": float(np.max(np.abs(rect_error))),
-        "rect_rms_rel": float(np.sqrt(np.mean(rect_relative ** 2))),
-        "rect_worst_rel": float(np.max(np.abs(rect_relative))),
-        "node_band_rms_log": float(np.sqrt(np.mean(node_error[band] ** 2))) if band.any() else 0.0,
-        "node_band_worst_log": float(np.max(np.abs(node_error[band]))) if band.any() else 0.0,
+    residuals = {}
+    for kind, (_, error, relative) in fitted.items():
+        residuals.update({
+            f"{kind}_rms_ua": float(np.sqrt(np.mean(error ** 2))),
+            f"{kind}_worst_ua": float(np.max(np.abs(error))),
+            f"{kind}_rms_rel": float(np.sqrt(np.mean(relative ** 2))),
+            f"{kind}_worst_rel": float(np.max(np.abs(relative))),
+        })
+    residuals.update({
+        "node_band_rms_log": float(np.sqrt(np.mean(node_error[band] ** 2))),
+        "node_band_worst_log": float(np.max(np.abs(node_error[band]))),
         "node_worst_log": float(np.max(np.abs(node_error))),
         "c_house_pf": c_house, "c_rect_rf_pf": c_rect_rf, "c_rect_off_pf": c_rect_off, "c_node_pf": c_node,
-    }
+    })
     return params, residuals, dropped
 
 
 def check_bounds(residuals):
     failures = []
-    if residuals["rect_rms_ua"] > RECT_RMS_LIMIT_UA:
-        failures.append(f"rectifier rms residual {residuals['rect_rms_ua']:.3f} uA above {RECT_RMS_LIMIT_UA} uA")
-    if residuals["rect_worst_ua"] > RECT_WORST_LIMIT_UA:
-        failures.append(f"rectifier worst residual {residuals['rect_worst_ua']:.3f} uA above "
-                        f"{RECT_WORST_LIMIT_UA} uA")
+    for kind, name in (("rect", "low"), ("rect_high", "high")):
+        if residuals[f"{kind}_rms_ua"] > RECT_RMS_LIMIT_UA:
+            failures.append(f"rectifier rms residual {residuals[f'{kind}_rms_ua']:.3f} uA in the {name} range, "
+                            f"above {RECT_RMS_LIMIT_UA} uA")
+        if residuals[f"{kind}_worst_ua"] > RECT_WORST_LIMIT_UA:
+            failures.append(f"rectifier worst residual {residuals[f'{kind}_worst_ua']:.3f} uA in the {name} range, "
+                            f"above {RECT_WORST_LIMIT_UA} uA")
     if residuals["node_band_worst_log"] > NODE_BAND_LIMIT:
         failures.append(f"node current off by a log ratio of {residuals['node_band_worst_log']:.3f} in "
                         f"{NODE_BAND_V[0]} to {NODE_BAND_V[1]} V, limit {NODE_BAND_LIMIT}")
@@ -299,16 +313,6 @@ def instance_text(params, source):
     lines += [f"+ {name}={value:.6g}" for name, value in params.items()]
     lines += [".ends hakus_model", ""]
     return "\n".join(lines)
-
-
-def scale_rectifier(text, factor):
-    def scaled(match):
-        return f"{match.group(1)}={float(match.group(2)) * factor:.6g}"
-    pattern = r"\b(" + "|".join(SCALED_BY_RECTIFIER) + r")=(\S+)"
-    result, count = re.subn(pattern, scaled, text)
-    if count == 0:
-        raise FitError("no rectifier current parameters in the instance text")
-    return result
 
 
 def report(params, residuals, dropped):

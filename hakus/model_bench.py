@@ -9,11 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-# low range only, the one range that a model row uses: static points as pin_dbm and held
-# volts, ramps as pin_dbm and the voltages at either end
+# static points as pin_dbm and held volts, ramps as pin_dbm and the voltages at either end;
+# the ramps give the node's capacitance and are run in the low range only
 STATIC = [(-12, 0.1), (-12, 0.5), (-12, 0.95), (-17, 0.3), (-17, 1.0), (-17, 1.2), (-17, 1.3),
           (-20, 0.6), (-20, 1.1), (-14, 0.8)]
 RAMPS = [(-12, 0.3, 0.95), (-100, 0.3, 0.95)]
+STATIC_HIGH = [(-12, 0.3), (-12, 1.2), (-9, 0.6), (-9, 1.3), (-6, 0.3), (-6, 1.0), (-3, 0.5), (-3, 0.95),
+               (-3, 1.3), (0, 0.6), (0, 1.2)]
 RAMP_PERIODS = 300
 FREQ = 915e6
 
@@ -73,15 +75,16 @@ def echoed(lines, key, name):
 
 
 def rect_plan():
-    points = [(pin, volt, volt) for pin, volt in STATIC] + RAMPS
+    points = ([(pin, volt, volt, 0) for pin, volt in STATIC] + [(pin, start, end, 0) for pin, start, end in RAMPS]
+              + [(pin, volt, volt, 1) for pin, volt in STATIC_HIGH])
 
     def edit(lines):
-        count = len(points)
         table = {
-            "set powers": "set powers = ( " + " ".join(f"{pin:g}" for pin, _, _ in points) + " )",
-            "set volts": "set volts = ( " + " ".join(f"{start:g}" for _, start, _ in points) + " )",
-            "set ramps": "set ramps = ( " + " ".join(f"{end:g}" for _, _, end in points) + " )",
-            "foreach k ": "foreach k " + " ".join(str(index + 1) for index in range(count)),
+            "set powers": "set powers = ( " + " ".join(f"{pin:g}" for pin, _, _, _ in points) + " )",
+            "set volts": "set volts = ( " + " ".join(f"{start:g}" for _, start, _, _ in points) + " )",
+            "set ramps": "set ramps = ( " + " ".join(f"{end:g}" for _, _, end, _ in points) + " )",
+            "set ranges": "set ranges = ( " + " ".join(str(high) for _, _, _, high in points) + " )",
+            "foreach k ": "foreach k " + " ".join(str(index + 1) for index in range(len(points))),
         }
         edited = []
         for line in lines:
@@ -96,10 +99,11 @@ def rect_plan():
         return edited
 
     # mean voltage and rate in V/us of each ramp, as the deck prints them
-    plan = [f"{pin:g} {volt:g} 0" for pin, volt in STATIC]
+    plan = [f"rect {pin:g} {volt:g} 0" for pin, volt in STATIC]
     for pin, start, end in RAMPS:
         rate = (end - start) / (RAMP_PERIODS / FREQ) / 1e6
-        plan.append(f"{pin:g} {(start + end) / 2:g} {rate:.6g}")
+        plan.append(f"rect {pin:g} {(start + end) / 2:g} {rate:.6g}")
+    plan += [f"rect_high {pin:g} {volt:g} 0" for pin, volt in STATIC_HIGH]
     return edit, "\n".join(plan) + "\n"
 
 
@@ -118,7 +122,7 @@ def fit_model(folder, header, netlist):
     edit, plan = rect_plan()
     rect = simulate("rect_points", "bench/model/rect_points.sp", folder, [header, netlist], edit)
     house = simulate("house", "bench/model/house.sp", folder, [header, netlist])
-    points = [" ".join(words) for words in records(rect, "rect", "rect_points")]
+    points = [" ".join(words) for keyword in ("rect", "rect_high") for words in records(rect, keyword, "rect_points")]
     for keyword in ("node", "ramp", "trip", "delay"):
         points += [" ".join(words) for words in records(house, keyword, "house")]
     (folder / "points.txt").write_text("\n".join(points) + "\n")
@@ -147,16 +151,18 @@ def main():
 
     # The whole macro's runs need no fit, so they go beside the block runs, each its own
     # single-threaded ngspice; this shortens the bench, not its processor time.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         charge_run = pool.submit(simulate, "charge", "bench/model/charge.sp", folder, [header, netlist])
         steady_run = pool.submit(simulate, "steady", "bench/model/steady.sp", folder, [header, netlist])
+        high_run = pool.submit(simulate, "steady_high", "bench/model/steady_high.sp", folder, [header, netlist])
         residuals = fit_model(folder, header, netlist)
 
         # model records
         coldstart = simulate("model_coldstart", "bench/model/model_coldstart.sp", folder, [header])
         model_steady = simulate("model_steady", "bench/model/model_steady.sp", folder, [header])
+        model_high = simulate("model_steady_high", "bench/model/model_steady_high.sp", folder, [header])
         model_charge = simulate("model_charge", "bench/model/model_charge.sp", folder, [header])
-        charge, steady = charge_run.result(), steady_run.result()
+        charge, steady, high = charge_run.result(), steady_run.result(), high_run.result()
 
     figures = {}
     if any(line.startswith("model no_enable") for line in coldstart):
@@ -168,6 +174,11 @@ def main():
     figures["agree_pct"] = 100 * abs(vstore_model - vstore_transistor) / vstore_transistor
     figures["vstore_model_v"] = vstore_model
     figures["vstore_transistor_v"] = vstore_transistor
+    high_model = echoed(model_high, "vstore_v", "model_steady_high")
+    high_transistor = echoed(high, "vstore_v", "steady_high")
+    figures["agree_high_pct"] = 100 * abs(high_model - high_transistor) / high_transistor
+    figures["vstore_high_model_v"] = high_model
+    figures["vstore_high_transistor_v"] = high_transistor
     stalled = [line.split() for line in charge if line.startswith("transistor no_charge")]
     if any(line.startswith("model no_charge") for line in model_charge):
         print("model: the 10 pF store did not reach 0.95 V within its record", flush=True)

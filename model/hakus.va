@@ -28,6 +28,7 @@ module hakus(pin, vstore, vout, en, range, vss);
     // input and range select
     (*type="instance"*) parameter real p_floor = 1e-9 from (0:inf);
     (*type="instance"*) parameter real w_range = 0.01 from (0:inf);
+    (*type="instance"*) parameter real v_range = 0.025 from [0:inf);
 
     // housekeeping and shunt
     (*type="instance"*) parameter real g_hk = 2e-7 from [0:inf);
@@ -67,7 +68,8 @@ module hakus(pin, vstore, vout, en, range, vss);
         isc_hi = k_hi * a_s_hi * (`softplus((amplitude - a_th_hi) / a_s_hi) - `softplus(-a_th_hi / a_s_hi));
         iloss_lo = g_loss_lo * v + i_loss_lo * (limexp(v / v_loss_lo) - 1.0);
         iloss_hi = g_loss_hi * v + i_loss_hi * (limexp(v / v_loss_hi) - 1.0);
-        high = `step((V(range, vss) - 0.5 * v) / w_range);
+        // RANGE's threshold sits v_range above half the store, so an empty store reads low
+        high = `step((V(range, vss) - 0.5 * v - v_range) / w_range);
         i_rect = (1.0 - high) * (isc_lo - iloss_lo) + high * (isc_hi - iloss_hi);
 
         // storage node

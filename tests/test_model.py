@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -14,16 +15,29 @@ MODEL = Path(__file__).parent.parent / "model" / "hakus.va"
 CASES = Path(__file__).parent / "cases"
 
 RECT = (150.0, 0.09, 0.03, 1.5, 0.002, 0.15)
+RECT_HIGH = (165.0, 0.08, 0.09, 1.8, 0.02, 0.25)
 NODE = (0.25, 0.1, 0.1, 300.0, 1.265, 0.003, 0.6, 1.12)
 STATIC_PLAN = [(-12, 0.1), (-12, 0.5), (-12, 0.95), (-17, 0.3), (-17, 1.0), (-17, 1.2), (-17, 1.3),
                (-20, 0.6), (-20, 1.1), (-14, 0.8)]
 RAMP_PLAN = [(-12, 0.625, 1.9825), (-100, 0.625, 1.9825)]
+HIGH_PLAN = [(-12, 0.3), (-12, 1.2), (-9, 0.6), (-9, 1.3), (-6, 0.3), (-6, 1.0), (-3, 0.5), (-3, 0.95),
+             (-3, 1.3), (0, 0.6), (0, 1.2)]
+SCALED_BY_RECTIFIER = ("k_lo", "g_loss_lo", "i_loss_lo", "k_hi", "g_loss_hi", "i_loss_hi")
 
 
 def plan_text():
-    lines = [f"{pin} {vstore} 0" for pin, vstore in STATIC_PLAN]
-    lines += [f"{pin} {vstore} {rate}" for pin, vstore, rate in RAMP_PLAN]
+    lines = [f"rect {pin} {vstore} 0" for pin, vstore in STATIC_PLAN]
+    lines += [f"rect {pin} {vstore} {rate}" for pin, vstore, rate in RAMP_PLAN]
+    lines += [f"rect_high {pin} {vstore} 0" for pin, vstore in HIGH_PLAN]
     return "\n".join(lines) + "\n"
+
+
+def scale_rectifier(text, factor):
+    def scaled(match):
+        return f"{match.group(1)}={float(match.group(2)) * factor:.6g}"
+    result, count = re.subn(r"\b(" + "|".join(SCALED_BY_RECTIFIER) + r")=(\S+)", scaled, text)
+    assert count == len(SCALED_BY_RECTIFIER), "instance text lacks rectifier current parameters"
+    return result
 
 
 def points_text(currents=None):
@@ -37,6 +51,8 @@ def points_text(currents=None):
     static = fit.rectifier_current(RECT, -12.0, 0.625)
     lines.append(f"rect -12 0.625 1.9825 {static - 2.0 * 1.9825:.6g}")
     lines.append(f"rect -100 0.625 1.9825 {-1.0 * 1.9825:.6g}")
+    for pin, vstore in HIGH_PLAN:
+        lines.append(f"rect_high {pin:g} {vstore:g} 0 {fit.rectifier_current(RECT_HIGH, pin, vstore):.6g}")
 
     for vstore in np.arange(0.1, 1.325, 0.01):
         enabled = 1.0 if vstore > 1.0 else 0.0
@@ -62,12 +78,12 @@ def test_fit_recovers_known_rectifier(tmp_path, capsys):
     code, out = run_fit(tmp_path, points_text())
     assert code == 0, capsys.readouterr().err
     params = instance_params(out.read_text())
-    fitted = [params[name] * scale for name, scale in
-              (("k_lo", 1e6), ("a_th_lo", 1), ("a_s_lo", 1), ("g_loss_lo", 1e6), ("i_loss_lo", 1e6), ("v_loss_lo", 1))]
-
-    pins, volts = np.meshgrid([-20, -17, -14, -12], np.linspace(0.05, 1.3, 26))
-    expected = fit.rectifier_current(RECT, pins, volts)
-    assert np.max(np.abs(fit.rectifier_current(fitted, pins, volts) - expected)) < 0.05
+    for suffix, known, powers in (("lo", RECT, [-20, -17, -14, -12]), ("hi", RECT_HIGH, [-12, -9, -6, -3, 0])):
+        fitted = [params[f"{name}_{suffix}"] * scale for name, scale in
+                  (("k", 1e6), ("a_th", 1), ("a_s", 1), ("g_loss", 1e6), ("i_loss", 1e6), ("v_loss", 1))]
+        pins, volts = np.meshgrid(powers, np.linspace(0.05, 1.3, 26))
+        expected = fit.rectifier_current(known, pins, volts)
+        assert np.max(np.abs(fit.rectifier_current(fitted, pins, volts) - expected)) < 0.05, suffix
 
     assert params["c_node"] == pytest.approx(4.0e-12 + 2.0e-12 - 1.0e-12, rel=0.02)
     assert params["tau_rise"] == pytest.approx(1.2e-6 / math.log(2), rel=1e-5)
@@ -109,7 +125,7 @@ def test_fit_of_a_bad_line_fails(tmp_path, capsys, line):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("kind", ["node", "ramp", "trip", "delay"])
+@pytest.mark.parametrize("kind", ["rect_high", "node", "ramp", "trip", "delay"])
 def test_fit_without_a_record_kind_fails(tmp_path, capsys, kind):
     points = [line for line in points_text().splitlines() if not line.startswith(kind + " ")]
     code, _ = run_fit(tmp_path, "\n".join(points) + "\n")
@@ -117,13 +133,53 @@ def test_fit_without_a_record_kind_fails(tmp_path, capsys, kind):
     assert kind in capsys.readouterr().err
 
 
+def test_fit_without_a_planned_high_range_point_fails(tmp_path, capsys):
+    points = [line for line in points_text().splitlines() if not line.startswith("rect_high -3 0.95 ")]
+    code, out = run_fit(tmp_path, "\n".join(points) + "\n")
+    assert code != 0
+    assert "rect_high (-3 dBm, 0.95 V" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_node_sweep_drops_one_stray_record(tmp_path, capsys):
+    lines = points_text().splitlines()
+    at = next(index for index, line in enumerate(lines) if line.startswith("node 0.70 "))
+    lines.insert(at, "node 1.20 0 0.5 1e+09")
+    code, out = run_fit(tmp_path, "\n".join(lines) + "\n")
+    assert code == 0, capsys.readouterr().err
+    assert capsys.readouterr().out.count("dropped node record") == 1
+    assert out.exists()
+
+
+def test_node_sweep_with_three_stray_records_fails(tmp_path, capsys):
+    lines = points_text().splitlines()
+    at = next(index for index, line in enumerate(lines) if line.startswith("node 0.70 "))
+    lines[at:at] = ["node 1.20 0 0.5 1e+09", "node 1.25 0 0.5 1e+09", "node 1.30 0 0.5 1e+09"]
+    code, out = run_fit(tmp_path, "\n".join(lines) + "\n")
+    assert code != 0
+    assert "break the sweep's order" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_fit_with_the_shunt_on_throughout_the_band_fails(tmp_path, capsys):
+    def conducting(line):
+        words = line.split()
+        if words[0] == "node" and float(words[1]) >= 1.10:
+            words[3] = "2500"
+        return " ".join(words)
+    code, out = run_fit(tmp_path, "\n".join(conducting(line) for line in points_text().splitlines()) + "\n")
+    assert code != 0
+    assert "regulation band holds no record" in capsys.readouterr().err
+    assert not out.exists()
+
+
 def test_scaled_rectifier_halves_currents(tmp_path):
     _, out = run_fit(tmp_path, points_text())
     text = out.read_text()
-    half = instance_params(fit.scale_rectifier(text, 0.5))
+    half = instance_params(scale_rectifier(text, 0.5))
     full = instance_params(text)
     for name in full:
-        ratio = 0.5 if name in fit.SCALED_BY_RECTIFIER else 1.0
+        ratio = 0.5 if name in SCALED_BY_RECTIFIER else 1.0
         assert half[name] == pytest.approx(full[name] * ratio)
 
 
@@ -166,9 +222,10 @@ def model_figures(folder, compiled, instance):
     (folder / "instance.inc").write_text(instance)
     (folder / ".spiceinit").write_text(f"osdi '{compiled}'\n")
     figures = {}
-    for deck, name in [("model_steady", "vstore_v"), ("model_charge", "charge_us")]:
+    for deck, name, key in [("model_steady", "vstore_v", "vstore_v"), ("model_charge", "charge_us", "charge_us"),
+                            ("model_steady_high", "vstore_v", "vstore_high_v")]:
         lines = model_bench.simulate(deck, f"bench/model/{deck}.sp", folder, [folder / "header.spice"])
-        figures[name] = model_bench.echoed(lines, name, deck)
+        figures[key] = model_bench.echoed(lines, name, deck)
     return figures
 
 
@@ -176,7 +233,7 @@ def model_figures(folder, compiled, instance):
 def halved(tmp_path, compiled):
     text = (CASES / "model_tt_instance.inc").read_text()
     return (model_figures(tmp_path / "full", compiled, text),
-            model_figures(tmp_path / "half", compiled, fit.scale_rectifier(text, 0.5)))
+            model_figures(tmp_path / "half", compiled, scale_rectifier(text, 0.5)))
 
 
 def test_half_current_still_agrees(halved):
@@ -190,10 +247,20 @@ def test_half_current_doubles_charge_time(halved):
     assert half["charge_us"] / full["charge_us"] == pytest.approx(2.0, rel=0.1)
 
 
-@pytest.mark.xfail(reason="listed miss: the whole macro's charge stalls on the regulator's slew limit, so the "
-                          "recorded run holds no transistor charge time (design notes, charging-time row)")
 def test_half_current_fails_charge_row(halved):
     _, half = halved
     transistor = reference("charge_transistor_us")
     assert transistor is not None
     assert 100 * abs(half["charge_us"] - transistor) / transistor > 10
+
+
+def test_full_current_meets_high_range_row(halved):
+    full, _ = halved
+    transistor = reference("vstore_high_transistor_v")
+    assert 100 * abs(full["vstore_high_v"] - transistor) / transistor <= 6
+
+
+def test_half_current_fails_high_range_row(halved):
+    _, half = halved
+    transistor = reference("vstore_high_transistor_v")
+    assert 100 * abs(half["vstore_high_v"] - transistor) / transistor > 6

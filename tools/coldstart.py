@@ -1,4 +1,4 @@
-"""Long records on the fitted model: the cold start at every corner and one modulated record.
+"""Long records on the fitted model: the cold start and a strong field at every corner, and one modulated record.
 
 Each corner's model is fitted from the model bench's own block runs, on the extracted rectifier
 core and the other blocks' schematics, then the records are written to runs/ as CSV files.
@@ -69,7 +69,8 @@ def main():
             model_bench.compile_model(folder)
             residuals = model_bench.fit_model(folder, folder / "header.spice", folder / "cells.spice")
             note = (f"model fitted at {corner} from the model bench's block runs (extracted rectifier core, "
-                    f"other blocks schematic); rectifier fit rms {residuals['rect_rms_ua']:.3g} uA, "
+                    f"other blocks schematic); rectifier fit rms {residuals['rect_rms_ua']:.3g} uA low range, "
+                    f"{residuals['rect_high_rms_ua']:.3g} uA high range, "
                     f"node capacitance {residuals['c_node_pf']:.3g} pF")
             if corner in args.corners:
                 lines = model_bench.simulate("model_coldstart", "bench/model/model_coldstart.sp", folder,
@@ -78,6 +79,16 @@ def main():
                 waves = load(folder / "coldstart.raw", ["v(vstore)", "v(en)", "v(vout)"])
                 write_csv(ROOT / "runs" / f"coldstart_{corner}.csv", command,
                           note + "; empty 220 pF, -12 dBm, low range, 100 kohm on VOUT; "
+                          + (enable[0] if enable else "EN did not assert"),
+                          ["time_us", "vstore_v", "en_v", "vout_v"],
+                          [waves["time"], waves["v(vstore)"], waves["v(en)"], waves["v(vout)"]])
+
+                lines = model_bench.simulate("model_strong", "bench/model/model_strong.sp", folder,
+                                             [folder / "header.spice"])
+                enable = [line for line in lines if line.startswith("model t_enable_us")]
+                waves = load(folder / "strong.raw", ["v(vstore)", "v(en)", "v(vout)"])
+                write_csv(ROOT / "runs" / f"strong_field_{corner}.csv", command,
+                          note + "; empty 220 pF, -3 dBm, high range, 20 kohm on VOUT; "
                           + (enable[0] if enable else "EN did not assert"),
                           ["time_us", "vstore_v", "en_v", "vout_v"],
                           [waves["time"], waves["v(vstore)"], waves["v(en)"], waves["v(vout)"]])

@@ -1,11 +1,12 @@
-rectifier core alone behind the match, output current at held storage voltages
+rectifier core alone behind the match, output current at held storage voltages in either range
 * the model bench puts the corner's header and cells in front and writes the point lists below
-.param pin_dbm=-12 vhold=0.3 vramp=0.3
+.param pin_dbm=-12 vhold=0.3 vramp=0.3 range_high=0
 .param hold_periods=150 window_periods=50 ramp_periods=300
 .include bench/match.inc
 
 xrect RFP RFN vstore range 0 hakus_rect
-vrange range 0 0
+* range strapped to the held store in the high range, as a tag's logic drives it
+vrange range 0 {range_high * vhold}
 
 * held for the static points, swept to vramp after the hold for the ramp points
 vhold vstore 0 pwl(0 {vhold} {hold_periods / freq} {vhold} {(hold_periods + ramp_periods) / freq} {vramp})
@@ -20,6 +21,7 @@ set num_threads=1
 set powers = ( -12 -17 )
 set volts = ( 0.3 1.0 )
 set ramps = ( 0.3 1.0 )
+set ranges = ( 0 1 )
 
 let value = period / 40
 set tmax = "$&value"
@@ -40,6 +42,7 @@ foreach k 1 2
   alterparam pin_dbm = $powers[$k]
   alterparam vhold = $volts[$k]
   alterparam vramp = $ramps[$k]
+  alterparam range_high = $ranges[$k]
   reset
   * a ramp point's current is the mean over the ramp's middle half, at its mean voltage
   if $ramps[$k] = $volts[$k]
@@ -53,7 +56,11 @@ foreach k 1 2
   end
   let iout_ua = 1e6 * held
   let vmean = ($volts[$k] + $ramps[$k]) / 2
-  echo "rect $powers[$k] $&vmean $&rate $&iout_ua"
+  if $ranges[$k] = 1
+    echo "rect_high $powers[$k] $&vmean $&rate $&iout_ua"
+  else
+    echo "rect $powers[$k] $&vmean $&rate $&iout_ua"
+  end
 end
 .endc
 .end
