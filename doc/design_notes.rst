@@ -469,6 +469,10 @@ Fit stopped on the planted regulator fault
    values and lower bound sat at 1.26 V and 1.0 V. The switch's resistance now comes from the whole sweep and the knee's
    start from the lowest voltage where the node current passes 10 uA (bound 0.3 V), so the fault is caught by
    the cold start's figure (EN never asserts), not by a failed fit.
+   That fit had been loosened as well: with the shunt above 1 mA throughout 1.15 to 1.27 V it
+   printed a line and went on with an empty regulation band. An empty band stops the fit again,
+   so the fault now stops the model bench at every corner, and the cold start row, which it was
+   registered against, fails with no value.
 
 Armed rest in the node current
    The regulator's armed rest puts a step into the node sweep where it arms (0.40 to 0.99 uA at
@@ -481,6 +485,23 @@ Armed rest in the node current
    The model's step has no hysteresis: it drops out at the same level, while the transistors
    disarm only at 0.82 to 1.06 V, so a model record that falls back through the arming level
    loses the rest early. No model row runs there.
+
+High range not fitted
+   The model's rectifier current was zero with RANGE high (k_hi = 0), since the model bench ran
+   the rectifier core in the low range only, so a model record in a strong field with RANGE high
+   lost its store. The bench now also holds the extracted core at 11 points in the high range
+   (-12 to 0 dBm, 0.3 to 1.3 V) and fits the same equation with its own parameters. The high
+   range's current barely depends on VSTORE (98.2 to 92.5 uA from 0.3 to 1.3 V at -3 dBm, tt),
+   and the softened threshold follows its slow rise with amplitude, so the fit's rms residual is
+   0.31 to 0.35 uA at the three corners, as in the low range. Nothing else failed on the way.
+
+RANGE half high on an empty store
+   The model selects the range by comparing RANGE with half of VSTORE, so with an empty store and
+   RANGE at ground it stood half way between the ranges. While the high range gave no current this
+   halved the low range's current for the first few tens of millivolts of a cold start. Once the
+   high range was fitted it mixed high-range current into the low range's cold start instead. The
+   threshold now sits 25 mV above half of VSTORE, so an empty store reads low. The cold start at
+   ff_70C moved from 10.17 to 10.09 us (model bench).
 
 Charging-time row against the whole macro
    The own row ``model_charge_time`` compares the model's time to charge 10 pF from 0.3 to
