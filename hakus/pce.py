@@ -30,11 +30,13 @@ def measure(waves, load_node, rload, sources, pin_dbm, freq, periods,
     pout = window_mean(time, vout ** 2, start, stop) / rload
     pin = 0.0
     for node, current in sources:
-        pin -= window_mean(time, waves[node] * waves[current], start, stop)
+        delivered = -window_mean(time, waves[node] * waves[current], start, stop)
+        if delivered <= 0:
+            raise MeasureError(f"source {node}:{current} delivers {delivered:.3e} W: "
+                               "it is reversed, senses a load, or its traces are swapped")
+        pin += delivered
     pav = available_power(pin_dbm)
 
-    if pin <= 0:
-        raise MeasureError(f"the sources deliver {pin:.3e} W: a source is reversed or the traces are swapped")
     if pout > pin:
         raise MeasureError(f"output power {pout:.3e} W exceeds delivered input power {pin:.3e} W: input and output swapped")
     if pin > 1.05 * 4 * pav:

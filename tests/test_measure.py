@@ -31,10 +31,25 @@ def test_pce_swapped_input_and_output_fails(simulate, capsys):
     assert "pce_pct" not in capsys.readouterr().out
 
 
-def test_pce_reversed_source_fails(simulate, capsys):
-    raw = simulate("sine_resistor.sp")
-    reversed_source = SINE[:4] + ["--source", "v(out):i(vsp)"] + SINE[6:]
-    assert pce.main([str(raw)] + reversed_source) != 0
+@pytest.mark.parametrize("sources, culprit", [
+    (["--source", "v(out):i(vload)"], "v(out):i(vload)"),
+    (["--source", "v(src_p):i(vload)"], "v(src_p):i(vload)"),
+    (["--source", "v(src_p):i(vsp)", "--source", "v(out):i(vload)"], "v(out):i(vload)"),
+])
+def test_pce_reversed_source_fails(simulate, capsys, sources, culprit):
+    # the load sensed as a source absorbs its 1.6 mW, and i(vload) is the source's current with its sign swapped
+    raw = simulate("sine_load_sensed.sp")
+    assert pce.main([str(raw)] + SINE[:4] + sources + SINE[6:]) != 0
+    captured = capsys.readouterr()
+    assert "pce_pct" not in captured.out
+    assert f"pce: error: source {culprit} delivers -" in captured.err
+    assert "reversed" in captured.err
+
+
+def test_pce_of_sine_with_load_sensed(simulate, capsys):
+    raw = simulate("sine_load_sensed.sp")
+    assert pce.main([str(raw)] + SINE) == 0
+    assert figures(capsys)["pce_pct"] == pytest.approx(64.0, abs=0.3)
 
 
 def test_pce_window_longer_than_run_fails(simulate, capsys):
