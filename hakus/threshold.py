@@ -9,7 +9,11 @@ from hakus.raw import MeasureError, crossings, load, report
 def enable_edges(waves, supply, enable):
     # EN is judged against half of its own supply
     level = waves[enable] - 0.5 * waves[supply]
-    return crossings(waves["time"], level, 0.0)
+    edges = crossings(waves["time"], level, 0.0)
+    if not edges:
+        side = "above" if level[0] > 0 else "below"
+        raise MeasureError(f"{enable} never crosses half of {supply}: it stays {side} for the whole run")
+    return edges
 
 
 def measure(waves, supply, enable, rise_window=None, fall_window=None):

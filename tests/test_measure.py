@@ -92,9 +92,24 @@ def test_threshold_inside_slow_window(simulate, capsys):
     assert figures(capsys)["vth_rise_v"] == pytest.approx(1.000, abs=2e-3)
 
 
-def test_threshold_without_crossing_fails(simulate, capsys):
+def test_threshold_with_repeated_crossings_fails(simulate, capsys):
     raw = simulate("sine_resistor.sp")
     assert threshold.main([str(raw), "--supply", "v(src_p)", "--enable", "v(out)"]) != 0
+    assert "expected once each" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("script, arguments", [
+    (threshold, []),
+    (bursts, []),
+    (bursts, ["--tap", "v(tap)", "--reference", "v(vref)"]),
+])
+@pytest.mark.parametrize("enable, side", [("v(en_low)", "below"), ("v(en_high)", "above")])
+def test_enable_without_crossing_fails(simulate, capsys, script, arguments, enable, side):
+    raw = simulate("ramp_enable_stuck.sp")
+    assert script.main([str(raw), "--enable", enable] + arguments) != 0
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert f"{enable} never crosses half of v(vstore): it stays {side}" in captured.err
 
 
 @pytest.mark.parametrize("case", ["bursts_sag_first.sp", "bursts_sag_last.sp"])
