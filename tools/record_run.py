@@ -2,6 +2,7 @@ import argparse
 import csv
 import io
 import json
+import os
 import re
 import shlex
 import sys
@@ -154,13 +155,21 @@ def record_threshold(run, commit, command):
 def main():
     parser = argparse.ArgumentParser(description="copy the datasheet's inputs from a whole signoff run to runs/")
     parser.add_argument("--commit", required=True, help="commit of the checkout that made the run")
-    parser.add_argument("--build", default="build/signoff", help="the run's build/signoff folder")
+    parser.add_argument("--build", default="build/signoff", help="the run's build/signoff folder, from the project's root")
     args = parser.parse_args()
     if not re.fullmatch(r"[0-9a-f]{7,40}", args.commit):
         fail(f"--commit {args.commit!r} is not a commit hash")
 
-    build = Path(args.build)
-    command = shlex.join(["python3", "tools/record_run.py"] + sys.argv[1:])
+    build = Path(os.path.abspath(ROOT / args.build))
+    if not build.is_relative_to(ROOT):
+        fail(f"--build {args.build} lies outside the project; run record_run.py in the clone that made the run")
+
+    # the command goes into the records, so it names the build folder as the project's, never a machine's
+    arguments = ["--commit", args.commit]
+    if build != ROOT / "build" / "signoff":
+        arguments += ["--build", build.relative_to(ROOT).as_posix()]
+    command = shlex.join(["python3", "tools/record_run.py"] + arguments)
+
     # every record is made before any is written
     records = {}
     for config in CONFIGS:
