@@ -85,6 +85,13 @@ def main():
                         help="rectifier netlist, such as build/extracted/hakus_rect.spice from make extract")
     args = parser.parse_args()
 
+    # both paths go into the record's header, so they are written as the project's, never a machine's
+    out, rectifier = (Path(os.path.abspath(ROOT / path)) for path in (args.out, args.rectifier))
+    for option, path in (("--out", out), ("--rectifier", rectifier)):
+        if not path.is_relative_to(ROOT):
+            sys.exit(f"pce_sweep: {option} {path} lies outside the project")
+    args.out, args.rectifier = (path.relative_to(ROOT).as_posix() for path in (out, rectifier))
+
     folder = Path(tempfile.mkdtemp(prefix="pce_sweep_"))
     jobs = [(pin_dbm, rload, range_high) for pin_dbm, rload in POINTS for range_high in RANGES]
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
@@ -104,7 +111,6 @@ def main():
                          100 * vstore ** 2 / rload / available))
 
     netlist = "extracted core" if "extracted" in args.rectifier else "schematic with wire loads"
-    out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
     with out.open("w") as handle:
         handle.write(f"# made by: python3 tools/pce_sweep.py --corner {args.corner} --out {args.out} "
