@@ -2,12 +2,23 @@
 
 import argparse
 import csv
+import json
+import re
 import sys
 import tomllib
 from collections import defaultdict
+from pathlib import Path
 
 CORNERS = ["tt", "ss_0C", "ff_70C"]
 MARK = {"schematic": "sch", "extracted": "ext", "model": "model"}
+ITEM_WORDS = {"pass": "met", "fail": "not met", "error": "not met"}
+STRETCH_WORDS = {"met": "met", "missed": "not met", "met on the schematic": "met on the schematic",
+                 "missed on the schematic": "not met on the schematic", "measured": "measured",
+                 "not measured": "not measured"}
+
+
+class ReportError(Exception):
+    pass
 
 
 def load_rows(paths):
@@ -28,6 +39,43 @@ def limit_text(row):
     return f"≤ {row['max']} {unit}"
 
 
+def read_report(path):
+    # signoff's report.json and the verdict it gives each [[spec]] row
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+    except OSError as error:
+        raise ReportError(f"{path}: no report of the run ({error.strerror})")
+    except ValueError as error:
+        raise ReportError(f"{path}: unreadable report ({error})")
+    try:
+        spec = report["checks"]["spec"]
+        items, notes = spec.get("items") or [], spec.get("notes") or []
+    except (KeyError, TypeError, AttributeError):
+        raise ReportError(f"{path}: the report holds no spec check")
+
+    verdicts = {}
+    for item in items:
+        if item.get("status") not in ITEM_WORDS:
+            raise ReportError(f"{path}: item {item.get('name')} has the unknown status {item.get('status')!r}")
+        verdicts[item["name"]] = ITEM_WORDS[item["status"]] + (", open" if "pending" in item else "")
+
+    # stretch rows gate nothing, so signoff gives their verdict as a note
+    for note in notes:
+        found = re.match(r"stretch row (\w+), (.+?): ", note)
+        if found:
+            if found[2] not in STRETCH_WORDS:
+                raise ReportError(f"{path}: stretch row {found[1]} has the unknown verdict {found[2]!r}")
+            verdicts[found[1]] = f"{STRETCH_WORDS[found[2]]}, stretch"
+    return report, verdicts
+
+
+def row_verdict(verdicts, name, path):
+    if name not in verdicts:
+        raise ReportError(f"{path}: row {name} has no verdict in the report")
+    return verdicts[name]
+
+
 def worst(row, values):
     if "max" not in row:
         return min(values)
@@ -43,9 +91,17 @@ def main():
     parser.add_argument("--extracted", nargs="*", default=[],
                         help="benches whose rectifier is the extracted core, marked ext+sch")
     parser.add_argument("--model", nargs="*", default=[], help="benches whose figures come from the model")
+    parser.add_argument("--report", help="the run's report.json, by default the one beside its spec folder")
     args = parser.parse_args()
 
     rows = load_rows(args.limits)
+    report = Path(args.report) if args.report else Path(args.values).parent.parent / "report.json"
+    try:
+        _, verdicts = read_report(report)
+        verdicts = {row["name"]: row_verdict(verdicts, row["name"], report) for row in rows}
+    except ReportError as error:
+        sys.exit(f"results_table: error: {error}")
+
     found = defaultdict(list)
     with open(args.values, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -56,8 +112,8 @@ def main():
                 sys.exit(f"results_table: unparsed value {record['value']!r} in row {record['row']}")
             found[(record["row"], corner)].append((value, record["netlist"]))
 
-    print("| row | figure | limit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|" + "---|" * len(CORNERS))
+    print("| row | figure | limit | " + " | ".join(CORNERS) + " | verdict |")
+    print("|---|---|---|" + "---|" * (len(CORNERS) + 1))
     for row in rows:
         cells = []
         for corner in CORNERS:
@@ -75,7 +131,8 @@ def main():
             if len(values) > 1:
                 cell += f" ({min(values):.4g} to {max(values):.4g})"
             cells.append(f"{cell} {'/'.join(netlists)}")
-        print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells) + " |")
+        print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells)
+              + f" | {verdicts[row['name']]} |")
 
 
 if __name__ == "__main__":
