@@ -155,7 +155,8 @@ def record_threshold(run, commit, command):
 def main():
     parser = argparse.ArgumentParser(description="copy the datasheet's inputs from a whole signoff run to runs/")
     parser.add_argument("--commit", required=True, help="commit of the checkout that made the run")
-    parser.add_argument("--build", default="build/signoff", help="the run's build/signoff folder, from the project's root")
+    parser.add_argument("--build", default="build/signoff",
+                        help="the run's build/signoff folder, from the project's root")
     args = parser.parse_args()
     if not re.fullmatch(r"[0-9a-f]{7,40}", args.commit):
         fail(f"--commit {args.commit!r} is not a commit hash")
