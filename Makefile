@@ -38,7 +38,7 @@ pce-sweep: extract
 	  --rectifier $(RECTIFIER)
 
 plots:
-	$(PYTHON) tools/plots.py runs/pce_sweep_tt.csv $(THRESHOLD_RAW)
+	$(PYTHON) tools/plots.py runs/pce_sweep_tt.csv runs/threshold_tt.csv
 
 test:
 	$(PYTHON) -m pytest -q tests

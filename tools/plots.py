@@ -1,9 +1,10 @@
-"""Draw the committed plots from the PCE sweep's CSV and a threshold run's raw file.
+"""Draw the committed plots from the PCE sweep's CSV and the recorded threshold run.
 
-Usage: python3 tools/plots.py runs/pce_sweep_tt.csv [THRESHOLD_RAW]
+Usage: python3 tools/plots.py runs/pce_sweep_tt.csv [runs/threshold_tt.csv]
 """
 import csv
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -45,15 +46,27 @@ def sweep_plot(path):
     figure.savefig(ROOT / "doc" / f"pce_sweep_{corner}.png", dpi=80)
 
 
-def threshold_plot(raw):
-    from hakus.raw import load
-    waves = load(raw, ["v(vstore)", "v(en)"])
+def threshold_plot(path):
+    # the record's own description of the run is the title, so the plot names the netlist it came from
+    lines = open(path).read().splitlines()
+    comments = [line.lstrip("#").strip() for line in lines if line.startswith("#")]
+    described = [comment for comment in comments if comment.startswith("threshold bench")]
+    if len(described) != 1:
+        sys.exit(f"plots: {path}: no single '# threshold bench ...' line naming the run")
+    body = [line for line in lines if not line.startswith("#")]
+    if not body or body[0].split(",") != ["time_us", "vstore_v", "en_v"]:
+        sys.exit(f"plots: {path}: the header is not time_us,vstore_v,en_v")
+    try:
+        time, vstore, enable = zip(*[[float(field) for field in line.split(",")] for line in body[1:]])
+    except ValueError as error:
+        sys.exit(f"plots: {path}: a row does not parse ({error})")
+
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    axis.plot(waves["time"] * 1e6, waves["v(vstore)"], label="VSTORE")
-    axis.plot(waves["time"] * 1e6, waves["v(en)"], label="EN")
+    axis.plot(time, vstore, label="VSTORE")
+    axis.plot(time, enable, label="EN")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("threshold bench, tt, transistor schematic", fontsize=9)
+    axis.set_title("\n".join(textwrap.wrap(described[0], 70)), fontsize=8)
     axis.legend(fontsize=8)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()

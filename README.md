@@ -144,7 +144,7 @@ by level, the detector's tap preset as in the RF benches and the regulator prese
 The threshold bench at tt without mismatch (the nominal run of `signoff run
 signoff/hakus.toml` in the CI run, extracted rectifier core with RF off and the other blocks as
 schematics): EN asserts at 0.987 V and releases at 0.847 V. The plots are drawn by
-`tools/plots.py` (`make plots THRESHOLD_RAW=...`).
+`tools/plots.py` (`make plots`), the threshold plot from its record in `runs/threshold_tt.csv`.
 
 ![Threshold](doc/threshold_tt.png)
 
