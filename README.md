@@ -8,8 +8,9 @@ for sensitivity at small input. A shunt regulator holds VSTORE at 1.25 V in stro
 enable detector with hysteresis releases the stored charge to the tag's logic in bursts through a
 pMOS load switch. The macro's only supply is VSTORE.
 
-All circuits are hand-written SPICE of sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rhigh, simulated
-in ngspice.
+The blocks are SPICE subcircuits of sg13_lv_nmos, sg13_lv_pmos, cap_cmim and rhigh in `spice/`,
+simulated in ngspice. All are hand-written except the divider, `spice/hakus_div.spice`, which
+`tools/gen_div.py` generates (`make div`).
 
 ```
              bench                         hakus_top
@@ -55,7 +56,10 @@ bench's own block runs. Each cell gives the worst figure at that corner, with th
 row has several points (its `at` values or 30 mismatch samples). "not run" means the row names
 fewer corners. The table is printed by `python3 tools/results_table.py
 build/signoff/hakus/spec/values.csv --limits signoff/hakus.limits.toml signoff/hakus.toml
---extracted lowrange highrange clamp burst threshold iq startup wake --model model`.
+--extracted lowrange highrange clamp burst threshold iq startup wake --model model`. The tool
+also prints the verdict that signoff gives each row in the run's `build/signoff/hakus/report.json`,
+and stops on a row that the report does not judge. That column is left out here, since the
+run's verdict above covers every binding row.
 
 | row | figure | limit | tt | ss_0C | ff_70C |
 |---|---|---|---|---|---|
@@ -216,7 +220,7 @@ that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing i
 | target | what it does |
 |---|---|
 | `make bench` | every bench at tt through `signoff sim` (`CORNER=ss_0C` for another corner) |
-| `make test` | pytest on the PCE, threshold and burst scripts, the model's fit and the compiled model |
+| `make test` | pytest on the PCE, threshold and burst scripts, the PCE sweep's load line, the datasheet's and the results table's verdicts, the layout rule check, the model's fit and the compiled model |
 | `make tune` | tunes L and Cm once at tt, low range, -17 dBm, and rewrites `bench/match.inc` |
 | `make tune-extracted` | scans Cm alone on the extracted core by the same rule and writes it to the schematic and the layout script; run `make extract` again afterwards |
 | `make div` | writes `spice/hakus_div.spice` from `tools/gen_div.py` |
@@ -227,7 +231,7 @@ that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing i
 | `make plots` | redraws the committed plots from `runs/` |
 | `make model` | compiles `model/hakus.va` with OpenVAF to `build/model/hakus.osdi` |
 | `make coldstart` | fits the model at each corner from its block runs and writes the cold start at every corner and a modulated record to `runs/` |
-| `make datasheet` | writes the characteristics table and the curves of `doc/datasheet.rst` from the recorded runs in `runs/` |
+| `make datasheet` | writes the characteristics table and the curves of `doc/datasheet.rst` from the recorded runs in `runs/`, with each row's verdict from the same whole run's `build/signoff/NAME/report.json` |
 | `python3 tools/record_run.py --commit HASH` | after a whole `signoff run`, copies the figures and the threshold trace that the datasheet uses from `build/signoff` to `runs/` |
 
 ## Files
