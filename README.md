@@ -206,8 +206,8 @@ datasheet.
 
 ## Set-up
 
-Two commands, on a machine with ngspice, OpenVAF, the IHP SG13G2 PDK under `PDK_ROOT` and the
-`signoff` tool:
+Two commands, on a machine with ngspice, OpenVAF, KLayout, Magic, Netgen, the IHP SG13G2 PDK
+under `PDK_ROOT` and the `signoff` tool:
 
     python3 -m pip install -r requirements.txt && make bench    # every bench at tt, figures printed
     python3 -m pip install -r requirements.txt && make test     # the measurement scripts' tests
