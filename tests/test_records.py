@@ -165,3 +165,14 @@ def test_generator_refuses_a_folder_outside_the_project(tmp_path, command):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert f"{command[-2]} {command[-1]} lies outside the project" in result.stderr
+
+
+def test_records_name_no_machine_path():
+    paths = (sorted((ROOT / "runs").glob("*.csv")) + sorted((ROOT / "doc" / "datasheet").glob("*.rst"))
+             + sorted((ROOT / "doc").glob("*.rst")) + [ROOT / "README.md"])
+    found = []
+    for path in paths:
+        match = datasheet.MACHINE_PATH.search(path.read_text())
+        if match:
+            found.append(f"{path.relative_to(ROOT)}: {match[0]}")
+    assert found == []

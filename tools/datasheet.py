@@ -26,7 +26,7 @@ CORNER_COLORS = {"tt": "tab:blue", "ss_0C": "tab:green", "ff_70C": "tab:red"}
 RANGE_STYLES = {"low": "o-", "high": "s--"}
 SET_POINT_V = 1.25
 WIDTH_IN, DPI = 7.5, 80
-MACHINE_PATH = re.compile(r"(?<![\w.])/(tmp|work|root|home|opt)/")
+MACHINE_PATH = re.compile(r"(?<![\w.])/(tmp|work|root|home|opt)\b")
 
 
 class InputError(Exception):
@@ -415,8 +415,8 @@ def main():
                      for name, text in captions.items()}
             texts["characteristics.rst"] = table
             for name, text in texts.items():
-                if MACHINE_PATH.search(text):
-                    raise InputError(f"{name} would name a machine's folder: {MACHINE_PATH.search(text)[0]}...")
+                if found := MACHINE_PATH.search(text):
+                    raise InputError(f"{name} would name the machine's folder {found[0]}")
         except InputError as error:
             sys.exit(f"datasheet: error: {error}")
 
