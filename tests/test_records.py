@@ -29,7 +29,7 @@ def case_report():
 
 
 def test_results_table_prints_the_report_verdicts(tmp_path):
-    # the report fails storage although its figures meet the limit: the table must say so all the same
+    # the report fails storage although its figures meet the limit, and the table follows the report
     result = results_table(tmp_path, case_report())
     assert result.returncode == 0, result.stderr
     verdicts = {line.split(" | ")[0].strip("| "): line.split(" | ")[-1].strip(" |")
