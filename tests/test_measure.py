@@ -31,10 +31,25 @@ def test_pce_swapped_input_and_output_fails(simulate, capsys):
     assert "pce_pct" not in capsys.readouterr().out
 
 
-def test_pce_reversed_source_fails(simulate, capsys):
-    raw = simulate("sine_resistor.sp")
-    reversed_source = SINE[:4] + ["--source", "v(out):i(vsp)"] + SINE[6:]
-    assert pce.main([str(raw)] + reversed_source) != 0
+@pytest.mark.parametrize("sources, culprit", [
+    (["--source", "v(out):i(vload)"], "v(out):i(vload)"),
+    (["--source", "v(src_p):i(vload)"], "v(src_p):i(vload)"),
+    (["--source", "v(src_p):i(vsp)", "--source", "v(out):i(vload)"], "v(out):i(vload)"),
+])
+def test_pce_reversed_source_fails(simulate, capsys, sources, culprit):
+    # the load sensed as a source absorbs its 1.6 mW, and i(vload) is the source's current with its sign swapped
+    raw = simulate("sine_load_sensed.sp")
+    assert pce.main([str(raw)] + SINE[:4] + sources + SINE[6:]) != 0
+    captured = capsys.readouterr()
+    assert "pce_pct" not in captured.out
+    assert f"pce: error: source {culprit} delivers -" in captured.err
+    assert "reversed" in captured.err
+
+
+def test_pce_of_sine_with_load_sensed(simulate, capsys):
+    raw = simulate("sine_load_sensed.sp")
+    assert pce.main([str(raw)] + SINE) == 0
+    assert figures(capsys)["pce_pct"] == pytest.approx(64.0, abs=0.3)
 
 
 def test_pce_window_longer_than_run_fails(simulate, capsys):
@@ -77,9 +92,24 @@ def test_threshold_inside_slow_window(simulate, capsys):
     assert figures(capsys)["vth_rise_v"] == pytest.approx(1.000, abs=2e-3)
 
 
-def test_threshold_without_crossing_fails(simulate, capsys):
+def test_threshold_with_repeated_crossings_fails(simulate, capsys):
     raw = simulate("sine_resistor.sp")
     assert threshold.main([str(raw), "--supply", "v(src_p)", "--enable", "v(out)"]) != 0
+    assert "expected once each" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("script, arguments", [
+    (threshold, []),
+    (bursts, []),
+    (bursts, ["--tap", "v(tap)", "--reference", "v(vref)"]),
+])
+@pytest.mark.parametrize("enable, side", [("v(en_low)", "below"), ("v(en_high)", "above")])
+def test_enable_without_crossing_fails(simulate, capsys, script, arguments, enable, side):
+    raw = simulate("ramp_enable_stuck.sp")
+    assert script.main([str(raw), "--enable", enable] + arguments) != 0
+    captured = capsys.readouterr()
+    assert "=" not in captured.out
+    assert f"{enable} never crosses half of v(vstore): it stays {side}" in captured.err
 
 
 @pytest.mark.parametrize("case", ["bursts_sag_first.sp", "bursts_sag_last.sp"])
