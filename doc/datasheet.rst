@@ -196,6 +196,14 @@ corner. The dotted line is the specification's limit of 40 us to EN.
 
 .. include:: datasheet/cold_start.rst
 
+Charge of an empty 220 pF at -3 dBm, high range, with 20 kohm on VOUT, at every corner. The
+store passes the rising threshold, EN connects the load, and the regulator holds VSTORE while the
+shunt takes the current that the load leaves.
+
+.. image:: datasheet/strong_field.png
+
+.. include:: datasheet/strong_field.rst
+
 Response to a modulated field, with the available power, the storage node, VOUT and EN.
 
 .. image:: datasheet/modulated.png

@@ -331,8 +331,8 @@ Regulator's state at the clamp bench's preset
 Clamp runs from low presets
    From 0.86 V the clamp bench's 1.1 us run ended with VSTORE still rising (peak at 1.10 us at
    ss_0C), so its figure was only a lower bound. Runs from presets below 1.1 V last 1000 periods
-   longer, 2.2 us, and then end on the regulated level (1.209 V at ss_0C). They take 233 to 254 s,
-   over the 3-minute budget of an RF run, which stands in the pending list.
+   longer, 2.2 us, and then end on the regulated level (1.209 V at ss_0C). Their run time is a
+   known issue (README, known issues).
 
 Held runs with the shunt on
    With the clamp by level, the model bench's steady state at -17 dBm gave 1.078 V at ss_0C
@@ -398,7 +398,7 @@ Delay budget dropped
    dcfe58c it counts two bursts at tt and ff_70C and one at ss_0C, and at ss_0C, with 0.63 us of
    falling delay, VSTORE stays at or above 0.672 V. Since the function rows show directly what
    the budget was set for, the budget was dropped. The rising delay still sets the length of the
-   burst run, which stands in the pending list.
+   burst run, whose run time is a known issue (README, known issues).
 
 Drawn core
 ----------

@@ -183,7 +183,7 @@ Review after the first whole macro
      - Medium
      - Threshold windows, range comparison moved to ``make pce-sweep``, burst run in slices.
      - ``doc/run_times.rst``; CI prints its wall time.
-     - Met: the CI run of dcfe58c took 1401 s on 8 cores against 1800 s, with the model bench and its planted faults. The burst runs and the clamp runs from 0.86 and 1.05 V exceed the 3-minute budget of an RF run (``signoff/pending``).
+     - Met: the CI run of dcfe58c took 1401 s on 8 cores against 1800 s, with the model bench and its planted faults. The burst runs and the clamp runs from 0.86 and 1.05 V exceed the 3-minute budget of an RF run (README, known issues).
    * - R18
      - The model's agreement row cannot see a factor of two in the model's current.
      - Medium

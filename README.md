@@ -118,14 +118,31 @@ Notes on the figures:
   own row `model_charge_time`, which compares the model's charging time of 10 pF with the whole
   macro's on transistors.
 - The function row gives one burst at ss_0C in the 9 us that the burst bench runs (two before the
-  regulator clamped by level), and two at tt and ff_70C. Its run at ss_0C took 707 s, against the
-  3-minute budget of an RF run (`signoff/pending`).
+  regulator clamped by level), and two at tt and ff_70C. Its run time is a known issue (below).
 - Both planted circuit faults are caught: a miscounted falling tap in the divider by the own row
   `hysteresis_corners`, and the regulator wired to the falling tap by `cold_start`, since the
   model refitted from those blocks regulates at 0.86 V and never asserts EN. The layout fault (a
   coupling capacitor on the wrong node) is caught by LVS.
 - The corner crossings (slow and hot, fast and cold, fast and hot at 0.6 V, passives against
   devices) are in `doc/corner_crossings.rst`.
+
+## Known issues
+
+Every row of the specification and every own row is met in the CI run above. The items below stand
+in `signoff/pending`, each with its best figure from that run.
+
+| item | best figure | budget | cause |
+|---|---|---|---|
+| `burst_run_time` | 481 s at tt, 707 s at ss_0C | 3 minutes an RF run | the bench runs the whole macro under RF until EN has fallen twice, up to 9 us, and at ss_0C the detector's slow edges stretch each burst |
+| `clamp_run_time` | 233 to 254 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
+
+Weaknesses that no row catches:
+
+- The regulator's armed rest spreads from about 0.4 uA (ss_0C) to 4 uA (ff_70C) at 1.22 V, so at
+  ff_70C a feed of 2 uA settles near 1.19 V instead of regulating.
+- The regulator has no release path, and the plan's turn-off budget of 50 fC was not measured.
+- The clamp rows were not run with mismatch samples.
+- `loop_feed_ramp` passes by 3 mV at ss_0C.
 
 ## Curves
 
@@ -177,32 +194,36 @@ detector as a smooth hysteresis with a first-order delay, and the switch's on-re
 parameter is an instance parameter, so one compiled file serves every corner.
 
 The `model` bench of `signoff/hakus.toml` (`python3 -m hakus.model_bench`) fits the model at the
-corner that signoff gives it, from its own block runs on the same netlists: 12 points of the
-extracted rectifier core alone behind the match in the low range, with VSTORE held for 150 RF
-periods or ramped over 300, and a DC sweep and two transients of the other blocks with RF off.
-Only the low range is fitted. The high range's current is zero in the model unless its
-parameters are given, a missing part that stands in `signoff/pending` (design review, R25). `hakus/fit.py` prints its residuals and stops on a
-residual bound, on a planned point that is missing and on a line that does not parse. The bench
-then runs the cold start, the steady state at -17 dBm into 1 Mohm and the charge of 10 pF from
-0.3 to 0.95 V at -12 dBm on the model, and the last two on the whole macro as transistors.
+corner that signoff gives it, from its own block runs on the same netlists: the extracted
+rectifier core alone behind the match at 12 points in the low range (VSTORE held for 150 RF periods
+or ramped over 300) and 11 points in the high range (-12 to 0 dBm, VSTORE held, RANGE strapped to
+it), and a DC sweep and two transients of the other blocks with RF off. Both ranges are fitted
+with the same equation and their own parameters. `hakus/fit.py` prints its residuals and stops on
+a residual bound, on a planned point that is missing, on a line that does not parse and on a
+regulation band without records. The bench then runs the cold start, the steady state at -17 dBm
+into 1 Mohm (low range), the steady state at -3 dBm into 10 kohm (high range) and the charge of
+10 pF from 0.3 to 0.95 V at -12 dBm on the model, and the last three on the whole macro as
+transistors.
 
 The model bench's figures in the CI run (the rectifier core extracted, the other blocks schematic):
 
-| corner | rectifier fit, rms (uA) | node capacitance (pF) | EN after a cold start (us) | VSTORE, model / transistors (V) | 10 pF charge, model / transistors (us) |
-|---|---|---|---|---|---|
-| tt | 0.285 | 5.67 | 11.32 | 1.252 / 1.251 | 0.450 / 0.448 |
-| ss_0C | 0.308 | 4.10 | 12.66 | 1.256 / 1.250 | 0.481 / 0.530 |
-| ff_70C | 0.242 | 5.10 | 10.17 | 1.156 / 1.188 | 0.379 / 0.400 |
+| corner | rectifier fit rms, low / high range (uA) | node capacitance (pF) | EN after a cold start (us) | VSTORE at -17 dBm, model / transistors (V) | VSTORE at -3 dBm, high range, model / transistors (V) | 10 pF charge, model / transistors (us) |
+|---|---|---|---|---|---|---|
+| tt | 0.285 / 0.308 | 5.67 | 11.22 | 1.252 / 1.251 | 0.958 / 0.950 | 0.450 / 0.448 |
+| ss_0C | 0.308 / 0.346 | 4.10 | 12.55 | 1.256 / 1.250 | 0.923 / 0.915 | 0.481 / 0.530 |
+| ff_70C | 0.242 / 0.325 | 5.10 | 10.08 | 1.156 / 1.188 | 0.976 / 0.973 | 0.379 / 0.400 |
 
 The whole macro charges 10 pF from 0.3 to 0.95 V at -12 dBm within 10% of the model at every
 corner, so a model with half the fitted current, which still agrees with the transistors at
--17 dBm while its charge time doubles (`tests/test_model.py`), would fail that row. The node
-current holds the regulator's armed rest as a step at its arming level, fitted from the node
-sweep, which climbs through it from below.
+-17 dBm while its charge time doubles (`tests/test_model.py`), would fail that row. In the high
+range at -3 dBm into 10 kohm the store sits below the regulator's set point and the rectifier's
+current barely depends on VSTORE, so there the storage voltage follows the fitted current and a
+model with half the current fails the own row. The node current holds the regulator's armed rest
+as a step at its arming level, fitted from the node sweep, which climbs through it from below.
 
-`make coldstart` fits the model at every corner in the same way and writes the cold start at each
-corner and a 3 ms record with a reader's amplitude modulation to `runs/`. Both are plotted in the
-datasheet.
+`make coldstart` fits the model at every corner in the same way and writes to `runs/` the cold
+start and a strong-field record (an empty 220 pF at -3 dBm, high range, 20 kohm on VOUT) at each
+corner, and a 3 ms record with a reader's amplitude modulation. All are plotted in the datasheet.
 
 ## Set-up
 
