@@ -236,10 +236,15 @@ def halved(tmp_path, compiled):
             model_figures(tmp_path / "half", compiled, scale_rectifier(text, 0.5)))
 
 
+def off_by_pct(figure, name):
+    transistor = reference(name)
+    assert transistor is not None, f"no transistor figure {name}"
+    return 100 * abs(figure - transistor) / transistor
+
+
 def test_half_current_still_agrees(halved):
     _, half = halved
-    transistor = reference("vstore_transistor_v")
-    assert 100 * abs(half["vstore_v"] - transistor) / transistor <= 6
+    assert off_by_pct(half["vstore_v"], "vstore_transistor_v") <= 6
 
 
 def test_half_current_doubles_charge_time(halved):
@@ -249,18 +254,14 @@ def test_half_current_doubles_charge_time(halved):
 
 def test_half_current_fails_charge_row(halved):
     _, half = halved
-    transistor = reference("charge_transistor_us")
-    assert transistor is not None
-    assert 100 * abs(half["charge_us"] - transistor) / transistor > 10
+    assert off_by_pct(half["charge_us"], "charge_transistor_us") > 10
 
 
 def test_full_current_meets_high_range_row(halved):
     full, _ = halved
-    transistor = reference("vstore_high_transistor_v")
-    assert 100 * abs(full["vstore_high_v"] - transistor) / transistor <= 6
+    assert off_by_pct(full["vstore_high_v"], "vstore_high_transistor_v") <= 6
 
 
 def test_half_current_fails_high_range_row(halved):
     _, half = halved
-    transistor = reference("vstore_high_transistor_v")
-    assert 100 * abs(half["vstore_high_v"] - transistor) / transistor > 6
+    assert off_by_pct(half["vstore_high_v"], "vstore_high_transistor_v") > 6

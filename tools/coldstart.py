@@ -23,6 +23,12 @@ from pce_sweep import CORNERS, LEAVES  # noqa: E402
 
 RECTIFIER = ROOT / "build" / "extracted" / "hakus_rect.spice"
 
+# records at every corner: deck, its raw file, the record's name and its conditions
+RECORDS = [
+    ("model_coldstart", "coldstart.raw", "coldstart", "empty 220 pF, -12 dBm, low range, 100 kohm on VOUT"),
+    ("model_strong", "strong.raw", "strong_field", "empty 220 pF, -3 dBm, high range, 20 kohm on VOUT"),
+]
+
 
 def header(corner):
     mos, res, cap, temp = CORNERS[corner]
@@ -73,25 +79,14 @@ def main():
                     f"{residuals['rect_high_rms_ua']:.3g} uA high range, "
                     f"node capacitance {residuals['c_node_pf']:.3g} pF")
             if corner in args.corners:
-                lines = model_bench.simulate("model_coldstart", "bench/model/model_coldstart.sp", folder,
-                                             [folder / "header.spice"])
-                enable = [line for line in lines if line.startswith("model t_enable_us")]
-                waves = load(folder / "coldstart.raw", ["v(vstore)", "v(en)", "v(vout)"])
-                write_csv(ROOT / "runs" / f"coldstart_{corner}.csv", command,
-                          note + "; empty 220 pF, -12 dBm, low range, 100 kohm on VOUT; "
-                          + (enable[0] if enable else "EN did not assert"),
-                          ["time_us", "vstore_v", "en_v", "vout_v"],
-                          [waves["time"], waves["v(vstore)"], waves["v(en)"], waves["v(vout)"]])
-
-                lines = model_bench.simulate("model_strong", "bench/model/model_strong.sp", folder,
-                                             [folder / "header.spice"])
-                enable = [line for line in lines if line.startswith("model t_enable_us")]
-                waves = load(folder / "strong.raw", ["v(vstore)", "v(en)", "v(vout)"])
-                write_csv(ROOT / "runs" / f"strong_field_{corner}.csv", command,
-                          note + "; empty 220 pF, -3 dBm, high range, 20 kohm on VOUT; "
-                          + (enable[0] if enable else "EN did not assert"),
-                          ["time_us", "vstore_v", "en_v", "vout_v"],
-                          [waves["time"], waves["v(vstore)"], waves["v(en)"], waves["v(vout)"]])
+                for deck, raw, stem, conditions in RECORDS:
+                    lines = model_bench.simulate(deck, f"bench/model/{deck}.sp", folder, [folder / "header.spice"])
+                    enable = [line for line in lines if line.startswith("model t_enable_us")]
+                    waves = load(folder / raw, ["v(vstore)", "v(en)", "v(vout)"])
+                    write_csv(ROOT / "runs" / f"{stem}_{corner}.csv", command,
+                              f"{note}; {conditions}; " + (enable[0] if enable else "EN did not assert"),
+                              ["time_us", "vstore_v", "en_v", "vout_v"],
+                              [waves["time"], waves["v(vstore)"], waves["v(en)"], waves["v(vout)"]])
             if corner == args.modulated_corner:
                 model_bench.simulate("model_modulated", "bench/model/model_modulated.sp", folder,
                                      [folder / "header.spice"])
