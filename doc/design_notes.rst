@@ -471,8 +471,11 @@ Fit stopped on the planted regulator fault
    the cold start's figure (EN never asserts), not by a failed fit.
    That fit had been loosened as well: with the shunt above 1 mA throughout 1.15 to 1.27 V it
    printed a line and went on with an empty regulation band. An empty band stops the fit again,
-   so the fault now stops the model bench at every corner, and the cold start row, which it was
-   registered against, fails with no value.
+   so the fault now stops the model bench at every corner. The cold start row, which it was
+   registered against, then has no value, and in the CI run of 9320409 signoff did not count that
+   as a catch, since a bench that stops is no catch. The fault is now registered against
+   ``quiescent_current``: with the regulator set to 0.86 V its shunt sinks 7.8 mA at 1.0 V
+   (``signoff sim signoff/hakus.toml iq --corner tt`` on a patched copy).
 
 Armed rest in the node current
    The regulator's armed rest puts a step into the node sweep where it arms (0.40 to 0.99 uA at
