@@ -503,8 +503,9 @@ RANGE half high on an empty store
    RANGE at ground it stood half way between the ranges. While the high range gave no current this
    halved the low range's current for the first few tens of millivolts of a cold start. Once the
    high range was fitted it mixed high-range current into the low range's cold start instead. The
-   threshold now sits 25 mV above half of VSTORE, so an empty store reads low. The cold start at
-   ff_70C moved from 10.17 to 10.09 us (model bench).
+   threshold now sits 25 mV above half of VSTORE, so an empty store reads low. The model's cold
+   start to EN moved from 11.32, 12.66 and 10.17 us to 11.22, 12.55 and 10.09 us at tt, ss_0C and
+   ff_70C (model bench, CI runs of dcfe58c and 79ce972).
 
 Charging-time row against the whole macro
    The own row ``model_charge_time`` compares the model's time to charge 10 pF from 0.3 to

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, and again later by reading the plan and the
 specification alone. Each finding below names the failing case, its severity, the fix taken and
 the bench or test that answers it. Status is as of the sign-off run recorded in the README, the
-CI run of commit dcfe58c.
+CI run of commit 79ce972.
 
 Plan review
 -----------
@@ -183,7 +183,7 @@ Review after the first whole macro
      - Medium
      - Threshold windows, range comparison moved to ``make pce-sweep``, burst run in slices.
      - ``doc/run_times.rst``; CI prints its wall time.
-     - Met: the CI run of dcfe58c took 1401 s on 8 cores against 1800 s, with the model bench and its planted faults. The burst runs and the clamp runs from 0.86 and 1.05 V exceed the 3-minute budget of an RF run (README, known issues).
+     - Met: the CI run of 79ce972 took 1444 s on 8 cores against 1800 s, with the model bench and its planted faults. The burst runs and the clamp runs from 0.86 and 1.05 V exceed the 3-minute budget of an RF run (README, known issues).
    * - R18
      - The model's agreement row cannot see a factor of two in the model's current.
      - Medium
@@ -369,7 +369,9 @@ not repeated.
        it fits the low range.
      - Own row on the model against the whole macro on transistors at -3 dBm into 10 kohm, high
        range, VSTORE within 6% at every corner.
-     - Not built yet
+     - Met: the high range is fitted from 11 points of the extracted core, and the own row
+       ``model_agreement_high_range`` gives 0.82, 0.96 and 0.30% at tt, ss_0C and ff_70C (model
+       bench, CI run of 79ce972).
    * - R26
      - The loop bench at 220 pF with an ideal feed, still regulating at 1.249 to 1.251 V, gives 36.7
        degrees at 0.7 uA (tt) and 30.4 degrees at 0.38 uA (ss_0C), against 64.8 and 75.5 degrees at

@@ -3,9 +3,10 @@ Run times
 
 Each RF run must finish within 3 minutes on one thread. Every ngspice run is single-threaded
 (``num_threads=1``), and ``signoff run`` starts several at once. The times below are wall times of
-single runs in the CI run of ``bash .ci/run`` on a clean clone of commit dcfe58c, on 8 cores with
-eight runs at a time (ten while the model bench runs), taken from each run's files. They are
-therefore upper bounds of a run alone. Every whole-macro RF run simulates the extracted rectifier
+single runs in the CI run of ``bash .ci/run`` on a clean clone of commit 79ce972, taken from each
+run's files. The run had 8 cores and eight runs at a time, and more processes while the model
+bench ran, since each of its runs starts four. The times are therefore upper bounds of a run
+alone. Every whole-macro RF run simulates the extracted rectifier
 core and the other blocks' schematics with wire loads.
 
 .. list-table::
@@ -18,54 +19,54 @@ core and the other blocks' schematics with wire loads.
      - Time of all its runs (s)
    * - lowrange
      - 6
-     - 117
-     - 117
-     - 638
+     - 120
+     - 120
+     - 649
    * - highrange
      - 9
-     - 156
-     - 156
-     - 1102
+     - 161
+     - 162
+     - 1167
    * - clamp
      - 12 (both ranges, and from 0.86 and 1.05 V)
-     - 251
-     - 254
-     - 2235
+     - 279
+     - 279
+     - 2351
    * - burst
      - 3
-     - 481
-     - 707
-     - 1489
+     - 537
+     - 754
+     - 1631
    * - model
-     - 3 (one a corner, three ngspice processes each)
-     - 150
-     - 152
-     - 433
+     - 3 (one a corner, four ngspice processes each)
+     - 169
+     - 195
+     - 516
    * - arrival
      - 12
      - 7
      - 7
-     - 72
+     - 74
    * - threshold
      - 90 (30 mismatch samples a corner) and 3 nominal
-     - 42
-     - 54
-     - 2159
+     - 43
+     - 57
+     - 2320
    * - iq
      - 1
-     - 101
-     - 101
-     - 101
+     - 114
+     - 114
+     - 114
    * - loop
      - 12
-     - 9
-     - 10
-     - 113
+     - 11
+     - 12
+     - 130
    * - light_feed
      - 6
-     - 6
-     - 6
-     - 23
+     - 7
+     - 7
+     - 27
    * - arming
      - 3
      - 3
@@ -73,14 +74,14 @@ core and the other blocks' schematics with wire loads.
      - 8
    * - startup
      - 6
-     - 160
-     - 178
-     - 517
+     - 234
+     - 234
+     - 680
    * - wake
      - 3
      - 9
-     - 10
-     - 28
+     - 9
+     - 27
    * - rect (hakus_rect.toml)
      - 3
      - 22
@@ -88,23 +89,24 @@ core and the other blocks' schematics with wire loads.
      - 67
 
 The whole CI run (tests, the drawing, the model's compilation, then ``signoff run`` on both
-configurations) took 1401 s of wall time against the aim of 1800 s on 8 cores, the rows of
-``signoff/hakus.toml`` 1224 s and its two planted faults 140 s more. The burst and model benches
+configurations) took 1444 s of wall time against the aim of 1800 s on 8 cores, the rows of
+``signoff/hakus.toml`` 1302 s and its two planted faults 98 s more. The burst and model benches
 stand first in the configuration, since a first run that put them after the threshold samples left
 the burst run at ss_0C to the end and took 1815 s. The low-range and high-range runs and the clamp
 runs from 1.20 V stay within their 3-minute budget, the longest being the high range at tt
-(156 s). The clamp runs from 0.86 and 1.05 V do not: a store preset below the arming window needs
-2.2 us of RF to pass the set point, and those runs took 233 to 254 s. The burst bench does not
-either: it runs the whole macro for up to 9 us of RF until EN has fallen twice, 481 s at tt and
-707 s at ss_0C, where the detector's rising delay stretches each burst (design notes). Both stand
-in ``signoff/pending``.
+(161 s). The clamp runs from 0.86 and 1.05 V do not: a store preset below the arming window needs
+2.2 us of RF to pass the set point, and those runs took 242 to 279 s. The burst bench does not
+either: it runs the whole macro for up to 9 us of RF until EN has fallen twice, 537 s at tt and
+754 s at ss_0C, where the detector's rising delay stretches each burst (design notes). Both are
+known issues (README).
 
-The model bench runs its two whole-macro transistor runs (the steady state at -17 dBm and the
-10 pF charge) beside its block runs, each a single-threaded ngspice, so its 150 s at tt hold about
-three times that in processor time. Timed alone before the regulator was rebuilt
-(``signoff sim signoff/hakus.toml model --corner tt``: 2 min 52 s of wall time, 6 min 3 s of
-processor time), it stayed within its budget of 8 minutes a corner on one thread. Its planted
-fault runs it again at every corner. The threshold runs hold their steps to 15 ns (design notes,
-threshold runs that stop at a trip), 42 s at tt and up to 54 s elsewhere. The start-up and iq
-runs took 101 to 178 s, against about 10 s before the detector's inverter was starved. The cause
+The model bench runs its three whole-macro transistor runs (the steady states at -17 dBm in the
+low range and at -3 dBm in the high range, and the 10 pF charge) beside its block runs, each a
+single-threaded ngspice, so its 169 s at tt hold about three times that in processor time. Timed
+alone at its slowest corner (``signoff sim signoff/hakus.toml model --corner ss_0C`` on 79ce972:
+2 min 4 s of wall time, 6 min 40 s of processor time), it stays within its budget of 8 minutes a
+corner on one thread. The regulator's planted fault now runs the iq bench instead of the model
+bench, so the faults took 98 s against 140 s before. The threshold runs hold their steps to 15 ns (design notes,
+threshold runs that stop at a trip), 43 s at tt and up to 57 s elsewhere. The start-up and iq
+runs took 114 to 234 s, against about 10 s before the detector's inverter was starved. The cause
 was not analysed.

@@ -46,9 +46,9 @@ simulated in ngspice. All are hand-written except the divider, `spice/hakus_div.
 ## Results
 
 Every row of the specification's locked limits and of the project's own rows, from one run of
-`bash .ci/run` on a clean clone of commit dcfe58c. `signoff run signoff/hakus.toml` ended SIGNOFF
-PASS with all 34 items met and both planted circuit faults caught, and the whole CI run took
-1401 s of wall time on 8 cores. The rectifier core is the extracted layout in every row whose
+`bash .ci/run` on a clean clone of commit 79ce972. `signoff run signoff/hakus.toml` ended SIGNOFF
+PASS with all 35 items met and both planted circuit faults caught, and the whole CI run took
+1444 s of wall time on 8 cores. The rectifier core is the extracted layout in every row whose
 bench holds it, RF benches and RF-off benches alike, and the other blocks are transistor
 schematics with junction areas and estimated wire loads (ext+sch; sch where the bench has no
 rectifier). Model rows come from the Verilog-A model, fitted at the same corner from the model
@@ -56,48 +56,48 @@ bench's own block runs. Each cell gives the worst figure at that corner, with th
 row has several points (its `at` values or 30 mismatch samples). "not run" means the row names
 fewer corners. The table is printed by `python3 tools/results_table.py
 build/signoff/hakus/spec/values.csv --limits signoff/hakus.limits.toml signoff/hakus.toml
---extracted lowrange highrange clamp burst threshold iq startup wake --model model`. The tool
-also prints the verdict that signoff gives each row in the run's `build/signoff/hakus/report.json`,
-and stops on a row that the report does not judge. That column is left out here, since the
-run's verdict above covers every binding row.
+--extracted lowrange highrange clamp burst threshold iq startup wake --model model`. The
+verdict is the one that signoff gives each row in the run's `build/signoff/hakus/report.json`, and
+the tool stops on a row that the report does not judge.
 
-| row | figure | limit | tt | ss_0C | ff_70C |
-|---|---|---|---|---|---|
-| low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.251 ext+sch | 1.25 ext+sch | 1.188 ext+sch |
-| low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.045 ext+sch | 1.035 ext+sch | 0.9313 ext+sch |
-| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 31.15 ext+sch | 31.03 ext+sch | 27.76 ext+sch |
-| high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.1 ext+sch | 25.24 ext+sch | 27.2 ext+sch |
-| high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 17.81 ext+sch | 16.49 ext+sch | 18.67 ext+sch |
-| storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.272 ext+sch | 1.287 ext+sch | 1.219 ext+sch |
-| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9642 (0.9642 to 1.005) ext+sch | 0.9709 (0.9709 to 1.012) ext+sch | 0.9589 (0.9589 to 0.9987) ext+sch |
-| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.138 (0.138 to 0.1424) ext+sch | 0.1466 (0.1466 to 0.1514) ext+sch | 0.1322 (0.1322 to 0.1387) ext+sch |
-| quiescent_current | iq.iq_na | ≤ 350 nA | 294.7 ext+sch | not run | not run |
-| function_typical | burst.bursts | ≥ 1  | 2 ext+sch | not run | not run |
-| function | burst.bursts | ≥ 1  | 2 ext+sch | 1 ext+sch | 2 ext+sch |
-| regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 74.37 (74.37 to 89.8) sch | 78.41 (78.41 to 89.87) sch | 89.24 (89.24 to 94.43) sch |
-| bias_startup | startup.ibias_na | ≥ 5 nA | 19.89 (19.89 to 19.89) ext+sch | 11.64 (11.64 to 11.67) ext+sch | 38.08 (38.08 to 38.08) ext+sch |
-| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.119 (0.02245 to 7.119) ext+sch | 5.375 (0.005701 to 5.375) ext+sch | 8.631 (1.071 to 8.631) ext+sch |
-| cold_start | model.t_enable_us | ≤ 40 us | 11.32 model | 12.66 model | 10.17 model |
-| model_agreement | model.agree_pct | ≤ 6 % | 0.1239 model | 0.4512 model | 2.7 model |
-| model_charge_time | model.charge_err_pct | ≤ 10 % | 0.54 model | 9.099 model | 5.321 model |
-| clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.274 ext+sch | 1.289 ext+sch | 1.221 ext+sch |
-| clamp_device_voltage | clamp.device_max_v | ≤ 1.32 V | 1.13 ext+sch | 1.177 ext+sch | 1.089 ext+sch |
-| clamp_device_voltage_low_range | clamp.device_max_v | ≤ 1.32 V | 1.294 ext+sch | 1.312 ext+sch | 1.256 ext+sch |
-| clamp_after_notch | clamp.vstore_max_v | ≤ 1.32 V | 1.213 ext+sch | 1.209 ext+sch | 1.222 ext+sch |
-| clamp_from_low_range_level | clamp.vstore_max_v | ≤ 1.32 V | 1.262 ext+sch | 1.276 ext+sch | 1.231 ext+sch |
-| loop_feed_ramp | loop.ramp_peak_v | ≤ 1.32 V | 1.309 (1.293 to 1.309) sch | 1.317 (1.288 to 1.317) sch | 1.251 (1.241 to 1.251) sch |
-| light_feed_phase_margin | light_feed.pm_light_deg | ≥ 45 deg | 83.29 (83.29 to 100.1) sch | 79.69 (79.69 to 99.41) sch | 96.26 (96.26 to 102.4) sch |
-| arrival | arrival.vstore_max_v | ≤ 1.32 V | 1.288 (1.24 to 1.288) sch | 1.296 (1.247 to 1.296) sch | 1.25 (1.234 to 1.25) sch |
-| arrival_cold_start | arrival.t_enable_us | ≤ 60 us | 40.94 sch | 41.79 sch | 43.63 sch |
-| arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.25 sch | 1.239 sch | 1.231 sch |
-| arrival_undershoot | arrival.vstore_low_after_peak_v | ≥ 1.15 V | 1.197 sch | 1.201 sch | 1.221 sch |
-| arrival_settling | arrival.settling_error_mv | ≤ 20 mV | 1.446 sch | 1.284 sch | 2.758 sch |
-| regulator_arming | arming.arm_v | 1.1 to 1.2 V | 1.132 sch | 1.105 sch | 1.199 sch |
-| iq_peak | iq.iq_peak_na | ≤ 350 nA | 308.9 ext+sch | not run | not run |
-| wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1098 ext+sch | 0.1344 ext+sch | 1.121 ext+sch |
-| wake_enable | wake.vth_rise_v | 0.92 to 1.08 V | 1.019 (1.019 to 1.019) ext+sch | 1.023 (1.023 to 1.023) ext+sch | 1.011 (1.011 to 1.011) ext+sch |
-| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9872 ext+sch | 0.995 ext+sch | 0.9805 ext+sch |
-| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1403 ext+sch | 0.1489 ext+sch | 0.1358 ext+sch |
+| row | figure | limit | tt | ss_0C | ff_70C | verdict |
+|---|---|---|---|---|---|---|
+| low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.251 ext+sch | 1.25 ext+sch | 1.188 ext+sch | met |
+| low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.045 ext+sch | 1.035 ext+sch | 0.9313 ext+sch | met on the schematic, stretch |
+| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 31.15 ext+sch | 31.03 ext+sch | 27.76 ext+sch | met |
+| high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.1 ext+sch | 25.24 ext+sch | 27.2 ext+sch | met |
+| high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 17.81 ext+sch | 16.49 ext+sch | 18.67 ext+sch | met |
+| storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.272 ext+sch | 1.287 ext+sch | 1.219 ext+sch | met |
+| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9642 (0.9642 to 1.005) ext+sch | 0.9709 (0.9709 to 1.012) ext+sch | 0.9589 (0.9589 to 0.9987) ext+sch | met |
+| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.138 (0.138 to 0.1424) ext+sch | 0.1466 (0.1466 to 0.1514) ext+sch | 0.1322 (0.1322 to 0.1387) ext+sch | met |
+| quiescent_current | iq.iq_na | ≤ 350 nA | 294.7 ext+sch | not run | not run | met |
+| function_typical | burst.bursts | ≥ 1  | 2 ext+sch | not run | not run | met |
+| function | burst.bursts | ≥ 1  | 2 ext+sch | 1 ext+sch | 2 ext+sch | met |
+| regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 74.37 (74.37 to 89.8) sch | 78.41 (78.41 to 89.87) sch | 89.24 (89.24 to 94.43) sch | met |
+| bias_startup | startup.ibias_na | ≥ 5 nA | 19.89 (19.89 to 19.89) ext+sch | 11.64 (11.64 to 11.67) ext+sch | 38.08 (38.08 to 38.08) ext+sch | met |
+| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.119 (0.02245 to 7.119) ext+sch | 5.375 (0.005701 to 5.375) ext+sch | 8.631 (1.071 to 8.631) ext+sch | met |
+| cold_start | model.t_enable_us | ≤ 40 us | 11.22 model | 12.55 model | 10.09 model | met |
+| model_agreement | model.agree_pct | ≤ 6 % | 0.1239 model | 0.4512 model | 2.7 model | met |
+| model_charge_time | model.charge_err_pct | ≤ 10 % | 0.54 model | 9.099 model | 5.321 model | met |
+| model_agreement_high_range | model.agree_high_pct | ≤ 6 % | 0.8176 model | 0.957 model | 0.2964 model | met |
+| clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.274 ext+sch | 1.289 ext+sch | 1.221 ext+sch | met |
+| clamp_device_voltage | clamp.device_max_v | ≤ 1.32 V | 1.13 ext+sch | 1.177 ext+sch | 1.089 ext+sch | met |
+| clamp_device_voltage_low_range | clamp.device_max_v | ≤ 1.32 V | 1.294 ext+sch | 1.312 ext+sch | 1.256 ext+sch | met |
+| clamp_after_notch | clamp.vstore_max_v | ≤ 1.32 V | 1.213 ext+sch | 1.209 ext+sch | 1.222 ext+sch | met |
+| clamp_from_low_range_level | clamp.vstore_max_v | ≤ 1.32 V | 1.262 ext+sch | 1.276 ext+sch | 1.231 ext+sch | met |
+| loop_feed_ramp | loop.ramp_peak_v | ≤ 1.32 V | 1.309 (1.293 to 1.309) sch | 1.317 (1.288 to 1.317) sch | 1.251 (1.241 to 1.251) sch | met |
+| light_feed_phase_margin | light_feed.pm_light_deg | ≥ 45 deg | 83.29 (83.29 to 100.1) sch | 79.69 (79.69 to 99.41) sch | 96.26 (96.26 to 102.4) sch | met |
+| arrival | arrival.vstore_max_v | ≤ 1.32 V | 1.288 (1.24 to 1.288) sch | 1.296 (1.247 to 1.296) sch | 1.25 (1.234 to 1.25) sch | met |
+| arrival_cold_start | arrival.t_enable_us | ≤ 60 us | 40.94 sch | 41.79 sch | 43.63 sch | met |
+| arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.25 sch | 1.239 sch | 1.231 sch | met |
+| arrival_undershoot | arrival.vstore_low_after_peak_v | ≥ 1.15 V | 1.197 sch | 1.201 sch | 1.221 sch | met |
+| arrival_settling | arrival.settling_error_mv | ≤ 20 mV | 1.446 sch | 1.284 sch | 2.758 sch | met |
+| regulator_arming | arming.arm_v | 1.1 to 1.2 V | 1.132 sch | 1.105 sch | 1.199 sch | met |
+| iq_peak | iq.iq_peak_na | ≤ 350 nA | 308.9 ext+sch | not run | not run | met |
+| wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1098 ext+sch | 0.1344 ext+sch | 1.121 ext+sch | met |
+| wake_enable | wake.vth_rise_v | 0.92 to 1.08 V | 1.019 (1.019 to 1.019) ext+sch | 1.023 (1.023 to 1.023) ext+sch | 1.011 (1.011 to 1.011) ext+sch | met |
+| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9872 ext+sch | 0.995 ext+sch | 0.9805 ext+sch | met |
+| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1403 ext+sch | 0.1489 ext+sch | 0.1358 ext+sch | met |
 
 The drawn core alone (`signoff run signoff/hakus_rect.toml`, same CI run) ends SIGNOFF PASS: DRC
 clean, LVS matched, the planted layout fault caught, and `rect.vstore_v` (core alone behind the
@@ -134,8 +134,8 @@ in `signoff/pending`, each with its best figure from that run.
 
 | item | best figure | budget | cause |
 |---|---|---|---|
-| `burst_run_time` | 481 s at tt, 707 s at ss_0C | 3 minutes an RF run | the bench runs the whole macro under RF until EN has fallen twice, up to 9 us, and at ss_0C the detector's slow edges stretch each burst |
-| `clamp_run_time` | 233 to 254 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
+| `burst_run_time` | 537 s at tt, 754 s at ss_0C | 3 minutes an RF run | the bench runs the whole macro under RF until EN has fallen twice, up to 9 us, and at ss_0C the detector's slow edges stretch each burst |
+| `clamp_run_time` | 242 to 279 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
 
 Weaknesses that no row catches:
 
@@ -144,6 +144,10 @@ Weaknesses that no row catches:
 - The regulator has no release path, and the plan's turn-off budget of 50 fC was not measured.
 - The clamp rows were not run with mismatch samples.
 - `loop_feed_ramp` passes by 3 mV at ss_0C.
+- The model's load switch conducts as soon as the detector's state leaves zero, since its
+  conductance is proportional to that state, while EN passes half of VSTORE about a time constant
+  later. In the model's cold-start and strong-field records VOUT therefore follows VSTORE more
+  than a microsecond before EN's edge.
 
 ## Curves
 
@@ -170,13 +174,17 @@ schematics): EN asserts at 0.987 V and releases at 0.847 V. The plots are drawn 
 
 ![Threshold](doc/threshold_tt.png)
 
-The model's cold start from an empty 220 pF at -12 dBm at every corner, and its response to a
-reader's amplitude modulation at tt (a 10 nF store, 33 kohm on VOUT, and from 1.5 to 2.5 ms a
-notch of 100% depth for 6 us every 25 us), from `make coldstart` (`runs/coldstart_*.csv`,
-`runs/modulated.csv`), each corner's model fitted from its own block runs. The curves are drawn by
-`make datasheet`, and `doc/datasheet.rst` holds them all.
+The model's cold start from an empty 220 pF at -12 dBm and its charge of the same store at -3 dBm
+in the high range with 20 kohm on VOUT, both at every corner, and its response to a reader's
+amplitude modulation at tt (a 10 nF store, 33 kohm on VOUT, and from 1.5 to 2.5 ms a notch of
+100% depth for 6 us every 25 us), from `make coldstart` on a clean clone of commit 79ce972
+(`runs/coldstart_*.csv`, `runs/strong_field_*.csv`, `runs/modulated.csv`), each corner's model
+fitted from its own block runs. The curves are drawn by `make datasheet`, and
+`doc/datasheet.rst` holds them all.
 
 ![Cold start](doc/datasheet/cold_start.png)
+
+![Strong field, high range](doc/datasheet/strong_field.png)
 
 ![Modulated record](doc/datasheet/modulated.png)
 
