@@ -494,9 +494,11 @@ High range not fitted
    the rectifier core in the low range only, so a model record in a strong field with RANGE high
    lost its store. The bench now also holds the extracted core at 11 points in the high range
    (-12 to 0 dBm, 0.3 to 1.3 V) and fits the same equation with its own parameters. The high
-   range's current barely depends on VSTORE (98.2 to 92.5 uA from 0.3 to 1.3 V at -3 dBm, tt),
-   and the softened threshold follows its slow rise with amplitude, so the fit's rms residual is
-   0.31 to 0.35 uA at the three corners, as in the low range. Nothing else failed on the way.
+   range's current barely depends on VSTORE (97.8, 95.8 and 92.5 uA at 0.5, 0.95 and 1.3 V at
+   -3 dBm, tt), and the softened threshold follows its slow rise with amplitude, so the fit's rms
+   residual is 0.31 to 0.35 uA at the three corners, as in the low range (model bench, CI run of
+   79ce972). The points were chosen from a 25-point scan of the core in the high range, a scratch
+   copy of the block deck that was not kept. Nothing else failed on the way.
 
 RANGE half high on an empty store
    The model selects the range by comparing RANGE with half of VSTORE, so with an empty store and

@@ -121,9 +121,10 @@ Notes on the figures:
   regulator clamped by level), and two at tt and ff_70C. Its run time is a known issue (below).
 - Both planted circuit faults are caught: a miscounted falling tap in the divider by the own row
   `hysteresis_corners`, and the regulator wired to the falling tap by `quiescent_current`, since
-  its shunt then sinks 7.8 mA at 1.0 V. The model bench's fit stops on that fault as well, with
-  its regulation band empty, but signoff counts a bench that stops as no catch. The layout fault
-  (a coupling capacitor on the wrong node) is caught by LVS.
+  its shunt then sinks 7.8 mA at 1.0 V (iq bench at tt on a patched copy, design notes). The
+  model bench's fit stops on that fault as well, with its regulation band empty, but signoff
+  counts a bench that stops as no catch. The layout fault (a coupling capacitor on the wrong node)
+  is caught by LVS.
 - The corner crossings (slow and hot, fast and cold, fast and hot at 0.6 V, passives against
   devices) are in `doc/corner_crossings.rst`.
 
