@@ -6,7 +6,8 @@ CROSSINGS := ss_70C ff_0C ff_70C_0v6 ff_wcs ss_bcs
 CROSSING_BENCHES := threshold loop startup lowrange
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
-GDS := build/gds/hakus_rect.gds
+DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/hakus_*.py))
+BLOCK_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/hakus_*.toml))
 
 .PHONY: all bench $(addprefix bench-,$(BENCHES)) crossings div tune tune-extracted pce-sweep plots test signoff \
 	layout extract model coldstart datasheet clean
@@ -46,12 +47,14 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
+# kit PCells one block at a time
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout GDS=$(GDS) klayout -zz -r layout/hakus_rect.py
-	$(PYTHON) layout/check_rules.py $(GDS) --cell hakus_rect
+	for cell in $(DRAWN); do \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout GDS=build/gds/$$cell.gds klayout -zz -r layout/$$cell.py || exit 1; \
+	  $(PYTHON) layout/check_rules.py build/gds/$$cell.gds --cell $$cell || exit 1; done
 
 extract: layout
-	signoff extract signoff/hakus_rect.toml
+	for config in $(BLOCK_CONFIGS); do signoff extract $$config || exit 1; done
 
 model: build/model/hakus.osdi
 

@@ -1,5 +1,10 @@
 import os
+import sys
+
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(__file__))
+from primitives import Drawing  # noqa: E402
 
 # devices: type, w, l (um), drain, gate, source, as in spice/hakus_rect.spice
 DEVICES = {
@@ -62,53 +67,9 @@ CAP_GAP = 2.0
 DEVICE_GAP = 0.8
 WELL_GAP = 3.0
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-          "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-          "NWell": (31, 0)}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
-
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("hakus_rect")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def rect(name, x0, y0, x1, y1):
-    top.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def via_stack(x, y, low, high, pad=0.3):
-    """Single vias from metal `low` up to metal `high` at (x, y), with pads between."""
-    for index in range(METALS.index(low), METALS.index(high)):
-        rect(VIAS[index], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        if index > METALS.index(low):
-            rect(METALS[index], x - 0.13, y - pad, x + 0.13, y + pad)
-
-
-def via_array(name, x0, y0, x1, y1, size, space):
-    count_x = max(1, int((x1 - x0 + space) // (size + space)))
-    count_y = max(1, int((y1 - y0 + space) // (size + space)))
-    start_x = (x0 + x1 - count_x * size - (count_x - 1) * space) / 2
-    start_y = (y0 + y1 - count_y * size - (count_y - 1) * space) / 2
-    for i in range(count_x):
-        for j in range(count_y):
-            x, y = start_x + i * (size + space), start_y + j * (size + space)
-            rect(name, x, y, x + size, y + size)
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: f"{value}u" for key, value in params.items()})
-    if cell is None:
-        raise SystemExit(f"PCell {name} not found: run klayout with KLAYOUT_PATH set to the kit's klayout folder")
-    return cell
-
-
-def boxes(cell, name):
-    return sorted((shape.dbox for shape in cell.shapes(layer[name]).each() if shape.is_box()),
-                  key=lambda box: box.left)
+draw = Drawing("hakus_rect")
+layout, top, layer = draw.layout, draw.top, draw.layer
+rect, via_stack, via_array, pcell, boxes = draw.rect, draw.via_stack, draw.via_array, draw.pcell, draw.boxes
 
 
 # devices in local coordinates: Activ from y = 0 up, terminals at the top end, gate pad below
@@ -322,11 +283,5 @@ for net in ("VSTORE", "RANGE", "VSS"):
     left = min(reach[net]) - 0.3
     labels.append((net, "Metal3", db.DBox(left, centre - width / 2, left + 1.0, centre + width / 2)))
 for net, metal, box in labels:
-    number = LAYERS[metal][0]
-    top.shapes(layout.layer(number, 2)).insert(box)
-    top.shapes(layout.layer(number, 25)).insert(db.DText(net, db.DTrans(box.center().to_v())))
-
-output = os.environ.get("GDS", "build/gds/hakus_rect.gds")
-os.makedirs(os.path.dirname(output), exist_ok=True)
-layout.write(output)
-print(f"hakus_rect: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, written to {output}")
+    draw.label(net, metal, box)
+draw.write()
