@@ -32,11 +32,9 @@ tune:
 tune-extracted: extract
 	$(PYTHON) tools/tune_match.py --extracted build/extracted/hakus_rect.spice
 
-RECTIFIER ?= build/extracted/hakus_rect.spice
-
 pce-sweep: extract
 	$(PYTHON) tools/pce_sweep.py --corner $(CORNER) --out runs/pce_sweep_$(CORNER).csv --jobs $(JOBS) \
-	  --rectifier $(RECTIFIER)
+	  --extracted build/extracted
 
 plots:
 	$(PYTHON) tools/plots.py runs/pce_sweep_tt.csv runs/threshold_tt.csv

@@ -12,6 +12,7 @@ CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
 import datasheet  # noqa: E402
+import results_table as table_tool  # noqa: E402
 
 
 def results_table(tmp_path, report):
@@ -158,7 +159,7 @@ def test_datasheet_without_a_report_fails(tmp_path):
     ["tools/datasheet.py", "--build", "/tmp/build/signoff"],
     ["tools/record_run.py", "--commit", "abc1234", "--build", "/tmp/build/signoff"],
     ["tools/pce_sweep.py", "--out", "/tmp/pce_sweep_tt.csv"],
-    ["tools/pce_sweep.py", "--rectifier", "/tmp/hakus_rect.spice"],
+    ["tools/pce_sweep.py", "--extracted", "/tmp/extracted"],
 ])
 def test_generator_refuses_a_folder_outside_the_project(tmp_path, command):
     result = subprocess.run([sys.executable, str(ROOT / command[0])] + command[1:], cwd=tmp_path,
@@ -176,3 +177,11 @@ def test_records_name_no_machine_path():
         if match:
             found.append(f"{path.relative_to(ROOT)}: {match[0]}")
     assert found == []
+
+
+def test_results_table_marks_each_bench_by_its_blocks(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    blocks = table_tool.bench_blocks(CASES / "blocks_config.toml")
+    assert blocks["threshold"] == (["hakus_reg"], ["hakus_rect", "hakus_div", "hakus_det", "hakus_sw", "hakus_bias"])
+    assert blocks["arming"] == (["hakus_reg"], ["hakus_div", "hakus_bias"])
+    assert blocks["model"] == ([], ["hakus_rect", "hakus_bias"])

@@ -29,16 +29,19 @@ HELD_VOLTS = [0.3, 0.5, 0.7, 0.86, 1.0, 1.1, 1.2, 1.3]
 POINTS = [(-20, 1e6), (-17, 1e6), (-14, 1e6), (-12, 1e6), (-9, 40e3), (-6, 20e3), (-3, 10e3)]
 
 
-RECTIFIER = "spice/hakus_rect.spice"
+def netlists(extracted):
+    """Each leaf's netlist: its extraction in the folder where there is one, else its schematic."""
+    return {leaf: f"{extracted}/{leaf}.spice" if extracted and (ROOT / extracted / f"{leaf}.spice").exists()
+            else f"spice/{leaf}.spice" for leaf in LEAVES}
 
 
-def header(corner, pin_dbm, range_high, rectifier=RECTIFIER):
+def header(corner, pin_dbm, range_high, cells):
     mos, res, cap, temp = CORNERS[corner]
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     lines = [f".lib {models}/cornerMOSlv.lib {mos}", f".lib {models}/cornerRES.lib {res}",
              f".lib {models}/cornerCAP.lib {cap}", f".temp {temp}",
              ".option method=gear reltol=1e-4", f".param vref=0.4 pin_dbm={pin_dbm} range_high={range_high}"]
-    lines += [f".include {rectifier}" if leaf == "hakus_rect" else f".include spice/{leaf}.spice" for leaf in LEAVES]
+    lines += [f".include {cells[leaf]}" for leaf in LEAVES]
     return "\n".join(lines)
 
 
@@ -48,7 +51,7 @@ def spiceinit():
             f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
-def current_sweep(corner, pin_dbm, range_high, folder, rectifier=RECTIFIER):
+def current_sweep(corner, pin_dbm, range_high, folder, cells):
     """(held voltage, output current in uA, delivered power in uW) from bench/current_sweep.sp."""
     deck = (ROOT / "bench" / "current_sweep.sp").read_text().splitlines()
     if any(re.match(r"\s*\.param\s.*\bpin_dbm\s*=", line, re.I) for line in deck):
@@ -59,7 +62,7 @@ def current_sweep(corner, pin_dbm, range_high, folder, rectifier=RECTIFIER):
     deck[loops[0]] = "foreach volt " + " ".join(f"{volt:g}" for volt in HELD_VOLTS)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text("\n".join([deck[0], header(corner, pin_dbm, range_high, rectifier)] + deck[1:]) + "\n")
+    (folder / "run.sp").write_text("\n".join([deck[0], header(corner, pin_dbm, range_high, cells)] + deck[1:]) + "\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
     points = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("point ")]
     if result.returncode != 0 or len(points) != len(HELD_VOLTS):
@@ -81,22 +84,25 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--out", default="runs/pce_sweep_tt.csv")
     parser.add_argument("--jobs", type=int, default=1, help="simulations at a time")
-    parser.add_argument("--rectifier", default=RECTIFIER,
-                        help="rectifier netlist, such as build/extracted/hakus_rect.spice from make extract")
+    parser.add_argument("--extracted", default="",
+                        help="folder of extracted blocks, such as build/extracted from make extract")
     args = parser.parse_args()
 
     # both paths go into the record's header, so they are written as the project's, never a machine's
-    out, rectifier = (Path(os.path.abspath(ROOT / path)) for path in (args.out, args.rectifier))
-    for option, path in (("--out", out), ("--rectifier", rectifier)):
-        if not path.is_relative_to(ROOT):
-            sys.exit(f"pce_sweep: {option} {path} lies outside the project")
-    args.out, args.rectifier = (path.relative_to(ROOT).as_posix() for path in (out, rectifier))
+    given = [("--out", args.out)] + ([("--extracted", args.extracted)] if args.extracted else [])
+    for option, path in given:
+        if not Path(os.path.abspath(ROOT / path)).is_relative_to(ROOT):
+            sys.exit(f"pce_sweep: {option} {Path(os.path.abspath(ROOT / path))} lies outside the project")
+    args.out = Path(os.path.abspath(ROOT / args.out)).relative_to(ROOT).as_posix()
+    if args.extracted:
+        args.extracted = Path(os.path.abspath(ROOT / args.extracted)).relative_to(ROOT).as_posix()
+    cells = netlists(args.extracted)
 
     folder = Path(tempfile.mkdtemp(prefix="pce_sweep_"))
     jobs = [(pin_dbm, rload, range_high) for pin_dbm, rload in POINTS for range_high in RANGES]
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         curves = list(pool.map(lambda job: current_sweep(args.corner, job[0], job[2],
-                                                         folder / f"{RANGES[job[2]]}_{job[0]}", args.rectifier), jobs))
+                                                         folder / f"{RANGES[job[2]]}_{job[0]}", cells), jobs))
 
     rows = []
     for (pin_dbm, rload, range_high), points in zip(jobs, curves):
@@ -110,12 +116,13 @@ def main():
             rows.append(("load", RANGES[range_high], pin_dbm, f"{rload:g}", vstore, 1e6 * vstore / rload, "",
                          100 * vstore ** 2 / rload / available))
 
-    netlist = "extracted core" if "extracted" in args.rectifier else "schematic with wire loads"
+    drawn = [leaf for leaf in LEAVES if not cells[leaf].startswith("spice/")]
+    schematic = [leaf for leaf in LEAVES if cells[leaf].startswith("spice/")]
     out.parent.mkdir(parents=True, exist_ok=True)
     with out.open("w") as handle:
         handle.write(f"# made by: python3 tools/pce_sweep.py --corner {args.corner} --out {args.out} "
-                     f"--jobs {args.jobs} --rectifier {args.rectifier}\n")
-        handle.write(f"# whole macro, rectifier as {netlist}, other blocks as schematics with wire loads; "
+                     f"--jobs {args.jobs}" + (f" --extracted {args.extracted}" if args.extracted else "") + "\n")
+        handle.write(f"# whole macro, extracted: {' '.join(drawn) or 'none'}; schematic: {' '.join(schematic) or 'none'}; "
                      "held: storage node held by a source, "
                      "pin_uw delivered by the source; load: where the held current meets the load resistor, "
                      "empty where it does not within the held range\n")

@@ -3,6 +3,7 @@
 Usage: python3 tools/plots.py runs/pce_sweep_tt.csv [runs/threshold_tt.csv]
 """
 import csv
+import re
 import sys
 import textwrap
 from pathlib import Path
@@ -40,8 +41,14 @@ def sweep_plot(path):
     for axis in (left, right):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-    netlist = "extracted rectifier core" if "extracted core" in open(path).read(400) else "transistor schematic"
-    figure.suptitle(f"whole macro, {netlist}, other blocks schematic with wire loads, {corner}", fontsize=8)
+    found = re.search(r"extracted: ([^;]+); schematic: ([^;]+);", open(path).read(600))
+    if found:
+        netlist = f"extracted {found[1]}, schematic {found[2]}"
+    elif "extracted core" in open(path).read(400):
+        netlist = "extracted rectifier core, other blocks schematic with wire loads"
+    else:
+        netlist = "transistor schematics with wire loads"
+    figure.suptitle(f"whole macro, {netlist}, {corner}", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / f"pce_sweep_{corner}.png", dpi=80)
 

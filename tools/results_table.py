@@ -30,6 +30,45 @@ def load_rows(paths):
     return rows
 
 
+def deck_cells(deck, leaves, seen=None):
+    """Leaf blocks that a deck instantiates, through its includes and hakus_top."""
+    seen = set() if seen is None else seen
+    if deck in seen:
+        return set()
+    seen.add(deck)
+    cells = set()
+    for line in Path(deck).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".include":
+            cells |= deck_cells(words[1].strip("'\""), leaves, seen)
+        elif words[0][0] in "xX":
+            name = [word for word in words[1:] if "=" not in word][-1]
+            if name == "hakus_top":
+                cells |= deck_cells("spice/hakus_top.spice", leaves, seen)
+            elif name in leaves:
+                cells.add(name)
+    return cells
+
+
+def bench_blocks(config_path):
+    """For each bench of a configuration, its drawn and its schematic blocks."""
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    leaves = config.get("library", {}).get("cells", [])
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    blocks = {}
+    for bench in config.get("bench", []):
+        if "deck" in bench:
+            cells = deck_cells(bench["deck"], leaves)
+        else:
+            cells = set(bench.get("cell", []))
+        blocks[bench["name"]] = ([cell for cell in leaves if cell in cells and cell in drawn],
+                                 [cell for cell in leaves if cell in cells and cell not in drawn])
+    return blocks
+
+
 def limit_text(row):
     unit = row.get("unit", "")
     if "min" in row and "max" in row:
@@ -88,13 +127,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("values", help="values.csv of a signoff run")
     parser.add_argument("--limits", nargs="+", required=True, help="toml files holding the [[spec]] rows")
-    parser.add_argument("--extracted", nargs="*", default=[],
-                        help="benches whose rectifier is the extracted core, marked ext+sch")
+    parser.add_argument("--config", help="the run's configuration: marks each bench by its drawn and schematic blocks")
     parser.add_argument("--model", nargs="*", default=[], help="benches whose figures come from the model")
     parser.add_argument("--report", help="the run's report.json, by default the one beside its spec folder")
     args = parser.parse_args()
 
     rows = load_rows(args.limits)
+    blocks = bench_blocks(args.config) if args.config else {}
     report = Path(args.report) if args.report else Path(args.values).parent.parent / "report.json"
     try:
         _, verdicts = read_report(report)
@@ -125,14 +164,25 @@ def main():
             netlists = sorted({MARK.get(netlist, netlist) for _, netlist in entries})
             if row["figure"].split(".")[0] in args.model:
                 netlists = ["model"]
-            elif row["figure"].split(".")[0] in args.extracted:
-                netlists = ["ext+sch" if netlist == "sch" else netlist for netlist in netlists]
+            elif row["figure"].split(".")[0] in blocks:
+                drawn, schematic = blocks[row["figure"].split(".")[0]]
+                netlists = ["+".join(mark for mark, cells in (("ext", drawn), ("sch", schematic)) if cells)]
             cell = f"{worst(row, values):.4g}"
             if len(values) > 1:
                 cell += f" ({min(values):.4g} to {max(values):.4g})"
             cells.append(f"{cell} {'/'.join(netlists)}")
         print(f"| {row['name']} | {row['figure']} | {limit_text(row)} | " + " | ".join(cells)
               + f" | {verdicts[row['name']]} |")
+    if blocks:
+        print()
+        print_blocks(blocks)
+
+
+def print_blocks(blocks):
+    print("| bench | extracted layout | schematic |")
+    print("|---|---|---|")
+    for bench, (drawn, schematic) in blocks.items():
+        print(f"| {bench} | {', '.join(drawn) or '-'} | {', '.join(schematic) or '-'} |")
 
 
 if __name__ == "__main__":
