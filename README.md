@@ -255,9 +255,9 @@ that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing i
 | `make tune` | tunes L and Cm once at tt, low range, -17 dBm, and rewrites `bench/match.inc` |
 | `make tune-extracted` | scans Cm alone on the extracted core by the same rule and writes it to the schematic and the layout script; run `make extract` again afterwards |
 | `make div` | writes `spice/hakus_div.spice` from `tools/gen_div.py` |
-| `make pce-sweep` | both ranges' output current against held VSTORE and efficiency against input power at `CORNER`, to `runs/`, on the extracted core |
-| `make layout` | draws the rectifier core to `build/gds/hakus_rect.gds` and checks LU.b and the wide-line spacing rules |
-| `make extract` | extracts the drawn core to `build/extracted/hakus_rect.spice` through `signoff extract` |
+| `make pce-sweep` | both ranges' output current against held VSTORE and efficiency against input power at `CORNER`, to `runs/`, with every drawn block extracted |
+| `make layout` | draws every block that has a script in `layout/` to `build/gds/`, one at a time, and checks LU.b and the wide-line spacing rules on each |
+| `make extract` | extracts every drawn block to `build/extracted/` through `signoff extract` on its own configuration |
 | `make crossings` | each block's shortest bench at the corner crossings, outside CI |
 | `make plots` | redraws the committed plots from `runs/` |
 | `make model` | compiles `model/hakus.va` with OpenVAF to `build/model/hakus.osdi` |
@@ -274,7 +274,7 @@ that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing i
 | `hakus/` | the PCE, threshold and burst scripts, which read ngspice raw files with spicelib; the model's fit and its bench |
 | `model/` | the Verilog-A model of the whole macro |
 | `tests/` | pytest cases; the decks they simulate are in `tests/cases/`, the planted faults in `tests/faults/` |
-| `layout/` | the rectifier core's drawing script, the LU.b and wide-line spacing check, the snapshot |
+| `layout/` | one drawing script a drawn block, their shared primitives, the LU.b and wide-line spacing check, the snapshot |
 | `runs/` | recorded sweeps, the model's long records and the figures of the CI run that the datasheet uses, each with the command that made it |
 | `signoff/` | the locked limits (copied unchanged), the project's configuration and the pending list |
 | `tools/` | match tuner, divider generator, PCE sweep, plots, results table, corner crossings, long model records, run recorder, datasheet generator |
