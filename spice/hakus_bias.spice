@@ -41,10 +41,4 @@ XM12 NB kick VSTORE VSTORE sg13_lv_pmos w=0.5u l=2u as=0.145p ad=0.145p ps=1.58u
 XM13 kick PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit copy, releases the kick
 XC1 kick VSS cap_cmim w=8u l=8u ; 0.1 pF hold
 
-* wire loads until drawn
-* floor plan: 40 x 50 um between regulator and detector; PB and NB run 150 um to both
-CW1 PB VSS 15f
-CW2 NB VSS 15f
-CW3 source VSS 3f
-CW4 kick VSS 2f
 .ends hakus_bias
