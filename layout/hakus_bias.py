@@ -150,7 +150,8 @@ for x0, y0, width, height in ((ring_left, ring_bottom, ring_right - ring_left, 0
                               (ring_left, ring_bottom + 1.2, 0.78, ring_top - ring_bottom - 2.4),
                               (ring_right - 0.78, ring_bottom + 1.2, 0.78, ring_top - ring_bottom - 2.4)):
     draw.place(pcell("ptap1", w=round(width, 3), l=round(height, 3)), x0, y0)
-    rect("Metal1", x0 + 0.07, y0 + 0.07, x0 + width - 0.07, y0 + height - 0.07)
+rect("Metal1", ring_left + 0.07, ring_bottom + 0.07, ring_right - 0.07, ring_bottom + 0.71)
+rect("Metal1", ring_left + 0.07, ring_top - 0.71, ring_right - 0.07, ring_top - 0.07)
 rect("Metal1", ring_left + 0.07, ring_bottom + 0.07, ring_left + 0.71, ring_top - 0.07)
 rect("Metal1", ring_right - 0.71, ring_bottom + 0.07, ring_right - 0.07, ring_top - 0.07)
 
@@ -188,8 +189,7 @@ for tracks in channels:
         reach.setdefault((id(tracks), "VSS"), []).append(x)
 
 # pmos row over the ring, its gates on a channel below it
-gate_bottom = ring_top + 1.6
-gate_tracks, gate_top = channel(GATE_TRACKS, gate_bottom)
+gate_tracks, gate_top = channel(GATE_TRACKS, ring_top + 1.6)
 row_y = gate_top + 1.6
 pmos, x = [], ring_left
 for name in PMOS_ROW:
