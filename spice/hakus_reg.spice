@@ -118,30 +118,4 @@ XM57 restbias restbias replica VSS sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps
 XM58 replica replica VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u ; a fifth of the shunt
 XM59 floor armed_bar VSTORE VSTORE sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; enable
 XM60 floor restbias gate VSS sg13_lv_nmos w=2.5u l=0.5u as=0.725p ad=0.725p ps=5.58u pd=5.58u ; follower, pulls up only
-
-* wire loads
-* Estimated from the floor plan: the shunt's gate line runs along its 40 um,
-* the rest are local nets beside their devices.
-cw1 gate VSS 20f
-cw2 tail VSS 3f
-cw3 mirror VSS 2f
-cw4 weak VSS 2f
-cw5 steer VSS 4f
-cw6 above VSS 3f
-cw7 below VSS 3f
-cw8 pushd VSS 4f
-cw9 sink VSS 2f
-cw10 armrest VSS 1f
-cw11 abovearm VSS 1f
-cw12 belowarm VSS 1f
-cw13 alarm VSS 2f
-cw14 aref VSS 2f
-cw15 atail VSS 2f
-cw16 armed_bar VSS 3f
-cw17 armed VSS 2f
-cw18 unready VSS 2f
-cw19 restbias VSS 2f
-cw20 replica VSS 2f
-cw21 floor VSS 2f
-cw22 hysteresis VSS 1f
 .ends hakus_reg
