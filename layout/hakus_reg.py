@@ -19,10 +19,10 @@ DEVICES = {
     "XM5B": ("nmos", 0.5, 8.0, 1, "mirror", "mirror", "VSS", "VSS"),
     "XM6A": ("nmos", 0.5, 8.0, 1, "gate", "mirror", "VSS", "VSS"),
     "XM6B": ("nmos", 0.5, 8.0, 1, "gate", "mirror", "VSS", "VSS"),
-    "XM7": ("nmos", 10.0, 0.13, 4, "VSTORE", "gate", "VSS", "VSS"),
-    "XM8": ("nmos", 10.0, 0.13, 4, "VSTORE", "gate", "VSS", "VSS"),
-    "XM9": ("nmos", 10.0, 0.13, 4, "VSTORE", "gate", "VSS", "VSS"),
-    "XM10": ("nmos", 10.0, 0.13, 4, "VSTORE", "gate", "VSS", "VSS"),
+    "XM7": ("nmos", 10.0, 0.13, 2, "VSTORE", "gate", "VSS", "VSS"),
+    "XM8": ("nmos", 10.0, 0.13, 2, "VSTORE", "gate", "VSS", "VSS"),
+    "XM9": ("nmos", 10.0, 0.13, 2, "VSTORE", "gate", "VSS", "VSS"),
+    "XM10": ("nmos", 10.0, 0.13, 2, "VSTORE", "gate", "VSS", "VSS"),
     "XM11": ("pmos", 4.0, 4.0, 1, "weak1", "PB", "VSTORE", "VSTORE"),
     "XM12": ("pmos", 4.0, 4.0, 1, "weak2", "PB", "weak1", "VSTORE"),
     "XM13": ("pmos", 4.0, 4.0, 1, "weak3", "PB", "weak2", "VSTORE"),
@@ -92,15 +92,18 @@ SLICES = [
      "tracks": ["VSS", "VSTORE", "gate", "mirror", "weak", "unready", "tail", "VREF", "T_REG", "weak1", "weak2",
                 "weak3", "ready1", "ready2", "ready3", "PB"]},
     {"nmos": ["XM44", "XM53", "XM49", "XM50", "XM51", "XM52", "XM55", "XM62", "XM57", "XM58", "XM60", "tap:VSS",
-              "XM33", "XM32", "XM28", "XM27", "XM37", "XM36", "XM39", "XM38", "XM25", "XM24", "XM26"],
+              "XM33", "XM32", "XM38", "XM39", "XM26", "XM24", "XM28", "XM27", "XM25", "XM36", "XM37"],
      "pmos": ["tap:atail", "XM46", "XM47", "|", "tap:VSTORE", "XM45", "XM48", "XM54", "XM61", "XM59", "XM56",
-              "tap:VSTORE", "XM35", "XM31", "XM29", "XM30", "tap:VSTORE", "XM23", "XM34", "tap:VSTORE", "XM20",
-              "tap:VSTORE", "|", "tap:steer", "XM21", "XM22"],
-     "tracks": ["VSS", "unready", "NB", "aref", "hysteresis", "alarm", "armed", "armed_bar", "atail", "restbias",
-                "replica", "floor", "gate", "pushd", "abovearm", "belowarm", "sink", "above", "below", "VREF",
+              "tap:VSTORE", "XM35", "XM31", "XM29", "XM30", "tap:VSTORE", "|", "tap:steer", "XM22", "XM21", "|",
+              "tap:VSTORE", "XM23", "XM34", "tap:VSTORE", "XM20", "tap:VSTORE"],
+     "tracks": ["VSS", "unready", "above", "NB", "aref", "hysteresis", "alarm", "armed", "armed_bar", "atail",
+                "restbias", "replica", "floor", "gate", "pushd", "abovearm", "belowarm", "sink", "below", "VREF",
                 "T_REG", "armrest", "steer", "PB", "VSTORE"]},
 ]
+# the shunt sinks a few mA between VSTORE and VSS
 WIDE = {"VSS": 2.0, "VSTORE": 2.0, "gate": 0.6}
+# the push's input node, whose every femtofarad delays the clamp: kept short and spaced
+QUIET = {"above"}
 PORTS = ["VSTORE", "VREF", "T_REG", "PB", "NB", "VSS"]
 TRACK = 0.4
 TRACK_SPACE = 0.5
@@ -121,7 +124,7 @@ def unique(found):
 class Device:
     def __init__(self, name):
         self.name = name
-        self.kind, w, l, fingers, drain, gate, source, self.bulk = DEVICES[name]
+        self.kind, w, l, fingers, drain, gate, source, _ = DEVICES[name]
         self.cell = pcell(self.kind, w=w, l=l, ng=fingers)
         strips = unique(boxes(self.cell, "Metal1"))
         poly = unique(boxes(self.cell, "GatPoly"))
@@ -142,7 +145,7 @@ class Device:
 
 class Tap:
     def __init__(self, kind, net, height):
-        self.name, self.kind, self.bulk = f"tap_{net}", kind, net
+        self.name, self.kind = f"tap_{net}", kind
         self.cell = pcell(kind, w=1.0, l=height)
         self.activ = self.cell.dbbox_per_layer(layer["Activ"])
         self.terminals = [(net, 0.5, height - 0.45)]
@@ -192,8 +195,9 @@ for plan in SLICES:
     track_y, y = {}, nmos_line + 1.0
     for net in plan["tracks"]:
         width = WIDE.get(net, TRACK)
+        y += TRACK_SPACE if net in QUIET else 0.0
         track_y[net] = (y + width / 2, width)
-        y += width + TRACK_SPACE
+        y += width + TRACK_SPACE * (2 if net in QUIET else 1)
     pmos_line = y - TRACK_SPACE + 1.0
     pmos, wells, pmos_height = build_row(plan["pmos"], "pmos", pmos_line)
     tracks.append(track_y)
