@@ -4,18 +4,17 @@ from pathlib import Path
 UNITS = 75
 TAPS = {24: "T_REG", 30: "T_RISE", 35: "T_FALL"}
 UNIT = "rhigh w=0.5u l=82u"
+CAP_UNIT = "cap_cmim w=3.9u l=3.9u"
 
-# upper and lower cap_cmim of each tap's divider: (top, bottom, size of each, comment)
+# unit capacitors of each tap's divider: (tap, upper count, lower count, comment)
+# The unit is 23.4 fF. The counts hold each capacitor within 1.2% of its former single
+# plate and each tap's upper to lower ratio within 0.3% (t_reg 30:58 is 1.10 x 24:51,
+# t_rise 19:26 is 1.10 x 30:45, t_fall 25:23 is 1.24 x 35:40).
 COMPENSATION = [
-    ("VSTORE", "T_REG", "21.6u", "0.70 pF, 1.1 x 0.32 x 2 pF"),
-    ("T_REG", "VSS", "30.1u", "1.36 pF, 0.68 x 2 pF"),
-    ("VSTORE", "T_RISE", "17.1u", "0.44 pF, 1.1 x 0.40 x 1 pF"),
-    ("T_RISE", "VSS", "20u", "0.60 pF, 0.60 x 1 pF"),
-    ("VSTORE", "T_FALL", "19.6u", "0.58 pF, 1.25 x 0.47 x 1 pF"),
-    ("T_FALL", "VSS", "18.8u", "0.53 pF, 0.53 x 1 pF"),
+    ("T_REG", 30, 58, "0.70 pF, 1.1 x 0.32 x 2 pF", "1.36 pF, 0.68 x 2 pF"),
+    ("T_RISE", 19, 26, "0.44 pF, 1.1 x 0.40 x 1 pF", "0.61 pF, 0.60 x 1 pF"),
+    ("T_FALL", 25, 23, "0.59 pF, 1.25 x 0.47 x 1 pF", "0.54 pF, 0.53 x 1 pF"),
 ]
-
-WIRE_LOADS = [("T_REG", "8f"), ("T_RISE", "10f"), ("T_FALL", "10f"), ("VSTORE", "20f")]
 
 
 def node(index):
@@ -43,17 +42,16 @@ def netlist():
         "* Each tap has its own capacitive divider in the resistor ratio. The upper",
         "* capacitor sits 10 to 25% above that ratio to carry the string's own capacitance",
         "* to substrate, which otherwise puts a pole near 15 kHz on every tap.",
+        "* Every capacitor is a count of one unit with its top plate on the tap, so the",
+        "* bottom plates' own capacitance lands on the rails.",
     ]
-    for index, (top, bottom, size, comment) in enumerate(COMPENSATION, start=1):
-        lines.append(f"XC{index} {top} {bottom} cap_cmim w={size} l={size} ; {comment}")
-    lines += [
-        "",
-        "* wire loads until drawn",
-        "* floor plan: string folded into 100 x 100 um; taps run 80 um to the regulator",
-        "* and 100 um to the detector, and the storage rail crosses the block",
-    ]
-    for index, (net, load) in enumerate(WIRE_LOADS, start=1):
-        lines.append(f"CW{index} {net} VSS {load}")
+    index = 0
+    for tap, upper, lower, upper_comment, lower_comment in COMPENSATION:
+        for rail, count, comment in (("VSTORE", upper, upper_comment), ("VSS", lower, lower_comment)):
+            for unit in range(count):
+                index += 1
+                note = f" ; {count} units, {comment}" if unit == 0 else ""
+                lines.append(f"XC{index} {tap} {rail} {CAP_UNIT}{note}")
     lines.append(".ends hakus_div")
     return "\n".join(lines) + "\n"
 
