@@ -55,7 +55,8 @@ for node in range(1, UNITS):
 string_right = (UNITS + 1) * STRIP_PITCH + 0.5
 tie_bottom, tie_top, tie_left = -2.08, STRIP_LENGTH + 1.3, -2.3
 cap_left = string_right + 1.5
-groups_width = sum((columns - 1) * CAP_PITCH + CAP_SIZE + 1.2 for _, columns, _, _ in GROUPS) + GROUP_GAP * (len(GROUPS) - 1)
+group_widths = [(columns - 1) * CAP_PITCH + CAP_SIZE + 1.2 for _, columns, _, _ in GROUPS]
+groups_width = sum(group_widths) + GROUP_GAP * (len(GROUPS) - 1)
 cap_right = cap_left + groups_width
 for y, width in ((tie_bottom, cap_right - tie_left), (tie_top, string_right - tie_left)):
     draw.place(pcell("ptap1", w=width, l=0.78), tie_left, y)
@@ -70,7 +71,9 @@ for strip in (0, UNITS + 1):
 box = head(UNITS + 1, 0)
 rect("Metal1", box.left, tie_y, box.right, box.top)
 
-# taps: each on a like M2 line over the gap at its junction, as long as the string, down to its track
+# taps
+# Every tap leaves on a like M2 line that spans the whole string over the gap at its
+# junction, whichever end that is, so the three lines see the same strips beside them.
 tap_x = {}
 for node, net in TAPS.items():
     end = junction_end(node)
