@@ -55,7 +55,7 @@ XC2 EN VSS cap_cmim w=4u l=4u
 
 * wire loads until drawn
 * floor plan: 40 x 60 um beside the divider, 0.1 fF/um of metal 1 or 2; the taps'
-* lines are counted in the divider, EN runs 60 um to the switch
+* lines are counted in the top level, EN runs 60 um to the switch
 CW1 tap VSS 3f
 CW2 common VSS 3f
 CW3 mirror VSS 2f
