@@ -213,7 +213,21 @@ Response to a modulated field, with the available power, the storage node, VOUT 
 Layout
 ------
 
-The drawn rectifier core, drawn by ``make layout`` and rendered from its GDS by the project's
-snapshot script.
+The drawn blocks, each drawn by its script in ``layout/`` through ``make layout`` and rendered
+from its GDS by the project's snapshot script. The detector and the switch are not drawn yet.
+
+Rectifier core (137.5 by 129.8 um):
 
 .. image:: hakus_rect_layout.png
+
+Regulator (163.1 by 87.8 um):
+
+.. image:: hakus_reg_layout.png
+
+Divider (131.3 by 101.2 um):
+
+.. image:: hakus_div_layout.png
+
+Bias reference (68.2 by 86.6 um):
+
+.. image:: hakus_bias_layout.png

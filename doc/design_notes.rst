@@ -442,6 +442,62 @@ DRC on the first drawing
    middle-rail capacitor). The kit's MOS PCells draw no gate contact, so the script draws the
    poly pad, contact and Metal1 itself.
 
+Regulator, divider and bias drawn
+---------------------------------
+
+Via arrays at the wide spines
+   DRC V2.b1 failed where the regulator's 2 um VSS and VSTORE spines meet their tracks: the Via2
+   arrays were spaced 0.22 um, and arrays larger than 3 by 3 need more. They are now spaced
+   0.29 um.
+
+Well ties along the regulator's VSTORE well
+   LU.a found pMOS in a 36 um VSTORE well more than 20 um from a tie, since the ntap1 columns
+   stood only at the well's ends. A column now stands every three or four devices.
+
+Label pin past its track
+   Pin.f_M3 failed on NB, whose track has one connection and is only 0.6 um long, so the 1 um
+   label pin stuck out past it. Labels are clipped to their track.
+
+Replica ratio from finger widths
+   With the shunt in 2.5 um fingers and its replica (XM58) in 4 um fingers, the replica's 1:5
+   ratio drifted and the level held at 2 uA rose by 5 mV in the loop bench at tt. The shunt is
+   now drawn with two 5 um fingers a device and the replica with two 4 um fingers, and the level
+   is within 1 mV of the schematic's.
+
+Loop ramp peak from the steering node
+   The regulator's first drawing put 22 fF on the steering pair's ``above`` node against a 3 fF
+   estimate, and the loop bench's ramp peak rose to 1.323 V at tt, about 0.8 mV a femtofarad.
+   XM21 now sits over its nMOS devices with the node's track next to VSS and spaced from its
+   neighbours, which brings the node to 9.5 fF and the peak to 1.311 V at tt. At ss_0C the peak
+   is 1.319 V against 1.32 V (``signoff sim signoff/hakus.toml loop --corner ss_0C``, with the
+   regulator, divider and bias extracted), the thinnest margin of the macro.
+
+Capacitor pitch of the divider's array
+   The divider's first unit capacitor array used a 5.1 um pitch and failed TM1.b in 447 places,
+   since the kit's 3.9 um cap_cmim draws its TopMetal1 3.78 um wide. The pitch is 5.45 um, and
+   each rail's Metal5 is one sheet a group.
+
+Off-grid via stacks
+   The divider's VSS via stacks and tap pads were placed at computed positions off the 5 nm grid,
+   which failed 24 shapes on each layer from Metal2 to Metal4 and Via1 to Via4. They are rounded
+   to 10 nm.
+
+Whole-macro runs slowed by the resistor bodies
+   With the divider, regulator and bias drawn, the first CI run's threshold runs took up to 546 s
+   against 57 s, and the low-range runs 480 s against 120 s. Magic extracts the body of each rhigh
+   strip as a net of its own, which holds only capacitance (about 9 fF to VSS and 3.4 fF to each
+   neighbour) and reaches ground through a 1e15 ohm resistor. The divider has 77 such nets and the
+   bias 15. The threshold bench at tt took 24 s with the rectifier alone drawn, 56 s with the
+   divider drawn too, and 23 s from the same deck with the body nets removed. Every configuration
+   that simulates a drawn resistor string now runs with ``rshunt=1e13``, which gives each node
+   0.1 pA/V to ground and brings the threshold run with all four blocks drawn to 32 s.
+
+Gate leakage in the divider's row
+   The divider's bench first tied each input device's source, drain and body to VSTORE, which
+   puts about 0.9 V across its gate. At ff_70C gate leakage then loaded the taps and the ratio
+   error was 1.7%. Each input device is now fed with its share of the pair's tail current, as in
+   the regulator and the detector, and the error is 0.05%.
+
 Model
 -----
 

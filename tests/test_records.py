@@ -123,7 +123,7 @@ def test_datasheet_leaves_the_judgement_to_the_report(tmp_path):
     table = characteristics(build, reports(runs), runs)
     assert verdicts_of(table)["quiescent_current"] == "met"
     assert "not met" not in table
-    assert "     - 400, extracted core" in table
+    assert "     - 400, extracted blocks" in table
 
 
 def test_datasheet_row_missing_from_the_report_fails(tmp_path):

@@ -19,9 +19,7 @@ os.chdir(ROOT)
 
 from hakus import model_bench  # noqa: E402
 from hakus.raw import load  # noqa: E402
-from pce_sweep import CORNERS, LEAVES  # noqa: E402
-
-RECTIFIER = ROOT / "build" / "extracted" / "hakus_rect.spice"
+from pce_sweep import CORNERS, netlists  # noqa: E402
 
 # records at every corner: deck, its raw file, the record's name and its conditions
 RECORDS = [
@@ -35,15 +33,14 @@ def header(corner):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     return "\n".join([f"* {corner}", f".lib {models}/cornerMOSlv.lib {mos}", f".lib {models}/cornerRES.lib {res}",
                       f".lib {models}/cornerCAP.lib {cap}", f".temp {temp}",
-                      ".option seed=1 method=gear reltol=1e-4", ".param vref=0.4", ""])
+                      ".option seed=1 method=gear reltol=1e-4 rshunt=1e13", ".param vref=0.4", ""])
 
 
 def cells():
-    if not RECTIFIER.exists():
-        sys.exit(f"coldstart: {RECTIFIER.relative_to(ROOT)} is missing; run make extract first")
-    parts = [RECTIFIER.read_text()]
-    parts += [(ROOT / "spice" / f"{leaf}.spice").read_text() for leaf in LEAVES if leaf != "hakus_rect"]
-    return "\n".join(parts)
+    paths = netlists("build/extracted")
+    drawn = [leaf for leaf, path in paths.items() if not path.startswith("spice/")]
+    text = "\n".join((ROOT / path).read_text() for path in paths.values())
+    return text, f"extracted {', '.join(drawn)}, other blocks schematic"
 
 
 def write_csv(path, command, note, columns, waves, points=600):
@@ -65,7 +62,7 @@ def main():
     command = "python3 tools/coldstart.py --corners " + " ".join(args.corners) + \
         f" --modulated-corner {args.modulated_corner}"
 
-    netlist_text = cells()
+    netlist_text, netlist_note = cells()
     for corner in dict.fromkeys(args.corners + [args.modulated_corner]):
         folder = ROOT / "build" / "coldstart" / corner
         folder.mkdir(parents=True, exist_ok=True)
@@ -74,8 +71,7 @@ def main():
         try:
             model_bench.compile_model(folder)
             residuals = model_bench.fit_model(folder, folder / "header.spice", folder / "cells.spice")
-            note = (f"model fitted at {corner} from the model bench's block runs (extracted rectifier core, "
-                    f"other blocks schematic); rectifier fit rms {residuals['rect_rms_ua']:.3g} uA low range, "
+            note = (f"model fitted at {corner} from the model bench's block runs ({netlist_note}); rectifier fit rms {residuals['rect_rms_ua']:.3g} uA low range, "
                     f"{residuals['rect_high_rms_ua']:.3g} uA high range, "
                     f"node capacitance {residuals['c_node_pf']:.3g} pF")
             if corner in args.corners:

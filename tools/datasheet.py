@@ -5,6 +5,7 @@ import shlex
 import shutil
 import sys
 import tempfile
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -19,8 +20,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 from results_table import CORNERS, ReportError, limit_text, load_rows, read_report, row_verdict, worst  # noqa: E402
 
 CONFIGS = {"hakus": ["signoff/hakus.limits.toml", "signoff/hakus.toml"],
-           "hakus_rect": ["signoff/hakus_rect.limits.toml"]}
-NETLIST_WORDS = {"schematic": "schematic", "extracted+schematic": "extracted core", "extracted": "extracted",
+           "hakus_rect": ["signoff/hakus_rect.limits.toml"],
+           "hakus_reg": ["signoff/hakus_reg.toml"],
+           "hakus_div": ["signoff/hakus_div.toml"],
+           "hakus_bias": ["signoff/hakus_bias.toml"]}
+NETLIST_WORDS = {"schematic": "schematic", "extracted+schematic": "extracted blocks", "extracted": "extracted",
                  "model": "model"}
 CORNER_COLORS = {"tt": "tab:blue", "ss_0C": "tab:green", "ff_70C": "tab:red"}
 RANGE_STYLES = {"low": "o-", "high": "s--"}
@@ -167,6 +171,11 @@ def run_report(path, config, verdict, records):
     return verdicts
 
 
+def drawn_blocks():
+    with open(ROOT / "signoff" / "hakus.toml", "rb") as handle:
+        return [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
+
+
 def characteristics(runs, build, build_name, command):
     table, runs_named, unfigured = [], [], []
     for config, limits in CONFIGS.items():
@@ -220,8 +229,8 @@ def characteristics(runs, build, build_name, command):
     recorders = sorted({recorder for _, recorder in runs_named})
     lines.append(f"Figures from {listed(named)}, recorded by {listed([f'``{item}``' for item in recorders])}. "
                  "Each cell gives the worst figure at the corner, the range where the row has several points, "
-                 "and the netlist. Extracted core means the extracted rectifier core with the other blocks as "
-                 "transistor schematics. Not run means that the row names fewer corners. The verdict is the one "
+                 f"and the netlist. Extracted blocks means {listed(drawn_blocks())} as extracted layout and the "
+                 "other blocks as transistor schematics, as far as the bench holds them. Not run means that the row names fewer corners. The verdict is the one "
                  f"that signoff gives the row in its report of the run, ``{build_name}/NAME/report.json``.")
     if unfigured:
         lines.append("")
@@ -396,8 +405,9 @@ def main():
     with tempfile.TemporaryDirectory(dir=out) as folder:
         staging = Path(folder)
         try:
-            if not (ROOT / "doc" / "hakus_rect_layout.png").is_file():
-                raise InputError(f"{ROOT / 'doc' / 'hakus_rect_layout.png'}: missing")
+            for cell in drawn_blocks():
+                if not (ROOT / "doc" / f"{cell}_layout.png").is_file():
+                    raise InputError(f"{ROOT / 'doc' / f'{cell}_layout.png'}: missing")
             rows = load_rows([ROOT / limit for limits in CONFIGS.values() for limit in limits])
             table = characteristics(runs, build, build.relative_to(ROOT).as_posix(), command)
             sweeps = sweep_records(runs)

@@ -30,9 +30,16 @@ POINTS = [(-20, 1e6), (-17, 1e6), (-14, 1e6), (-12, 1e6), (-9, 40e3), (-6, 20e3)
 
 
 def netlists(extracted):
-    """Each leaf's netlist: its extraction in the folder where there is one, else its schematic."""
-    return {leaf: f"{extracted}/{leaf}.spice" if extracted and (ROOT / extracted / f"{leaf}.spice").exists()
-            else f"spice/{leaf}.spice" for leaf in LEAVES}
+    """Each leaf's netlist: the drawn blocks' extractions in the folder, the others' schematics."""
+    cells = {}
+    for leaf in LEAVES:
+        if extracted and (ROOT / "layout" / f"{leaf}.py").exists():
+            if not (ROOT / extracted / f"{leaf}.spice").exists():
+                sys.exit(f"{extracted}/{leaf}.spice is missing; run make extract first")
+            cells[leaf] = f"{extracted}/{leaf}.spice"
+        else:
+            cells[leaf] = f"spice/{leaf}.spice"
+    return cells
 
 
 def header(corner, pin_dbm, range_high, cells):
@@ -40,7 +47,7 @@ def header(corner, pin_dbm, range_high, cells):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     lines = [f".lib {models}/cornerMOSlv.lib {mos}", f".lib {models}/cornerRES.lib {res}",
              f".lib {models}/cornerCAP.lib {cap}", f".temp {temp}",
-             ".option method=gear reltol=1e-4", f".param vref=0.4 pin_dbm={pin_dbm} range_high={range_high}"]
+             ".option method=gear reltol=1e-4 rshunt=1e13", f".param vref=0.4 pin_dbm={pin_dbm} range_high={range_high}"]
     lines += [f".include {cells[leaf]}" for leaf in LEAVES]
     return "\n".join(lines)
 

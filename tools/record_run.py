@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from hakus.raw import MeasureError, load  # noqa: E402
 
-CONFIGS = ["hakus", "hakus_rect"]
+CONFIGS = ["hakus", "hakus_rect", "hakus_reg", "hakus_div", "hakus_bias"]
 THRESHOLD_POINTS = 400
 
 
