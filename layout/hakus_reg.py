@@ -92,18 +92,20 @@ SLICES = [
      "tracks": ["VSS", "VSTORE", "gate", "mirror", "weak", "unready", "tail", "VREF", "T_REG", "weak1", "weak2",
                 "weak3", "ready1", "ready2", "ready3", "PB"]},
     {"nmos": ["XM44", "XM53", "XM49", "XM50", "XM51", "XM52", "XM55", "XM62", "XM57", "XM58", "XM60", "tap:VSS",
-              "XM33", "XM32", "XM38", "XM39", "XM26", "XM24", "XM28", "XM27", "XM25", "XM36", "XM37"],
+              "XM33", "XM32", "XM38", "XM39", "XM26", "XM24", "XM37", "XM36", "XM27", "XM28", "XM25"],
      "pmos": ["tap:atail", "XM46", "XM47", "|", "tap:VSTORE", "XM45", "XM48", "XM54", "XM61", "XM59", "XM56",
-              "tap:VSTORE", "XM35", "XM31", "XM29", "XM30", "tap:VSTORE", "|", "tap:steer", "XM22", "XM21", "|",
-              "tap:VSTORE", "XM23", "XM34", "tap:VSTORE", "XM20", "tap:VSTORE"],
-     "tracks": ["VSS", "unready", "above", "NB", "aref", "hysteresis", "alarm", "armed", "armed_bar", "atail",
+              "tap:VSTORE", "XM35", "XM31", "XM29", "XM30", "tap:VSTORE", "XM23", "XM20", "tap:VSTORE", "|",
+              "tap:steer", "XM22", "XM21", "|", "tap:VSTORE", "XM34", "tap:VSTORE"],
+     "tracks": ["VSS", "unready", "NB", "aref", "hysteresis", "alarm", "armed", "armed_bar", "atail",
                 "restbias", "replica", "floor", "gate", "pushd", "abovearm", "belowarm", "sink", "below", "VREF",
                 "T_REG", "armrest", "steer", "PB", "VSTORE"]},
 ]
 # the shunt sinks a few mA between VSTORE and VSS
 WIDE = {"VSS": 2.0, "VSTORE": 2.0, "gate": 0.6}
-# the push's input node, whose every femtofarad delays the clamp: kept short and spaced
-QUIET = {"above"}
+# drawn mirrored, drain on the left
+MIRRORED = {"XM25"}
+# the push's input node, whose every femtofarad delays the clamp, has no track (see the riser below)
+RISER = "above"
 PORTS = ["VSTORE", "VREF", "T_REG", "PB", "NB", "VSS"]
 TRACK = 0.4
 TRACK_SPACE = 0.5
@@ -175,10 +177,12 @@ def build_row(names, kind, line):
             item = Tap("ptap1" if kind == "nmos" else "ntap1", name[4:], height)
         else:
             item = Device(name)
+        flip = name in MIRRORED
+        x = cursor + item.extent.right if flip else cursor - item.extent.left
         if kind == "nmos":
-            transform = db.DTrans(db.DVector(cursor - item.extent.left, line - item.activ.top))
+            transform = db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0, db.DVector(x, line - item.activ.top))
         else:
-            transform = db.DTrans(db.DTrans.M0, db.DVector(cursor - item.extent.left, line + item.activ.top))
+            transform = db.DTrans(db.DTrans.R180 if flip else db.DTrans.M0, db.DVector(x, line + item.activ.top))
         place(item, transform)
         items.append(item)
         segments[-1].append(item)
@@ -195,9 +199,8 @@ for plan in SLICES:
     track_y, y = {}, nmos_line + 1.0
     for net in plan["tracks"]:
         width = WIDE.get(net, TRACK)
-        y += TRACK_SPACE if net in QUIET else 0.0
         track_y[net] = (y + width / 2, width)
-        y += width + TRACK_SPACE * (2 if net in QUIET else 1)
+        y += width + TRACK_SPACE
     pmos_line = y - TRACK_SPACE + 1.0
     pmos, wells, pmos_height = build_row(plan["pmos"], "pmos", pmos_line)
     tracks.append(track_y)
@@ -224,12 +227,14 @@ def to_track(slice_index, net, point, metal):
 for index, (nmos, pmos, base) in enumerate(rows):
     for item in nmos:
         for net, point in item.points:
-            via_stack(point.x, point.y, "Metal1", "Metal2")
-            to_track(index, net, point, "Metal2")
+            if net != RISER:
+                via_stack(point.x, point.y, "Metal1", "Metal2")
+                to_track(index, net, point, "Metal2")
     for item in pmos:
         for net, point in item.points:
-            via_stack(point.x, point.y, "Metal1", "Metal4")
-            to_track(index, net, point, "Metal4")
+            if net != RISER:
+                via_stack(point.x, point.y, "Metal1", "Metal4")
+                to_track(index, net, point, "Metal4")
 
     # substrate tie under the nmos row, joined to VSS at both ends
     left, right = min(item.world.left for item in nmos), max(item.world.right for item in nmos)
@@ -239,6 +244,25 @@ for index, (nmos, pmos, base) in enumerate(rows):
         point = db.DPoint(x, base + 0.39)
         via_stack(point.x, point.y, "Metal1", "Metal2")
         to_track(index, "VSS", point, "Metal2")
+
+# push input: a Metal3 bar along the clustered nmos terminals, then one Metal5 riser across the channel to XM21
+# Metal5 keeps the riser off the Metal4 stubs and farthest from the tracks it crosses.
+nmos, pmos, _ = rows[1]
+ends = [point for item in nmos for net, point in item.points if net == RISER]
+drain = next(point for item in pmos for net, point in item.points if net == RISER)
+bar_y = max(point.y for point in ends)
+for point in ends:
+    if point.y < bar_y - 0.01:
+        via_stack(point.x, point.y, "Metal1", "Metal2")
+        rect("Metal2", point.x - 0.13, point.y - 0.15, point.x + 0.13, bar_y + 0.15)
+        rect("Via2", point.x - 0.095, bar_y - 0.095, point.x + 0.095, bar_y + 0.095)
+    else:
+        via_stack(point.x, point.y, "Metal1", "Metal3")
+span = [point.x for point in ends] + [drain.x]
+rect("Metal3", min(span) - 0.2, bar_y - 0.15, max(span) + 0.2, bar_y + 0.15)
+via_stack(drain.x, bar_y, "Metal3", "Metal5")
+via_stack(drain.x, drain.y, "Metal1", "Metal5")
+rect("Metal5", drain.x - 0.13, bar_y - 0.25, drain.x + 0.13, drain.y + 0.25)
 
 # spines on Metal2 left of the rows join the nets that both channels carry
 shared = [net for net in tracks[0] if net in tracks[1]]
