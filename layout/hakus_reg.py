@@ -83,6 +83,9 @@ DEVICES = {
 
 # two slices, each an nmos row, a channel of tracks and a pmos row facing it; "|" parts two wells
 # the mirror and its companions are split in halves mirrored about the row's centre; the input pair is ABBA
+# the steering pair sits in an n-well of its own in the upper nmos row, beside the push input's nmos devices
+# the short unready and NB tracks lie lowest in the upper channel, so the wide VSS track stays clear of the
+# push input's bar
 SLICES = [
     {"nmos": ["DN", "XM17A", "XM16A", "XM15A", "XM6A", "XM5A", "XM5B", "XM6B", "XM15B", "XM16B", "XM17B", "DN",
               "tap:VSS", "XM7", "tap:VSS", "XM8", "tap:VSS", "XM9", "tap:VSS", "XM10", "tap:VSS"],
@@ -92,20 +95,21 @@ SLICES = [
      "tracks": ["VSS", "VSTORE", "gate", "mirror", "weak", "unready", "tail", "VREF", "T_REG", "weak1", "weak2",
                 "weak3", "ready1", "ready2", "ready3", "PB"]},
     {"nmos": ["XM44", "XM53", "XM49", "XM50", "XM51", "XM52", "XM55", "XM62", "XM57", "XM58", "XM60", "tap:VSS",
-              "XM33", "XM32", "XM38", "XM39", "XM26", "XM24", "XM37", "XM36", "XM27", "XM28", "XM25"],
+              "XM37", "XM36", "XM27", "XM28", "XM25", "XM21", "XM22", "ntap:steer", "XM33", "XM32", "XM38", "XM39",
+              "XM26", "XM24"],
      "pmos": ["tap:atail", "XM46", "XM47", "|", "tap:VSTORE", "XM45", "XM48", "XM54", "XM61", "XM59", "XM56",
-              "tap:VSTORE", "XM35", "XM31", "XM29", "XM30", "tap:VSTORE", "XM23", "XM20", "tap:VSTORE", "|",
-              "tap:steer", "XM22", "XM21", "|", "tap:VSTORE", "XM34", "tap:VSTORE"],
-     "tracks": ["VSS", "unready", "NB", "aref", "hysteresis", "alarm", "armed", "armed_bar", "atail",
-                "restbias", "replica", "floor", "gate", "pushd", "abovearm", "belowarm", "sink", "below", "VREF",
-                "T_REG", "armrest", "steer", "PB", "VSTORE"]},
+              "tap:VSTORE", "XM35", "XM31", "XM29", "XM30", "tap:VSTORE", "XM23", "XM34", "tap:VSTORE", "XM20",
+              "tap:VSTORE"],
+     "tracks": ["unready", "NB", "VSS", "aref", "hysteresis", "alarm", "armed", "armed_bar", "atail", "restbias",
+                "replica", "floor", "gate", "pushd", "abovearm", "belowarm", "sink", "below", "VREF", "T_REG",
+                "armrest", "steer", "PB", "VSTORE"]},
 ]
 # the shunt sinks a few mA between VSTORE and VSS
 WIDE = {"VSS": 2.0, "VSTORE": 2.0, "gate": 0.6}
 # drawn mirrored, drain on the left
-MIRRORED = {"XM25"}
-# the push's input node, whose every femtofarad delays the clamp, has no track (see the riser below)
-RISER = "above"
+MIRRORED = {"XM25", "XM21", "XM22"}
+# the push's input node, whose every femtofarad delays the clamp: no track, one bar along its row
+BAR = "above"
 PORTS = ["VSTORE", "VREF", "T_REG", "PB", "NB", "VSS"]
 TRACK = 0.4
 TRACK_SPACE = 0.5
@@ -175,6 +179,8 @@ def build_row(names, kind, line):
             continue
         if name.startswith("tap:"):
             item = Tap("ptap1" if kind == "nmos" else "ntap1", name[4:], height)
+        elif name.startswith("ntap:"):
+            item = Tap("ntap1", name[5:], height)
         else:
             item = Device(name)
         flip = name in MIRRORED
@@ -195,7 +201,7 @@ tracks, reach, rows = [], [], []
 base = 0.0
 for plan in SLICES:
     nmos_line = base + 0.78 + 1.6 + max(DEVICES[name][1] / DEVICES[name][3] for name in plan["nmos"] if name in DEVICES)
-    nmos, _, _ = build_row(plan["nmos"], "nmos", nmos_line)
+    nmos, islands, _ = build_row(plan["nmos"], "nmos", nmos_line)
     track_y, y = {}, nmos_line + 1.0
     for net in plan["tracks"]:
         width = WIDE.get(net, TRACK)
@@ -207,11 +213,13 @@ for plan in SLICES:
     reach.append({net: [] for net in track_y})
     rows.append((nmos, pmos, base))
 
-    for segment in wells:
+    for segment in wells + islands:
         box = db.DBox()
         for item in segment:
-            box += item.world_activ
-        rect("NWell", box.left - 0.31, box.bottom - 0.31, box.right + 0.31, box.top + 0.31)
+            if item.kind in ("pmos", "ntap1"):
+                box += item.world_activ
+        if not box.empty():
+            rect("NWell", box.left - 0.31, box.bottom - 0.31, box.right + 0.31, box.top + 0.31)
     base = pmos_line + pmos_height + 0.7 + 2.0
 
 
@@ -227,14 +235,13 @@ def to_track(slice_index, net, point, metal):
 for index, (nmos, pmos, base) in enumerate(rows):
     for item in nmos:
         for net, point in item.points:
-            if net != RISER:
+            if net != BAR:
                 via_stack(point.x, point.y, "Metal1", "Metal2")
                 to_track(index, net, point, "Metal2")
     for item in pmos:
         for net, point in item.points:
-            if net != RISER:
-                via_stack(point.x, point.y, "Metal1", "Metal4")
-                to_track(index, net, point, "Metal4")
+            via_stack(point.x, point.y, "Metal1", "Metal4")
+            to_track(index, net, point, "Metal4")
 
     # substrate tie under the nmos row, joined to VSS at both ends
     left, right = min(item.world.left for item in nmos), max(item.world.right for item in nmos)
@@ -245,11 +252,8 @@ for index, (nmos, pmos, base) in enumerate(rows):
         via_stack(point.x, point.y, "Metal1", "Metal2")
         to_track(index, "VSS", point, "Metal2")
 
-# push input: a Metal3 bar along the clustered nmos terminals, then one Metal5 riser across the channel to XM21
-# Metal5 keeps the riser off the Metal4 stubs and farthest from the tracks it crosses.
-nmos, pmos, _ = rows[1]
-ends = [point for item in nmos for net, point in item.points if net == RISER]
-drain = next(point for item in pmos for net, point in item.points if net == RISER)
+# push input: a Metal3 bar along the drain line, gates brought up to it on Metal2
+ends = [point for item in rows[1][0] for net, point in item.points if net == BAR]
 bar_y = max(point.y for point in ends)
 for point in ends:
     if point.y < bar_y - 0.01:
@@ -258,11 +262,8 @@ for point in ends:
         rect("Via2", point.x - 0.095, bar_y - 0.095, point.x + 0.095, bar_y + 0.095)
     else:
         via_stack(point.x, point.y, "Metal1", "Metal3")
-span = [point.x for point in ends] + [drain.x]
+span = [point.x for point in ends]
 rect("Metal3", min(span) - 0.2, bar_y - 0.15, max(span) + 0.2, bar_y + 0.15)
-via_stack(drain.x, bar_y, "Metal3", "Metal5")
-via_stack(drain.x, drain.y, "Metal1", "Metal5")
-rect("Metal5", drain.x - 0.13, bar_y - 0.25, drain.x + 0.13, drain.y + 0.25)
 
 # spines on Metal2 left of the rows join the nets that both channels carry
 shared = [net for net in tracks[0] if net in tracks[1]]
