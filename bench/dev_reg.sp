@@ -5,12 +5,12 @@ X3 vstore vref t_reg pb nb 0 hakus_reg
 vvref vref 0 {vref}
 
 * up through the arming level at 10 mV/us to 1.22 V, held, then down through the disarming level
-vs vstore 0 pwl(0 0.8 42u 1.22 142u 1.22 242u 0.8)
+vs vstore 0 pwl(0 0.8 42u 1.22 142u 1.22 290u 0.6)
 .nodeset v(pb)=0.5 v(nb)=0.25
 .save v(vstore) v(x3.armed_bar) v(x3.gate) i(vs)
 .control
 set num_threads=1
-tran 100n 242u 0 100n
+tran 100n 290u 0 100n
 meas tran t_arm when v(x3.armed_bar)=0.5 fall=1
 meas tran t_disarm when v(x3.armed_bar)=0.5 rise=1 from=142u
 meas tran arm_v find v(vstore) at=t_arm

@@ -472,6 +472,17 @@ Loop ramp peak from the steering node
    is 1.319 V against 1.32 V (``signoff sim signoff/hakus.toml loop --corner ss_0C``, with the
    regulator, divider and bias extracted), the thinnest margin of the macro.
 
+Arming level of the drawn regulator
+   With the regulator drawn, the arming bench armed at 1.146, 1.129 and 1.206 V at tt, ss_0C and
+   ff_70C, above the row's 1.20 V at ff_70C, and at ss_0C the store's ramp ended at 0.8 V before
+   the pair disarmed, so the bench gave no figure. The alarm and armed_bar nodes carry tens of
+   nanoamps and took 10 and 16 fF of wiring against 2 and 3 fF estimated. Each is worth about 6 mV
+   at ff_70C on the 10 mV/us ramp, found by deleting its wiring from a copy of the extraction. The
+   disarmed sink's second part (XM51) went from 0.74 to 0.58 um, 0.195 unit in all, and the ramp
+   now falls on to 0.6 V. The drawn regulator arms at 1.131, 1.109 and 1.193 V and disarms at
+   0.923, 0.767 and 1.049 V (``signoff sim signoff/hakus.toml arming`` at each corner, regulator,
+   divider and bias extracted).
+
 Capacitor pitch of the divider's array
    The divider's first unit capacitor array used a 5.1 um pitch and failed TM1.b in 447 places,
    since the kit's 3.9 um cap_cmim draws its TopMetal1 3.78 um wide. The pitch is 5.45 um, and
