@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(__file__))
-from primitives import Drawing  # noqa: E402
+from primitives import Drawing, Tie  # noqa: E402
 
 # devices: type, w, l (um), drain, gate, source, as in spice/hakus_bias.spice
 DEVICES = {
@@ -78,28 +78,10 @@ class Device:
         self.extent = db.DBox(metal[0].left - 0.72, self.gate_bottom - 0.40, self.activ.right, self.activ.top)
 
 
-class Tap:
-    """N-well tie as tall as a unit device, its via at the top end."""
-
-    def __init__(self, net, height):
-        self.name, self.kind, self.dummy = "tap", "tap", False
-        self.cell = pcell("ntap1", w=1.0, l=height)
-        self.activ = self.cell.dbbox_per_layer(layer["Activ"])
-        self.terminals = [(net, 0.5, height - 0.45)]
-        self.local = []
-        self.extent = db.DBox(self.activ)
-
-
 def place(item, x, y):
-    transform = db.DTrans(db.DVector(x, y))
-    top.insert(db.DCellInstArray(item.cell.cell_index(), transform))
-    for name, box in item.local:
-        top.shapes(layer[name]).insert(transform * box)
-    item.world_activ = transform * item.activ
-    item.points = [(net, transform * db.DPoint(x, y)) for net, x, y in item.terminals]
+    draw.place_item(item, db.DTrans(db.DVector(x, y)))
     if hasattr(item, "gate_point"):
-        item.gate_world = transform * db.DPoint(*item.gate_point)
-    item.transform = transform
+        item.gate_world = item.transform * db.DPoint(*item.gate_point)
 
 
 def channel(tracks, bottom):
@@ -193,7 +175,7 @@ gate_tracks, gate_top = channel(GATE_TRACKS, ring_top + 1.6)
 row_y = gate_top + 1.6
 pmos, x = [], ring_left
 for name in PMOS_ROW:
-    item = Tap("VSTORE", 4.0) if name == "tap" else Device(name)
+    item = Tie(draw, "ntap1", "VSTORE", 4.0) if name == "tap" else Device(name)
     place(item, x - item.extent.left, row_y)
     pmos.append(item)
     x += item.extent.width() + 0.8

@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(__file__))
-from primitives import Drawing  # noqa: E402
+from primitives import Drawing, Tie  # noqa: E402
 
 # devices: type, w, l (um), drain, gate, source, as in spice/hakus_rect.spice
 DEVICES = {
@@ -95,40 +95,19 @@ class Device:
         self.terminals.append((self.gate, *self.gate_via))
 
 
-class Tap:
-    """Well tie in local coordinates, one column of M1 with its via at the top end."""
-    def __init__(self, net, height):
-        self.name, self.kind = f"tap_{net}", "tap"
-        self.cell = pcell("ntap1", w=1.0, l=height)
-        self.activ = self.cell.dbbox_per_layer(layer["Activ"])
-        self.terminals = [(net, 0.5, height - 0.45)]
-        self.local = []
-        self.extent = db.DBox(self.activ)
-
-
-def place(item, transform):
-    top.insert(db.DCellInstArray(item.cell.cell_index(), transform))
-    for name, box in item.local:
-        top.shapes(layer[name]).insert(transform * box)
-    item.transform = transform
-    item.world = transform * item.extent
-    item.world_activ = transform * item.activ
-    item.points = [(net, transform * db.DPoint(x, y)) for net, x, y in item.terminals]
-
-
 def build_row(centre, half, kind, origin_y):
     """Place a row symmetric about x = 0: centre items side by side, the P half leftwards, the N half mirrored."""
     flip_y = kind == "pmos"
     placed, mirrored = [], []
     # well ties as tall as the row's tallest device, for LU.a
     tap_height = max(DEVICES[name][1] for name in centre + half if name in DEVICES)
-    items = [Device(name) if not name.startswith("tap:") else Tap(name[4:], tap_height) for name in centre]
+    items = [Device(name) if not name.startswith("tap:") else Tie(draw, "ntap1", name[4:], tap_height) for name in centre]
     width = sum(item.extent.width() for item in items) + DEVICE_GAP * (len(items) - 1)
     cursor = -width / 2
     for item in items:
         offset = cursor - item.extent.left
         base = db.DTrans(db.DTrans.M0 if flip_y else db.DTrans.R0, db.DVector(offset, origin_y(item)))
-        place(item, base)
+        draw.place_item(item, base)
         placed.append(item)
         cursor += item.extent.width() + DEVICE_GAP
     cursor = -width / 2 - DEVICE_GAP
@@ -137,13 +116,13 @@ def build_row(centre, half, kind, origin_y):
             cursor -= WELL_GAP
             continue
         if name.startswith("tap:"):
-            item, twin = Tap(name[4:], tap_height), Tap(name[4:], tap_height)
+            item, twin = Tie(draw, "ntap1", name[4:], tap_height), Tie(draw, "ntap1", name[4:], tap_height)
         else:
             item, twin = Device(name), Device(name[:-2] + "N" + name[-1] if name[-2] == "P" else name[:-1] + "N")
         offset = cursor - item.extent.right
         base = db.DTrans(db.DTrans.M0 if flip_y else db.DTrans.R0, db.DVector(offset, origin_y(item)))
-        place(item, base)
-        place(twin, db.DTrans(db.DTrans.M90) * base)
+        draw.place_item(item, base)
+        draw.place_item(twin, db.DTrans(db.DTrans.M90) * base)
         placed.append(item)
         mirrored.append(twin)
         cursor = offset + item.extent.left - DEVICE_GAP
@@ -189,7 +168,7 @@ for item in pmos:
 # wells: one per group of pmos sharing a bulk, tap included
 groups = {}
 for item in pmos:
-    bulk = item.terminals[0][0] if item.kind == "tap" else ("v1" if item.name[2] == "1" else "VSTORE")
+    bulk = item.terminals[0][0] if isinstance(item, Tie) else ("v1" if item.name[2] == "1" else "VSTORE")
     side = 0 if bulk == "VSTORE" else (1 if item.world.center().x < 0 else 2)
     groups[side] = groups.get(side, db.DBox()) + item.world_activ
 for box in groups.values():

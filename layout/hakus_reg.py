@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(__file__))
-from primitives import Drawing  # noqa: E402
+from primitives import Drawing, Tie  # noqa: E402
 
 # devices: type, w, l (um), fingers, drain, gate, source, bulk, as in spice/hakus_reg.spice
 # a split device is drawn as its parallel pieces (XM3A and XM3B make XM3)
@@ -149,25 +149,6 @@ class Device:
         self.terminals.append((gate, *via))
 
 
-class Tap:
-    def __init__(self, kind, net, height):
-        self.name, self.kind = f"tap_{net}", kind
-        self.cell = pcell(kind, w=1.0, l=height)
-        self.activ = self.cell.dbbox_per_layer(layer["Activ"])
-        self.terminals = [(net, 0.5, height - 0.45)]
-        self.local = []
-        self.extent = db.DBox(self.activ)
-
-
-def place(item, transform):
-    top.insert(db.DCellInstArray(item.cell.cell_index(), transform))
-    for name, box in item.local:
-        top.shapes(layer[name]).insert(transform * box)
-    item.world = transform * item.extent
-    item.world_activ = transform * item.activ
-    item.points = [(net, transform * db.DPoint(x, y)) for net, x, y in item.terminals]
-
-
 def build_row(names, kind, line):
     """Left to right from x = 0, terminal ends on `line`: nmos Activ below it, pmos above it, mirrored."""
     height = max(DEVICES[name][1] / DEVICES[name][3] for name in names if name in DEVICES)
@@ -178,9 +159,9 @@ def build_row(names, kind, line):
             segments.append([])
             continue
         if name.startswith("tap:"):
-            item = Tap("ptap1" if kind == "nmos" else "ntap1", name[4:], height)
+            item = Tie(draw, "ptap1" if kind == "nmos" else "ntap1", name[4:], height)
         elif name.startswith("ntap:"):
-            item = Tap("ntap1", name[5:], height)
+            item = Tie(draw, "ntap1", name[5:], height)
         else:
             item = Device(name)
         flip = name in MIRRORED
@@ -189,7 +170,7 @@ def build_row(names, kind, line):
             transform = db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0, db.DVector(x, line - item.activ.top))
         else:
             transform = db.DTrans(db.DTrans.R180 if flip else db.DTrans.M0, db.DVector(x, line + item.activ.top))
-        place(item, transform)
+        draw.place_item(item, transform)
         items.append(item)
         segments[-1].append(item)
         cursor += item.extent.width() + DEVICE_GAP

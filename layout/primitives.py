@@ -51,6 +51,16 @@ class Drawing:
     def place(self, cell, x, y, rotation=db.DTrans.R0):
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
 
+    def place_item(self, item, transform):
+        """An item's cell and its local shapes, with its extent, Activ and terminals in top coordinates."""
+        self.top.insert(db.DCellInstArray(item.cell.cell_index(), transform))
+        for name, box in item.local:
+            self.top.shapes(self.layer[name]).insert(transform * box)
+        item.transform = transform
+        item.world = transform * item.extent
+        item.world_activ = transform * item.activ
+        item.points = [(net, transform * db.DPoint(x, y)) for net, x, y in item.terminals]
+
     def boxes(self, cell, name):
         return sorted((shape.dbox for shape in cell.shapes(self.layer[name]).each() if shape.is_box()),
                       key=lambda box: box.left)
@@ -67,3 +77,15 @@ class Drawing:
         self.layout.write(output)
         box = self.top.dbbox()
         print(f"{self.name}: {box.width():.1f} x {box.height():.1f} um, written to {output}")
+
+
+class Tie:
+    """Substrate or well tie in local coordinates, one column of Metal1 with its via at the top end."""
+
+    def __init__(self, drawing, kind, net, height):
+        self.name, self.kind = f"tap_{net}", kind
+        self.cell = drawing.pcell(kind, w=1.0, l=height)
+        self.activ = self.cell.dbbox_per_layer(drawing.layer["Activ"])
+        self.terminals = [(net, 0.5, height - 0.45)]
+        self.local = []
+        self.extent = db.DBox(self.activ)

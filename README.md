@@ -189,10 +189,17 @@ fitted from its own block runs. The curves are drawn by `make datasheet`, and
 
 ![Modulated record](doc/datasheet/modulated.png)
 
-The drawn rectifier core (`build/gds/hakus_rect.gds` from `make layout`, drawn to PNG by
-`layout/snapshot.py`):
+The drawn blocks (`build/gds/*.gds` from `make layout`, drawn to PNG by `layout/snapshot.py`):
+the rectifier core, the regulator, the divider and the bias reference. The detector and the switch
+are still schematics.
 
 ![Rectifier core](doc/hakus_rect_layout.png)
+
+![Regulator](doc/hakus_reg_layout.png)
+
+![Divider](doc/hakus_div_layout.png)
+
+![Bias reference](doc/hakus_bias_layout.png)
 
 ## Model
 
