@@ -18,6 +18,11 @@ cload load 0 1p
 vhold vstore 0 pwl(0 0 20u 0.5 40u 0.5 40.3u 0.8 60u 0.8 61u 0.95 116u 1.06 117u 0.96 197u 0.80)
 .save v(vstore) v(en) v(vout) i(vhold) i(vsense)
 
+* Points near the detector's trip need more than the default 50 iterations with the drawn
+* blocks. Without them ngspice falls back to source stepping, whose points report the wrong
+* storage voltage.
+.option itl2=500
+
 .control
 set num_threads=1
 
