@@ -11,7 +11,9 @@ vvref vref 0 {vref}
 * the source takes the place of the storage node and its feed
 vdrive vstore 0 dc 1.35 ac 1
 
-.nodeset v(pb)=0.9 v(nb)=0.25 v(en)=1.35
+* With the regulator, divider and bias drawn, an operating point solved from nothing
+* failed at ss_0C unless the ota's nodes start near their regulating levels.
+.nodeset v(pb)=0.9 v(nb)=0.25 v(en)=1.35 v(x3.gate)=0.34 v(x3.tail)=0.74 v(x3.mirror)=0.22
 
 * the arming flag forced on, as regulation leaves it and as in the loop bench
 varm x3.armed_bar 0 dc 0
