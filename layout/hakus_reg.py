@@ -84,8 +84,10 @@ DEVICES = {
 # two slices, each an nmos row, a channel of tracks and a pmos row facing it; "|" parts two wells
 # the mirror and its companions are split in halves mirrored about the row's centre; the input pair is ABBA
 # the steering pair sits in an n-well of its own in the upper nmos row, beside the push input's nmos devices
-# the short unready and NB tracks lie lowest in the upper channel, so the wide VSS track stays clear of the
-# push input's bar
+# the arming nodes carry tens of nanoamps, so every femtofarad delays arming on a ramp: the arming pair and
+# the pmos devices on armed_bar sit in n-well islands of the upper nmos row too, and alarm, armed_bar and
+# armed lie lowest in the upper channel, alarm and armed sharing one line
+# the replica and the NB unit make room in a substrate island of the upper pmos row
 SLICES = [
     {"nmos": ["DN", "XM17A", "XM16A", "XM15A", "XM6A", "XM5A", "XM5B", "XM6B", "XM15B", "XM16B", "XM17B", "DN",
               "tap:VSS", "XM7", "tap:VSS", "XM8", "tap:VSS", "XM9", "tap:VSS", "XM10", "tap:VSS"],
@@ -94,20 +96,20 @@ SLICES = [
               "tap:tail"],
      "tracks": ["VSS", "VSTORE", "gate", "mirror", "weak", "unready", "tail", "VREF", "T_REG", "weak1", "weak2",
                 "weak3", "ready1", "ready2", "ready3", "PB"]},
-    {"nmos": ["XM44", "XM53", "XM49", "XM50", "XM51", "XM52", "XM55", "XM62", "XM57", "XM58", "XM60", "tap:VSS",
-              "XM37", "XM36", "XM27", "XM28", "XM25", "XM21", "XM22", "ntap:steer", "XM33", "XM32", "XM38", "XM39",
-              "XM26", "XM24"],
-     "pmos": ["tap:atail", "XM46", "XM47", "|", "tap:VSTORE", "XM45", "XM48", "XM54", "XM61", "XM59", "XM56",
-              "tap:VSTORE", "XM35", "XM31", "XM29", "XM30", "tap:VSTORE", "XM23", "XM34", "tap:VSTORE", "XM20",
-              "tap:VSTORE"],
-     "tracks": ["unready", "NB", "VSS", "aref", "hysteresis", "alarm", "armed", "armed_bar", "atail", "restbias",
-                "replica", "floor", "gate", "pushd", "abovearm", "belowarm", "sink", "below", "VREF", "T_REG",
-                "armrest", "steer", "PB", "VSTORE"]},
+    {"nmos": ["XM49", "XM47", "XM46", "ntap:atail", "XM53", "XM50", "XM51", "XM55", "XM52", "XM54", "XM59", "XM35",
+              "XM61", "ntap:VSTORE", "XM62", "tap:VSS", "XM39", "XM37", "XM36", "XM27", "XM28", "XM25", "XM21",
+              "XM22", "ntap:steer", "XM33", "XM32", "XM38", "XM26", "XM24"],
+     "pmos": ["tap:VSTORE", "XM45", "XM48", "XM56", "tap:VSTORE", "|", "ptap:VSS", "XM57", "XM58", "XM60", "XM44",
+              "ptap:VSS", "|", "at:XM37", "tap:VSTORE", "XM31", "XM29", "XM30", "tap:VSTORE", "XM23", "XM34",
+              "tap:VSTORE", "XM20", "tap:VSTORE"],
+     "tracks": [("alarm", "armed"), "armed_bar", "hysteresis", "unready", "VSS", "aref", "atail", "floor", "gate",
+                "pushd", "abovearm", "belowarm", "sink", "below", "VREF", "T_REG", "armrest", "steer", "restbias",
+                "replica", "NB", "PB", "VSTORE"]},
 ]
 # the shunt sinks a few mA between VSTORE and VSS
 WIDE = {"VSS": 2.0, "VSTORE": 2.0, "gate": 0.6}
 # drawn mirrored, drain on the left
-MIRRORED = {"XM25", "XM21", "XM22"}
+MIRRORED = {"XM25", "XM21", "XM22", "XM51", "XM52"}
 # the push's input node, whose every femtofarad delays the clamp: no track, one bar along its row
 BAR = "above"
 PORTS = ["VSTORE", "VREF", "T_REG", "PB", "NB", "VSS"]
@@ -149,8 +151,12 @@ class Device:
         self.terminals.append((gate, *via))
 
 
-def build_row(names, kind, line):
-    """Left to right from x = 0, terminal ends on `line`: nmos Activ below it, pmos above it, mirrored."""
+def build_row(names, kind, line, below=()):
+    """Left to right from x = 0, terminal ends on `line`: nmos Activ below it, pmos above it, mirrored.
+
+    "at:NAME" moves on to the left end of NAME in the row below. An nmos row's n-well islands are its runs
+    of pmos devices and n-well ties, and a pmos row draws no n-well over a part with nmos devices and ptaps only.
+    """
     height = max(DEVICES[name][1] / DEVICES[name][3] for name in names if name in DEVICES)
     items, segments, cursor = [], [[]], 0.0
     for name in names:
@@ -158,10 +164,13 @@ def build_row(names, kind, line):
             cursor += WELL_GAP - DEVICE_GAP
             segments.append([])
             continue
+        if name.startswith("at:"):
+            cursor = max(cursor, next(item.world.left for item in below if item.name == name[3:]))
+            continue
         if name.startswith("tap:"):
             item = Tie(draw, "ptap1" if kind == "nmos" else "ntap1", name[4:], height)
-        elif name.startswith("ntap:"):
-            item = Tie(draw, "ntap1", name[5:], height)
+        elif name.startswith("ntap:") or name.startswith("ptap:"):
+            item = Tie(draw, name[:4] + "1", name[5:], height)
         else:
             item = Device(name)
         flip = name in MIRRORED
@@ -171,6 +180,9 @@ def build_row(names, kind, line):
         else:
             transform = db.DTrans(db.DTrans.R180 if flip else db.DTrans.M0, db.DVector(x, line + item.activ.top))
         draw.place_item(item, transform)
+        well = item.kind in ("pmos", "ntap1")
+        if kind == "nmos" and segments[-1] and (segments[-1][-1].kind in ("pmos", "ntap1")) != well:
+            segments.append([])
         items.append(item)
         segments[-1].append(item)
         cursor += item.extent.width() + DEVICE_GAP
@@ -184,12 +196,14 @@ for plan in SLICES:
     nmos_line = base + 0.78 + 1.6 + max(DEVICES[name][1] / DEVICES[name][3] for name in plan["nmos"] if name in DEVICES)
     nmos, islands, _ = build_row(plan["nmos"], "nmos", nmos_line)
     track_y, y = {}, nmos_line + 1.0
-    for net in plan["tracks"]:
-        width = WIDE.get(net, TRACK)
-        track_y[net] = (y + width / 2, width)
+    for group in plan["tracks"]:
+        group = group if isinstance(group, tuple) else (group,)
+        width = max(WIDE.get(net, TRACK) for net in group)
+        for net in group:
+            track_y[net] = (y + width / 2, width)
         y += width + TRACK_SPACE
     pmos_line = y - TRACK_SPACE + 1.0
-    pmos, wells, pmos_height = build_row(plan["pmos"], "pmos", pmos_line)
+    pmos, wells, pmos_height = build_row(plan["pmos"], "pmos", pmos_line, nmos)
     tracks.append(track_y)
     reach.append({net: [] for net in track_y})
     rows.append((nmos, pmos, base))
