@@ -473,15 +473,19 @@ Loop ramp peak from the steering node
    regulator, divider and bias extracted), the thinnest margin of the macro.
 
 Arming level of the drawn regulator
-   With the regulator drawn, the arming bench armed at 1.146, 1.129 and 1.206 V at tt, ss_0C and
-   ff_70C, above the row's 1.20 V at ff_70C, and at ss_0C the store's ramp ended at 0.8 V before
-   the pair disarmed, so the bench gave no figure. The alarm and armed_bar nodes carry tens of
-   nanoamps and took 10 and 16 fF of wiring against 2 and 3 fF estimated. Each is worth about 6 mV
-   at ff_70C on the 10 mV/us ramp, found by deleting its wiring from a copy of the extraction. The
-   disarmed sink's second part (XM51) went from 0.74 to 0.58 um, 0.195 unit in all, and the ramp
-   now falls on to 0.6 V. The drawn regulator arms at 1.131, 1.109 and 1.193 V and disarms at
-   0.923, 0.767 and 1.049 V (``signoff sim signoff/hakus.toml arming`` at each corner, regulator,
-   divider and bias extracted).
+   With the regulator first drawn, the arming bench armed at 1.146, 1.129 and 1.206 V at tt, ss_0C
+   and ff_70C, above the row's 1.20 V at ff_70C. The alarm and armed_bar nodes carry tens of
+   nanoamps and took 10 and 16 fF of wiring against 2 and 3 fF estimated, each worth about 6 mV at
+   ff_70C on the 10 mV/us ramp. A narrower disarmed sink (XM51) lowers the level on a slow ramp too,
+   and the whole-macro iq bench's 0.2 mV/us sweep to 1.1 V must not arm the regulator, so that level
+   must stay above about 1.105 V at tt. The arming pair and the pMOS devices on armed_bar now sit in
+   n-well islands of the upper nMOS row, with alarm, armed_bar and armed as short tracks lowest in
+   the channel, which brings their wiring to 3.5, 7.6 and 3.1 fF. Less wiring lowers the level at
+   ss_0C about three times as much as at ff_70C, so the corners span 92 mV of the row's 100 mV, and
+   XM51 is 0.70 um (0.225 unit in all), where the two margins are about equal. The drawn regulator
+   arms at 1.130, 1.105 and 1.196 V and disarms at 0.942, 0.813 and 1.057 V (``signoff sim
+   signoff/hakus.toml arming`` at each corner, regulator, divider and bias extracted), and arms at
+   1.107 V at tt on a 0.2 mV/us ramp. The ramp falls on to 0.6 V, where the slow corner disarms.
 
 Capacitor pitch of the divider's array
    The divider's first unit capacitor array used a 5.1 um pitch and failed TM1.b in 447 places,

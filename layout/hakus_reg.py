@@ -64,7 +64,7 @@ DEVICES = {
     "XM48": ("pmos", 4.0, 4.0, 1, "aref", "PB", "VSTORE", "VSTORE"),
     "XM49": ("nmos", 4.0, 4.0, 1, "aref", "aref", "VSS", "VSS"),
     "XM50": ("nmos", 0.2, 4.0, 1, "alarm", "aref", "VSS", "VSS"),
-    "XM51": ("nmos", 0.74, 4.0, 1, "alarm", "aref", "hysteresis", "VSS"),
+    "XM51": ("nmos", 0.70, 4.0, 1, "alarm", "aref", "hysteresis", "VSS"),
     "XM52": ("nmos", 0.5, 0.13, 1, "hysteresis", "armed_bar", "VSS", "VSS"),
     "XM53": ("nmos", 0.5, 0.13, 1, "alarm", "unready", "VSS", "VSS"),
     "XM54": ("pmos", 4.0, 4.0, 1, "armed_bar", "PB", "VSTORE", "VSTORE"),
