@@ -220,7 +220,7 @@ Rectifier core (137.5 by 129.8 um):
 
 .. image:: hakus_rect_layout.png
 
-Regulator (160.6 by 87.8 um):
+Regulator (161.2 by 87.8 um):
 
 .. image:: hakus_reg_layout.png
 

@@ -487,6 +487,13 @@ Arming level of the drawn regulator
    signoff/hakus.toml arming`` at each corner, regulator, divider and bias extracted), and arms at
    1.107 V at tt on a 0.2 mV/us ramp. The ramp falls on to 0.6 V, where the slow corner disarms.
 
+Light-feed operating point at ss_0C
+   With the regulator, divider and bias all drawn, the light-feed bench's operating points solved
+   from nothing failed at ss_0C: gmin and source stepping failed at some storage levels and left a
+   solution drawing 2.5 mA, so the secant search for the 1.5 uA feed never settled. With any one of
+   the three blocks as schematic it converged. The bench now sets nodesets on the OTA's output,
+   tail and mirror near their regulating levels, and every corner converges.
+
 Capacitor pitch of the divider's array
    The divider's first unit capacitor array used a 5.1 um pitch and failed TM1.b in 447 places,
    since the kit's 3.9 um cap_cmim draws its TopMetal1 3.78 um wide. The pitch is 5.45 um, and
@@ -547,6 +554,16 @@ Fit stopped on the planted regulator fault
    as a catch, since a bench that stops is no catch. The fault is now registered against
    ``quiescent_current``: with the regulator set to 0.86 V its shunt sinks 7.8 mA at 1.0 V
    (``signoff sim signoff/hakus.toml iq --corner tt`` on a patched copy).
+
+Node sweep and fit with the drawn blocks
+   The first whole run with the regulator, divider and bias drawn stopped the model bench at ss_0C
+   twice. The node current's DC sweep fell back to source stepping at four points near the
+   detector's trip, which reported the wrong storage voltage, so the sweep lost its order; the
+   sweep now allows 500 iterations a point (``itl2``). The fit then missed the regulation band by a
+   log ratio of 0.31 against 0.15, since at ss_0C the sweep arms the regulator below 1.0 V and the
+   band holds only the armed rest and the shunt's knee. A search over more starting points found a
+   fit of 0.065 in the band at a higher total cost, so the band's weight in the fit went from 3 to
+   5, which gives 0.052 at ss_0C, 0.043 at tt and 0.006 at ff_70C on that run's sweeps.
 
 Armed rest in the node current
    The regulator's armed rest puts a step into the node sweep where it arms (0.40 to 0.99 uA at
