@@ -6,7 +6,9 @@ specification's ranges also allow the crossings below, so each block's shortest 
 at each of them, outside CI. The corners and rows are in ``tools/crossings.toml``. The rectifier is
 the extracted core (``build/gds/hakus_rect.gds``), every other block the schematic with wire loads.
 Every bench below was run again on the regulator that clamps by level (commit d79a4be; the
-threshold, start-up and low-range runs on b9c36d6, whose regulator is the same).
+threshold, start-up and low-range runs on b9c36d6, whose regulator is the same). The crossings
+were not run again after the regulator, divider and bias were drawn. ``tools/crossings.toml``
+now names their layouts, so the next ``make crossings`` simulates their extractions.
 
 .. list-table::
    :header-rows: 1

@@ -563,7 +563,21 @@ Node sweep and fit with the drawn blocks
    log ratio of 0.31 against 0.15, since at ss_0C the sweep arms the regulator below 1.0 V and the
    band holds only the armed rest and the shunt's knee. A search over more starting points found a
    fit of 0.065 in the band at a higher total cost, so the band's weight in the fit went from 3 to
-   5, which gives 0.052 at ss_0C, 0.043 at tt and 0.006 at ff_70C on that run's sweeps.
+   5, which gives 0.052 at ss_0C, 0.043 at tt and 0.006 at ff_70C on that run's sweeps. The next
+   run stopped the fit at ff_70C by 1.79: one DC point at 1.18 V drew 53.9 uA between 3.0 and
+   7.6 uA, a point that landed on another solution and then stood as the shunt's knee. The sweep's
+   order check now also drops a lone record more than three times above both neighbours, within
+   the same two records, which gives 0.008 in the band at ff_70C.
+
+Charging time at ss_0C with the drawn blocks
+   With the regulator, divider and bias drawn, the model's 10 pF charge at ss_0C differs from the
+   transistors' by 10.3% against 10% (9.1% with schematics). The transistors now take 0.535 us
+   against 0.530 us. Runs of the charge deck with one block's layout key dropped put 0.7% of that on
+   the regulator's extraction, 0.4% on the divider's and 0.1% on the bias'. The model's node
+   capacitance, fitted from a 1 V/us ramp with RF off, fell from 4.10 to 4.05 pF, and the same
+   ramp at 2 V/us gives less, not more. The regulator stays disarmed through the charge, and its
+   shunt gate peaks at 0.30 V. What the drawn blocks add under RF is not yet in the model, and the
+   row stands in the pending list.
 
 Armed rest in the node current
    The regulator's armed rest puts a step into the node sweep where it arms (0.40 to 0.99 uA at

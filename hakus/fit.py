@@ -24,6 +24,7 @@ NODE_BAND_WEIGHT = 5.0
 SHUNT_KNEE_UA = 10.0
 NODE_BAND_LIMIT = 0.15
 NODE_WORST_LIMIT = 1.0
+SPIKE_RATIO = 3.0
 MAX_DROPPED_NODE_RECORDS = 2
 
 SWITCH_ENABLED = 0.99
@@ -183,6 +184,13 @@ def in_sweep_order(node):
         index = before[index]
     rows = [row for i, row in enumerate(node) if i in kept]
     dropped = [row for i, row in enumerate(node) if i not in kept]
+
+    # a lone record far above both neighbours is a DC point that landed on another solution
+    current = [max(row[2], NODE_FLOOR_UA) for row in rows]
+    spikes = {i for i in range(1, len(rows) - 1)
+              if current[i] > SPIKE_RATIO * max(current[i - 1], current[i + 1])}
+    dropped += [row for i, row in enumerate(rows) if i in spikes]
+    rows = [row for i, row in enumerate(rows) if i not in spikes]
     return np.asarray(rows, dtype=float), dropped
 
 
@@ -221,7 +229,7 @@ def fit(records, plan):
 
     node, dropped = in_sweep_order(records["node"])
     if len(dropped) > MAX_DROPPED_NODE_RECORDS:
-        raise FitError(f"{len(dropped)} node records break the sweep's order, at most "
+        raise FitError(f"{len(dropped)} node records break the sweep's order or stand alone, at most "
                        f"{MAX_DROPPED_NODE_RECORDS} may be dropped")
     if not ((node[:, 0] >= NODE_BAND_V[0]) & (node[:, 0] <= NODE_BAND_V[1])).any():
         raise FitError(f"no node records between {NODE_BAND_V[0]} and {NODE_BAND_V[1]} V")
@@ -317,7 +325,7 @@ def instance_text(params, source):
 
 def report(params, residuals, dropped):
     for row in dropped:
-        print("dropped node record out of sweep order: node " + " ".join(f"{value:g}" for value in row))
+        print("dropped node record out of sweep order or alone: node " + " ".join(f"{value:g}" for value in row))
     for name, value in residuals.items():
         print(f"{name} = {value:.4g}")
     for name, value in params.items():

@@ -151,6 +151,19 @@ def test_node_sweep_drops_one_stray_record(tmp_path, capsys):
     assert out.exists()
 
 
+def test_node_sweep_drops_a_lone_spike(tmp_path, capsys):
+    # one DC point far above both neighbours, as a point that lands on another solution
+    lines = points_text().splitlines()
+    at = next(index for index, line in enumerate(lines) if line.startswith("node 1.10 "))
+    words = lines[at].split()
+    words[3] = f"{20 * float(words[3]):g}"
+    lines[at] = " ".join(words)
+    code, out = run_fit(tmp_path, "\n".join(lines) + "\n")
+    assert code == 0, capsys.readouterr().err
+    assert capsys.readouterr().out.count("dropped node record") == 1
+    assert out.exists()
+
+
 def test_node_sweep_with_three_stray_records_fails(tmp_path, capsys):
     lines = points_text().splitlines()
     at = next(index for index, line in enumerate(lines) if line.startswith("node 0.70 "))

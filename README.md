@@ -283,7 +283,7 @@ that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing i
 | `tests/` | pytest cases; the decks they simulate are in `tests/cases/`, the planted faults in `tests/faults/` |
 | `layout/` | one drawing script a drawn block, their shared primitives, the LU.b and wide-line spacing check, the snapshot |
 | `runs/` | recorded sweeps, the model's long records and the figures of the CI run that the datasheet uses, each with the command that made it |
-| `signoff/` | the locked limits (copied unchanged), the project's configuration and the pending list |
+| `signoff/` | the locked limits (copied unchanged), the project's configuration of the whole macro, one configuration for each drawn block with the corners they share, and the pending list |
 | `tools/` | match tuner, divider generator, PCE sweep, plots, results table, corner crossings, long model records, run recorder, datasheet generator |
 | `doc/` | datasheet, design review table, design notes, run times, corner crossings |
 
