@@ -148,10 +148,11 @@ Storage capacitor
 
    Below its set point the regulator holds its shunt off against a rise of any rate, so the store
    charges at the rate the rectifier allows. With 10 pF at -12 dBm the whole macro charges from
-   0.3 to 0.95 V in 0.448 us at tt against the model's 0.450 us (model bench, transistors with the
-   extracted core, CI run of commit 79ce972). Once VSTORE has passed the regulator's arming level,
-   1.105 to 1.199 V over the corners, the regulator draws a rest of about 0.4 uA at ss_0C, 0.7 uA
-   at tt and 4 uA at ff_70C more at 1.22 V, which lowers the steady state at weak fields.
+   0.3 to 0.95 V in 0.453 us at tt against the model's 0.449 us (model bench, transistors with the
+   four drawn blocks extracted, CI run of commit 8d8daac). Once VSTORE has passed the regulator's
+   arming level, 1.105 to 1.196 V over the corners on a 10 mV/us ramp, the regulator's armed rest
+   holds the shunt near conduction, which lowers the steady state at weak fields. At ff_70C a feed
+   of 2 uA settles near 1.16 V.
 
 Reference
    VREF sets the regulator's set point and both enable thresholds. It must not be derived from

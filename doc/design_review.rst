@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again later by reading the plan and the
 specification alone. Each finding below names the failing case, its severity, the fix taken and
-the bench or test that answers it. Status is as of the sign-off run recorded in the README, the
-CI run of commit 79ce972.
+the bench or test that answers it. Status is as of the CI run of commit 79ce972, before the
+regulator, divider and bias were drawn, unless a finding names a later run. With those blocks
+drawn, the README's results (CI run of 8d8daac) meet every row but ``model_charge_time``, which
+stands in the pending list.
 
 Plan review
 -----------
@@ -167,10 +169,11 @@ Review after the first whole macro
    * - R15
      - No wire loads on the schematics, and 0.61 points of margin on the high range at -3 dBm.
      - Medium
-     - Estimated wire loads in every block not drawn. The rectifier core is drawn and its
-       extracted netlist replaces the schematic in every whole-macro row.
+     - Estimated wire loads in every block not drawn, and on the wires between blocks. The
+       rectifier core, the regulator, the divider and the bias are drawn, and their extracted
+       netlists replace the schematics in every whole-macro row.
      - Every row; ``highrange`` on the extracted core.
-     - Met: every high-range point at least 16.50% on the extracted core, 4.5 points above the limit.
+     - Met: every high-range point at least 16.49% with the four drawn blocks extracted (CI run of 8d8daac), 4.5 points above the limit.
    * - R16
      - A fast path that wakes only above the set point has 45 to 55 ns to move 0.4 to 0.6 pC.
      - High
@@ -183,7 +186,7 @@ Review after the first whole macro
      - Medium
      - Threshold windows, range comparison moved to ``make pce-sweep``, burst run in slices.
      - ``doc/run_times.rst``; CI prints its wall time.
-     - Met: the CI run of 79ce972 took 1444 s on 8 cores against 1800 s, with the model bench and its planted faults. The burst runs and the clamp runs from 0.86 and 1.05 V exceed the 3-minute budget of an RF run (README, known issues).
+     - Not met since the blocks were drawn: the CI run of 8d8daac took 2057 s on 8 cores against 1800 s (1444 s on 79ce972), and the high-range runs now exceed the 3-minute budget of an RF run beside the burst runs and the clamp runs from 0.86 and 1.05 V (run times; README, known issues).
    * - R18
      - The model's agreement row cannot see a factor of two in the model's current.
      - Medium

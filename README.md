@@ -46,63 +46,90 @@ simulated in ngspice. All are hand-written except the divider, `spice/hakus_div.
 ## Results
 
 Every row of the specification's locked limits and of the project's own rows, from one run of
-`bash .ci/run` on a clean clone of commit 79ce972. `signoff run signoff/hakus.toml` ended SIGNOFF
-PASS with all 35 items met and both planted circuit faults caught, and the whole CI run took
-1444 s of wall time on 8 cores. The rectifier core is the extracted layout in every row whose
-bench holds it, RF benches and RF-off benches alike, and the other blocks are transistor
-schematics with junction areas and estimated wire loads (ext+sch; sch where the bench has no
-rectifier). Model rows come from the Verilog-A model, fitted at the same corner from the model
-bench's own block runs. Each cell gives the worst figure at that corner, with the range where a
-row has several points (its `at` values or 30 mismatch samples). "not run" means the row names
-fewer corners. The table is printed by `python3 tools/results_table.py
-build/signoff/hakus/spec/values.csv --limits signoff/hakus.limits.toml signoff/hakus.toml
---extracted lowrange highrange clamp burst threshold iq startup wake --model model`. The
-verdict is the one that signoff gives each row in the run's `build/signoff/hakus/report.json`, and
-the tool stops on a row that the report does not judge.
+`bash .ci/run` on a clean clone of commit 8d8daac. `signoff run signoff/hakus.toml` ended
+SIGNOFF OPEN with 34 of the 35 items met and both planted circuit faults caught. The missed row,
+`model_charge_time` at ss_0C, stands in the pending list (known issues). The whole CI run took
+2057 s of wall time on 8 cores. The rectifier core, the regulator, the
+divider and the bias reference are drawn, and every row whose bench holds them simulates their
+extracted netlists. The detector and the switch are transistor schematics with junction areas and
+estimated wire loads, and so are the wires between blocks (`spice/hakus_top.spice`). Each cell is
+marked ext where every block its bench holds is extracted, ext+sch where some are schematics, and
+model for the Verilog-A model, fitted at the same corner from the model bench's own block runs.
+The second table lists the blocks of each bench. Each cell gives the worst figure at that corner,
+with the range where a row has several points (its `at` values or 30 mismatch samples). "not run"
+means the row names fewer corners. The tables are printed by `python3 tools/results_table.py
+build/signoff/hakus/spec/values.csv --limits signoff/hakus.limits.toml signoff/hakus.toml --config
+signoff/hakus.toml --model model`. The verdict is the one that signoff gives each row in the
+run's `build/signoff/hakus/report.json`, and the tool stops on a row that the report does not
+judge.
 
 | row | figure | limit | tt | ss_0C | ff_70C | verdict |
 |---|---|---|---|---|---|---|
-| low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.251 ext+sch | 1.25 ext+sch | 1.188 ext+sch | met |
-| low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.045 ext+sch | 1.035 ext+sch | 0.9313 ext+sch | met on the schematic, stretch |
-| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 31.15 ext+sch | 31.03 ext+sch | 27.76 ext+sch | met |
-| high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.1 ext+sch | 25.24 ext+sch | 27.2 ext+sch | met |
-| high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 17.81 ext+sch | 16.49 ext+sch | 18.67 ext+sch | met |
-| storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.272 ext+sch | 1.287 ext+sch | 1.219 ext+sch | met |
-| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9642 (0.9642 to 1.005) ext+sch | 0.9709 (0.9709 to 1.012) ext+sch | 0.9589 (0.9589 to 0.9987) ext+sch | met |
-| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.138 (0.138 to 0.1424) ext+sch | 0.1466 (0.1466 to 0.1514) ext+sch | 0.1322 (0.1322 to 0.1387) ext+sch | met |
-| quiescent_current | iq.iq_na | ≤ 350 nA | 294.7 ext+sch | not run | not run | met |
+| low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.25 ext+sch | 1.25 ext+sch | 1.182 ext+sch | met |
+| low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.045 ext+sch | 1.034 ext+sch | 0.9326 ext+sch | met on the schematic, stretch |
+| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 31.21 ext+sch | 31.01 ext+sch | 30.04 ext+sch | met |
+| high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.11 ext+sch | 25.23 ext+sch | 27.19 ext+sch | met |
+| high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 17.81 ext+sch | 16.49 ext+sch | 18.68 ext+sch | met |
+| storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.269 ext+sch | 1.286 ext+sch | 1.213 ext+sch | met |
+| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9728 (0.9728 to 1.009) ext+sch | 0.9777 (0.9777 to 1.021) ext+sch | 0.9646 (0.9646 to 1) ext+sch | met |
+| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.1395 (0.1395 to 0.143) ext+sch | 0.1482 (0.1482 to 0.1526) ext+sch | 0.1331 (0.1331 to 0.1391) ext+sch | met |
+| quiescent_current | iq.iq_na | ≤ 350 nA | 294.2 ext+sch | not run | not run | met |
 | function_typical | burst.bursts | ≥ 1  | 2 ext+sch | not run | not run | met |
 | function | burst.bursts | ≥ 1  | 2 ext+sch | 1 ext+sch | 2 ext+sch | met |
-| regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 74.37 (74.37 to 89.8) sch | 78.41 (78.41 to 89.87) sch | 89.24 (89.24 to 94.43) sch | met |
-| bias_startup | startup.ibias_na | ≥ 5 nA | 19.89 (19.89 to 19.89) ext+sch | 11.64 (11.64 to 11.67) ext+sch | 38.08 (38.08 to 38.08) ext+sch | met |
-| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.119 (0.02245 to 7.119) ext+sch | 5.375 (0.005701 to 5.375) ext+sch | 8.631 (1.071 to 8.631) ext+sch | met |
-| cold_start | model.t_enable_us | ≤ 40 us | 11.22 model | 12.55 model | 10.09 model | met |
-| model_agreement | model.agree_pct | ≤ 6 % | 0.1239 model | 0.4512 model | 2.7 model | met |
-| model_charge_time | model.charge_err_pct | ≤ 10 % | 0.54 model | 9.099 model | 5.321 model | met |
-| model_agreement_high_range | model.agree_high_pct | ≤ 6 % | 0.8176 model | 0.957 model | 0.2964 model | met |
-| clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.274 ext+sch | 1.289 ext+sch | 1.221 ext+sch | met |
-| clamp_device_voltage | clamp.device_max_v | ≤ 1.32 V | 1.13 ext+sch | 1.177 ext+sch | 1.089 ext+sch | met |
-| clamp_device_voltage_low_range | clamp.device_max_v | ≤ 1.32 V | 1.294 ext+sch | 1.312 ext+sch | 1.256 ext+sch | met |
-| clamp_after_notch | clamp.vstore_max_v | ≤ 1.32 V | 1.213 ext+sch | 1.209 ext+sch | 1.222 ext+sch | met |
-| clamp_from_low_range_level | clamp.vstore_max_v | ≤ 1.32 V | 1.262 ext+sch | 1.276 ext+sch | 1.231 ext+sch | met |
-| loop_feed_ramp | loop.ramp_peak_v | ≤ 1.32 V | 1.309 (1.293 to 1.309) sch | 1.317 (1.288 to 1.317) sch | 1.251 (1.241 to 1.251) sch | met |
-| light_feed_phase_margin | light_feed.pm_light_deg | ≥ 45 deg | 83.29 (83.29 to 100.1) sch | 79.69 (79.69 to 99.41) sch | 96.26 (96.26 to 102.4) sch | met |
-| arrival | arrival.vstore_max_v | ≤ 1.32 V | 1.288 (1.24 to 1.288) sch | 1.296 (1.247 to 1.296) sch | 1.25 (1.234 to 1.25) sch | met |
-| arrival_cold_start | arrival.t_enable_us | ≤ 60 us | 40.94 sch | 41.79 sch | 43.63 sch | met |
-| arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.25 sch | 1.239 sch | 1.231 sch | met |
-| arrival_undershoot | arrival.vstore_low_after_peak_v | ≥ 1.15 V | 1.197 sch | 1.201 sch | 1.221 sch | met |
-| arrival_settling | arrival.settling_error_mv | ≤ 20 mV | 1.446 sch | 1.284 sch | 2.758 sch | met |
-| regulator_arming | arming.arm_v | 1.1 to 1.2 V | 1.132 sch | 1.105 sch | 1.199 sch | met |
-| iq_peak | iq.iq_peak_na | ≤ 350 nA | 308.9 ext+sch | not run | not run | met |
-| wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1098 ext+sch | 0.1344 ext+sch | 1.121 ext+sch | met |
-| wake_enable | wake.vth_rise_v | 0.92 to 1.08 V | 1.019 (1.019 to 1.019) ext+sch | 1.023 (1.023 to 1.023) ext+sch | 1.011 (1.011 to 1.011) ext+sch | met |
-| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9872 ext+sch | 0.995 ext+sch | 0.9805 ext+sch | met |
-| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1403 ext+sch | 0.1489 ext+sch | 0.1358 ext+sch | met |
+| regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 73.52 (73.52 to 89.47) ext | 77.87 (77.87 to 89.53) ext | 84.96 (84.96 to 91.93) ext | met |
+| bias_startup | startup.ibias_na | ≥ 5 nA | 19.89 (19.89 to 19.89) ext+sch | 11.62 (11.62 to 11.68) ext+sch | 38.01 (38.01 to 38.01) ext+sch | met |
+| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.119 (0.02245 to 7.119) ext+sch | 5.374 (0.005704 to 5.374) ext+sch | 8.631 (1.071 to 8.631) ext+sch | met |
+| cold_start | model.t_enable_us | ≤ 40 us | 11.16 model | 12.45 model | 10.07 model | met |
+| model_agreement | model.agree_pct | ≤ 6 % | 0.36 model | 0.5656 model | 2.141 model | met |
+| model_charge_time | model.charge_err_pct | ≤ 10 % | 0.7998 model | 10.33 model | 6.543 model | not met, open |
+| model_agreement_high_range | model.agree_high_pct | ≤ 6 % | 0.8235 model | 0.9751 model | 0.2938 model | met |
+| clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.271 ext+sch | 1.287 ext+sch | 1.215 ext+sch | met |
+| clamp_device_voltage | clamp.device_max_v | ≤ 1.32 V | 1.129 ext+sch | 1.177 ext+sch | 1.088 ext+sch | met |
+| clamp_device_voltage_low_range | clamp.device_max_v | ≤ 1.32 V | 1.291 ext+sch | 1.31 ext+sch | 1.251 ext+sch | met |
+| clamp_after_notch | clamp.vstore_max_v | ≤ 1.32 V | 1.226 ext+sch | 1.219 ext+sch | 1.228 ext+sch | met |
+| clamp_from_low_range_level | clamp.vstore_max_v | ≤ 1.32 V | 1.263 ext+sch | 1.276 ext+sch | 1.235 ext+sch | met |
+| loop_feed_ramp | loop.ramp_peak_v | ≤ 1.32 V | 1.305 (1.292 to 1.305) ext | 1.314 (1.287 to 1.314) ext | 1.244 (1.231 to 1.244) ext | met |
+| light_feed_phase_margin | light_feed.pm_light_deg | ≥ 45 deg | 81.96 (81.96 to 101.4) ext+sch | 79.12 (79.12 to 100.7) ext+sch | 91.8 (91.8 to 102.7) ext+sch | met |
+| arrival | arrival.vstore_max_v | ≤ 1.32 V | 1.284 (1.243 to 1.284) ext+sch | 1.294 (1.248 to 1.294) ext+sch | 1.239 (1.239 to 1.239) ext+sch | met |
+| arrival_cold_start | arrival.t_enable_us | ≤ 60 us | 40.94 ext+sch | 41.82 ext+sch | 43.36 ext+sch | met |
+| arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.256 ext+sch | 1.242 ext+sch | 1.224 ext+sch | met |
+| arrival_undershoot | arrival.vstore_low_after_peak_v | ≥ 1.15 V | 1.19 ext+sch | 1.195 ext+sch | 1.213 ext+sch | met |
+| arrival_settling | arrival.settling_error_mv | ≤ 20 mV | 2.291 ext+sch | 1.761 ext+sch | 1.485 ext+sch | met |
+| regulator_arming | arming.arm_v | 1.1 to 1.2 V | 1.13 ext | 1.105 ext | 1.196 ext | met |
+| iq_peak | iq.iq_peak_na | ≤ 350 nA | 309.7 ext+sch | not run | not run | met |
+| wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1098 ext+sch | 4.074 ext+sch | 1.121 ext+sch | met |
+| wake_enable | wake.vth_rise_v | 0.92 to 1.08 V | 1.021 (1.021 to 1.021) ext+sch | 1.025 (1.025 to 1.025) ext+sch | 1.013 ext+sch | met |
+| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.988 ext+sch | 0.9961 ext+sch | 0.9812 ext+sch | met |
+| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1415 ext+sch | 0.1499 ext+sch | 0.1365 ext+sch | met |
 
-The drawn core alone (`signoff run signoff/hakus_rect.toml`, same CI run) ends SIGNOFF PASS: DRC
-clean, LVS matched, the planted layout fault caught, and `rect.vstore_v` (core alone behind the
-match, low range, 1 Mohm and 10 pF, -17 dBm, extracted) 1.294 V at tt and ss_0C and 1.269 V at
-ff_70C against at least 0.80 V.
+| bench | extracted layout | schematic |
+|---|---|---|
+| burst | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
+| model | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
+| lowrange | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
+| highrange | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
+| clamp | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
+| threshold | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
+| iq | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
+| loop | hakus_div, hakus_reg, hakus_bias | - |
+| light_feed | hakus_div, hakus_reg, hakus_bias | hakus_det |
+| arrival | hakus_div, hakus_reg, hakus_bias | hakus_det |
+| arming | hakus_div, hakus_reg, hakus_bias | - |
+| startup | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
+| wake | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
+
+Each drawn block is also signed off alone in the same CI run, with DRC, LVS and one row of its own
+on the extracted block, and each ends SIGNOFF PASS:
+
+| configuration | row | limit | tt | ss_0C | ff_70C |
+|---|---|---|---|---|---|
+| `signoff/hakus_rect.toml` | core behind the match, low range, 1 Mohm and 10 pF, -17 dBm (V) | ≥ 0.80 | 1.294 | 1.294 | 1.269 |
+| `signoff/hakus_reg.toml` | shunt current, VSTORE held at 1.29 V, tap 20 mV above VREF (mA) | ≥ 1 | 3.50 | 2.42 | 5.92 |
+| `signoff/hakus_div.toml` | largest tap ratio error against 24, 30 and 35 of 75 units (%) | ≤ 0.5 | 0.010 | 0.018 | 0.043 |
+| `signoff/hakus_bias.toml` | unit current at VSTORE 0.78 and 1.32 V (nA) | 10 to 40 | 18.9, 21.1 | 12.5, 14.2 | 34.7, 38.0 |
+
+The rectifier core's planted layout fault (a coupling capacitor on the wrong node) and the
+divider's (the rising tap taken one unit off in the drawing script) are both caught by LVS.
 
 Notes on the figures:
 
@@ -122,33 +149,42 @@ Notes on the figures:
 - Both planted circuit faults are caught: a miscounted falling tap in the divider by the own row
   `hysteresis_corners`, and the regulator wired to the falling tap by `quiescent_current`, since
   its shunt then sinks 7.8 mA at 1.0 V (iq bench at tt on a patched copy, design notes). The
-  model bench's fit stops on that fault as well, with its regulation band empty, but signoff
-  counts a bench that stops as no catch. The layout fault (a coupling capacitor on the wrong node)
-  is caught by LVS.
+  miscounted tap is patched into the divider's generator, its netlist and its drawing alike, so
+  LVS still matches and the whole macro simulates the extracted divider with the wrong tap. The
+  model bench's fit stops on the regulator fault as well, with its regulation band empty, but
+  signoff counts a bench that stops as no catch.
 - The corner crossings (slow and hot, fast and cold, fast and hot at 0.6 V, passives against
   devices) are in `doc/corner_crossings.rst`.
 
 ## Known issues
 
-Every row of the specification and every own row is met in the CI run above. The items below stand
-in `signoff/pending`, each with its best figure from that run.
+Every row of the specification and every own row but one is met in the CI run above. The items
+below stand in `signoff/pending`, each with its figure from that run.
 
-| item | best figure | budget | cause |
+| item | figure | budget | cause |
 |---|---|---|---|
-| `burst_run_time` | 537 s at tt, 754 s at ss_0C | 3 minutes an RF run | the bench runs the whole macro under RF until EN has fallen twice, up to 9 us, and at ss_0C the detector's slow edges stretch each burst |
-| `clamp_run_time` | 242 to 279 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
+| `model_charge_time` | 10.33% at ss_0C | 10% | with the regulator and divider drawn the transistors charge 10 pF 1% slower, which the model's node capacitance does not follow (design notes) |
+| `burst_run_time` | 733 s at tt, 1102 s at ss_0C | 3 minutes an RF run | the bench runs the whole macro under RF until EN has fallen twice, up to 9 us, and at ss_0C the detector's slow edges stretch each burst |
+| `clamp_run_time` | up to 395 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
+| `steady_run_time` | 183 s (low range), 235 s (high range) | 3 minutes an RF run | the drawn regulator, divider and bias add nodes to every whole-macro run (run times) |
+| `ci_wall_time` | 2057 s | 1800 s | the same runs, and the burst and clamp runs above (run times) |
 
 Weaknesses that no row catches:
 
-- The regulator's armed rest spreads from about 0.4 uA (ss_0C) to 4 uA (ff_70C) at 1.22 V, so at
-  ff_70C a feed of 2 uA settles near 1.19 V instead of regulating.
+- At ff_70C the armed rest and the shunt's leakage hold the store below the set point: a feed of
+  2 uA settles near 1.16 V (light-feed bench's sweep), about 90 mV under 1.25 V.
+- The regulator's arming levels span 92 mV of the own row's 100 mV window (1.105 V at ss_0C and
+  1.196 V at ff_70C on the 10 mV/us ramp), and at tt it arms at 1.107 V on the iq bench's
+  0.2 mV/us ramp, 7 mV above the end of that bench's sweep (design notes).
 - The regulator has no release path, and the plan's turn-off budget of 50 fC was not measured.
-- The clamp rows were not run with mismatch samples.
-- `loop_feed_ramp` passes by 3 mV at ss_0C.
+- The clamp and arming rows were not run with mismatch samples.
+- `loop_feed_ramp` passes by 6 mV at ss_0C.
 - The model's load switch conducts as soon as the detector's state leaves zero, since its
   conductance is proportional to that state, while EN passes half of VSTORE about a time constant
   later. In the model's cold-start and strong-field records VOUT therefore follows VSTORE more
   than a microsecond before EN's edge.
+- The PCE sweeps and the corner crossings were not run again
+  with the drawn regulator, divider and bias.
 
 ## Curves
 
@@ -169,8 +205,8 @@ by level, the detector's tap preset as in the RF benches and the regulator prese
 ![PCE sweep](doc/pce_sweep_tt.png)
 
 The threshold bench at tt without mismatch (the nominal run of `signoff run
-signoff/hakus.toml` in the CI run, extracted rectifier core with RF off and the other blocks as
-schematics): EN asserts at 0.987 V and releases at 0.847 V. The plots are drawn by
+signoff/hakus.toml` in the CI run, with RF off, the four drawn blocks extracted and the detector
+and switch as schematics): EN asserts at 0.988 V and releases at 0.847 V. The plots are drawn by
 `tools/plots.py` (`make plots`), the threshold plot from its record in `runs/threshold_tt.csv`.
 
 ![Threshold](doc/threshold_tt.png)
@@ -178,7 +214,7 @@ schematics): EN asserts at 0.987 V and releases at 0.847 V. The plots are drawn 
 The model's cold start from an empty 220 pF at -12 dBm and its charge of the same store at -3 dBm
 in the high range with 20 kohm on VOUT, both at every corner, and its response to a reader's
 amplitude modulation at tt (a 10 nF store, 33 kohm on VOUT, and from 1.5 to 2.5 ms a notch of
-100% depth for 6 us every 25 us), from `make coldstart` on a clean clone of commit 79ce972
+100% depth for 6 us every 25 us), from `make coldstart` on a clean clone of commit 8d8daac
 (`runs/coldstart_*.csv`, `runs/strong_field_*.csv`, `runs/modulated.csv`), each corner's model
 fitted from its own block runs. The curves are drawn by `make datasheet`, and
 `doc/datasheet.rst` holds them all.
@@ -222,16 +258,17 @@ into 1 Mohm (low range), the steady state at -3 dBm into 10 kohm (high range) an
 10 pF from 0.3 to 0.95 V at -12 dBm on the model, and the last three on the whole macro as
 transistors.
 
-The model bench's figures in the CI run (the rectifier core extracted, the other blocks schematic):
+The model bench's figures in the CI run (the rectifier core, regulator, divider and bias
+extracted, the detector and switch schematic):
 
 | corner | rectifier fit rms, low / high range (uA) | node capacitance (pF) | EN after a cold start (us) | VSTORE at -17 dBm, model / transistors (V) | VSTORE at -3 dBm, high range, model / transistors (V) | 10 pF charge, model / transistors (us) |
 |---|---|---|---|---|---|---|
-| tt | 0.285 / 0.308 | 5.67 | 11.22 | 1.252 / 1.251 | 0.958 / 0.950 | 0.450 / 0.448 |
-| ss_0C | 0.308 / 0.346 | 4.10 | 12.55 | 1.256 / 1.250 | 0.923 / 0.915 | 0.481 / 0.530 |
-| ff_70C | 0.242 / 0.325 | 5.10 | 10.08 | 1.156 / 1.188 | 0.976 / 0.973 | 0.379 / 0.400 |
+| tt | 0.285 / 0.296 | 5.64 | 11.17 | 1.255 / 1.250 | 0.958 / 0.950 | 0.449 / 0.453 |
+| ss_0C | 0.309 / 0.352 | 4.05 | 12.45 | 1.257 / 1.250 | 0.924 / 0.915 | 0.480 / 0.535 |
+| ff_70C | 0.242 / 0.314 | 5.06 | 10.07 | 1.157 / 1.182 | 0.976 / 0.973 | 0.377 / 0.404 |
 
-The whole macro charges 10 pF from 0.3 to 0.95 V at -12 dBm within 10% of the model at every
-corner, so a model with half the fitted current, which still agrees with the transistors at
+The whole macro charges 10 pF from 0.3 to 0.95 V at -12 dBm within 10% of the model at tt and
+ff_70C, and 10.3% slower at ss_0C (known issues). A model with half the fitted current, which still agrees with the transistors at
 -17 dBm while its charge time doubles (`tests/test_model.py`), would fail that row. In the high
 range at -3 dBm into 10 kohm the store sits below the regulator's set point and the rectifier's
 current barely depends on VSTORE, so there the storage voltage follows the fitted current and a
