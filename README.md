@@ -141,9 +141,9 @@ Notes on the figures:
   Once the store has passed about 1.13 V an armed rest holds the gate near conduction. The clamp
   rows, the device-voltage rows and the arrival rows are met at every corner (design notes,
   clamp by level).
-- The cold start and the agreement at -17 dBm are met at every corner on the model, and so is the
-  own row `model_charge_time`, which compares the model's charging time of 10 pF with the whole
-  macro's on transistors.
+- The cold start and the agreement at -17 dBm are met at every corner on the model. The own row
+  `model_charge_time`, which compares the model's charging time of 10 pF with the whole macro's on
+  transistors, is met at tt and ff_70C and missed by 0.33% at ss_0C (known issues).
 - The function row gives one burst at ss_0C in the 9 us that the burst bench runs (two before the
   regulator clamped by level), and two at tt and ff_70C. Its run time is a known issue (below).
 - Both planted circuit faults are caught: a miscounted falling tap in the divider by the own row
