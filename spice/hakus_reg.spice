@@ -92,7 +92,7 @@ XM44 unready NB VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.5
 * arming
 * A third pair on VREF and the tap arms once its reference side carries more
 * than 0.225 of its unit (1.11 V at tt on a slow ramp) and disarms below 0.05
-* of it (0.92 V). A starved pair reads disarmed.
+* of it (0.94 V). A starved pair reads disarmed.
 XM45 atail PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
 XM46 alarm VREF atail atail sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM47 VSS T_REG atail atail sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
