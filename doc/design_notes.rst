@@ -533,12 +533,13 @@ Node current from the operating point
    that break the sweep's order, at most two, and prints each one.
 
 Node capacitance holds part of the shunt's current
-   The model's node capacitance comes from a ramp of VSTORE at 1 V/us with RF off, which already
+   The model's node capacitance came from a ramp of VSTORE at 1 V/us with RF off, which already
    couples the shunt gate up (the shunt limits the storage node's slew, above). At tt the ramp
-   gives 4.2 pF, while the fit of forced ramps with the gate probed (attempt 3 below) gave about
-   2.2 pF with the shunt's current taken apart. The model therefore charges a little slower than its
-   capacitance alone would, which is the conservative side for the cold start. Not mended: the
-   gate-state model that would take the two apart was not kept (below).
+   gave 4.2 pF, while the fit of forced ramps with the gate probed (attempt 3 below) gave about
+   2.2 pF with the shunt's current taken apart. The model therefore charged a little slower than its
+   capacitance alone would, which is the conservative side for the cold start. The gate-state
+   model that would take the two apart was not kept (below). The forced ramp itself was dropped
+   later (charging time at ss_0C with the drawn blocks, below).
 
 Fit stopped on the planted regulator fault
    With the regulator on the falling tap, the first fault run ended with the fit's error "no node
@@ -570,14 +571,37 @@ Node sweep and fit with the drawn blocks
    the same two records, which gives 0.008 in the band at ff_70C.
 
 Charging time at ss_0C with the drawn blocks
-   With the regulator, divider and bias drawn, the model's 10 pF charge at ss_0C differs from the
-   transistors' by 10.3% against 10% (9.1% with schematics). The transistors now take 0.535 us
-   against 0.530 us. Runs of the charge deck with one block's layout key dropped put 0.7% of that on
-   the regulator's extraction, 0.4% on the divider's and 0.1% on the bias'. The model's node
-   capacitance, fitted from a 1 V/us ramp with RF off, fell from 4.10 to 4.05 pF, and the same
-   ramp at 2 V/us gives less, not more. The regulator stays disarmed through the charge, and its
-   shunt gate peaks at 0.30 V. What the drawn blocks add under RF is not yet in the model, and the
-   row stands in the pending list.
+   With the regulator, divider and bias drawn, the model's 10 pF charge at ss_0C differed from the
+   transistors' by 10.3% against 10% (9.1% with schematics): 0.480 against 0.535 us, the model
+   fast at every corner (0.8% at tt, 6.5% at ff_70C). Runs of the charge deck with one block's
+   layout key dropped put 0.7% of the move on the regulator's extraction, 0.4% on the divider's
+   and 0.1% on the bias'.
+
+   Cause: the node capacitance came from the wrong kind of run. A probed copy of the charge deck
+   at ss_0C, with a zero-volt source in each block's VSTORE pin, showed the store rising at
+   1.6 V/us near 0.4 V and at 1.0 V/us above 0.65 V, where the regulator's draw steps from 0.44
+   to 5.3 uA. The shunt gate follows VSTORE up to 0.29 V until the steering pair conducts, at
+   about 0.6 V; the hold then pulls the gate down at about 1.1 V/us while VSTORE rises, so the
+   2 pF Miller capacitor draws about 4 uA, and the shunt stays off. Over the whole charge the
+   blocks other than the rectifier took 4.07 pF of charge per volt (4.0 pF at tt, 4.5 pF at
+   ff_70C), against the 1.9 pF that the model had for them at ss_0C. The model took them from a
+   ramp of VSTORE forced by a source from a store held at 0.5 V, across 0.575 to 0.725 V, which
+   misses the step near 0.6 V and the draw's dependence on the rate: a source keeps its rate
+   whatever the blocks draw, and a forced ramp at 1.2 V/us from 0.3 V, reached slowly so that the
+   shunt gate sat at 0.26 V, drew 170 uA at 0.6 V as the shunt turned on. The rectifier's RF-off
+   share, taken off again with a second forced ramp, and its share under RF came from the ramps'
+   middle half: 2.18 pF under RF at ss_0C, against 1.78 pF over the whole ramp. The probed and
+   forced-ramp runs were scratch copies of the charge and node decks and are not kept.
+
+   Fix: the other blocks' capacitance now comes from a fed charge. A deck holds the top cell less
+   its rectifier at 0.3 V with 10 pF, lets it go with 20 uA, a feed of the rectifier's order at
+   -12 dBm, and takes the blocks' charge per volt up to 0.95 V less their static current there;
+   the rectifier's share is the mean shortfall over its whole ramp under RF, and the RF-off ramp
+   is gone. The model bench then gives 3.98, 3.86 and 4.14 pF for the blocks and 5.77, 5.80 and
+   6.16 pF in all at ss_0C, tt and ff_70C, and the model's charge lies within 0.10, 0.20 and
+   0.77% of the transistors' (``signoff sim signoff/hakus.toml model`` at each corner, drawn
+   regulator, divider, bias and core). The model's cold start to EN moved from 12.45 to 12.54 us
+   at ss_0C.
 
 Armed rest in the node current
    The regulator's armed rest puts a step into the node sweep where it arms (0.40 to 0.99 uA at
@@ -633,7 +657,9 @@ Charging-time row against the whole macro
 
    The row was met once the regulator clamped by level, since the hold no longer caps the rate
    below the set point: the transistors charge 10 pF within 0.5, 9.1 and 5.3% of the model at
-   tt, ss_0C and ff_70C (model bench, schematic blocks and extracted core).
+   tt, ss_0C and ff_70C (model bench, schematic blocks and extracted core). With the regulator,
+   divider and bias drawn, ss_0C went to 10.3% until the node capacitance came from a fed charge
+   (charging time at ss_0C with the drawn blocks, above).
 
 Whole macro
 -----------

@@ -192,7 +192,7 @@ Review after the first whole macro
      - Medium
      - Own row on the charging time of 10 pF from 0.3 to 0.95 V.
      - Model bench, own row ``model_charge_time``; model tests halve the fitted current.
-     - Met once the regulator clamped by level: the model's charging time lies within 0.5, 9.1 and 5.3% of the whole macro's at tt, ss_0C and ff_70C (model bench). With half the fitted current the model still agrees with the transistors within 1.2% at -17 dBm (tt) while its charge time doubles (model tests).
+     - Met once the regulator clamped by level: the model's charging time lay within 0.5, 9.1 and 5.3% of the whole macro's at tt, ss_0C and ff_70C (model bench). With the regulator, divider and bias drawn ss_0C reached 10.3%, until the other blocks' capacitance came from a fed charge instead of a forced ramp; the model bench then gave 0.20, 0.10 and 0.77% (design notes, charging time at ss_0C with the drawn blocks). With half the fitted current the model still agrees with the transistors within 1.2% at -17 dBm (tt) while its charge time doubles (model tests).
 
 Fast-path trial runs
 --------------------
@@ -413,8 +413,13 @@ five faults. Nothing was simulated for the review. Each finding was then run on 
      - A hold needing one nMOS gate-source voltage, and a power-on clamp of the shunt gate.
      - ``arrival_cold_start`` at every corner; the model bench's 10 pF charge on transistors
        (``model_charge_time``).
-     - Not seen: EN asserts after 40.9 to 43.6 us with 6 uA into 220 pF, and the transistors charge
-       10 pF from 0.3 to 0.95 V within 9.1% of the model at every corner. No change was made.
+     - Not seen: EN asserts after 40.9 to 43.6 us with 6 uA into 220 pF. In the 10 pF charge at
+       ss_0C the shunt gate follows VSTORE up to 0.29 V until the steering pair conducts at about
+       0.6 V, and the shunt stays off; the hold then pulls the gate down against the Miller
+       capacitor, which loads the store with about 4 uA (probed run, design notes, charging time
+       at ss_0C with the drawn blocks). The model carries that load in its node capacitance, and
+       the transistors charge 10 pF within 0.8% of the model at every corner. No change was made
+       to the circuit.
    * - R28
      - The arming flag needs 130 to 400 ns to flip, while a surge passes from the arming level to
        the set point in 40 to 55 ns, so every start below the arming level meets the surge

@@ -33,7 +33,7 @@ FIELDS = {
     "rect": ("pin_dbm", "vstore_v", "rate_v_per_us", "iout_ua"),
     "rect_high": ("pin_dbm", "vstore_v", "rate_v_per_us", "iout_ua"),
     "node": ("vstore_v", "en_over_vstore", "inode_ua", "switch_ohm"),
-    "ramp": ("vmean_v", "rate_v_per_us", "inode_ua"),
+    "ramp": ("vstart_v", "vend_v", "rate_v_per_us", "inode_ua"),
     "trip": ("vth_rise_v", "vth_fall_v"),
     "delay": ("rise_us", "fall_us"),
 }
@@ -120,12 +120,10 @@ def check_plan(records, plan):
     if any(point[2] > 0 for point in plan["rect_high"]):
         raise FitError("the plan has a high-range ramp; the node's capacitance comes from low-range ramps")
     ramps = [point for point in plan["rect"] if point[2] > 0]
-    rf = [point for point in ramps if point[0] > RF_OFF_DBM]
-    off = [point for point in ramps if point[0] <= RF_OFF_DBM]
-    if len(rf) != 1 or len(off) != 1:
-        raise FitError(f"the plan needs one ramp point under rf and one with rf off, "
-                       f"has {len(rf)} and {len(off)}")
-    return find_point(records["rect"], rf[0]), find_point(records["rect"], off[0])
+    if len(ramps) != 1 or ramps[0][0] <= RF_OFF_DBM:
+        raise FitError(f"the plan needs one ramp point, under rf, has {len(ramps)}"
+                       + (" with rf off" if len(ramps) == 1 else ""))
+    return find_point(records["rect"], ramps[0])
 
 
 def softplus(z):
@@ -218,7 +216,7 @@ def fit_node(node):
 
 
 def fit(records, plan):
-    ramp_rf, ramp_off = check_plan(records, plan)
+    ramp_rf = check_plan(records, plan)
     fitted = {}
     for kind in ("rect", "rect_high"):
         static = [row for row in records[kind] if row[2] == 0 and row[0] > RF_OFF_DBM]
@@ -253,12 +251,15 @@ def fit(records, plan):
         raise FitError("no node records with the switch on above the rising trip")
     r_on = float(np.median(enabled[:, 3]))
 
-    # pF from uA per V/us
-    (_, ramp_rate, ramp_current), = records["ramp"]
-    c_house = ramp_current / ramp_rate
+    # pF from uA per V/us: the other blocks' charge per volt while fed across the span, less their
+    # static current there, and the rectifier's shortfall under rf while its store is ramped
+    (ramp_start, ramp_end, ramp_rate, ramp_current), = records["ramp"]
+    spanned = swept[(swept[:, 0] >= ramp_start) & (swept[:, 0] <= ramp_end)]
+    if not len(spanned):
+        raise FitError(f"no node records between {ramp_start:g} and {ramp_end:g} V for the fed charge's static current")
+    c_house = (ramp_current - float(np.mean(spanned[:, 2]))) / ramp_rate
     c_rect_rf = (float(rectifier_current(rect_params, ramp_rf[0], ramp_rf[1])) - ramp_rf[3]) / ramp_rf[2]
-    c_rect_off = -ramp_off[3] / ramp_off[2]
-    c_node = c_house + c_rect_rf - c_rect_off
+    c_node = c_house + c_rect_rf
 
     k, a_th, a_s, g_loss, i_loss, v_loss = rect_params
     k_hi, a_th_hi, a_s_hi, g_loss_hi, i_loss_hi, v_loss_hi = fitted["rect_high"][0]
@@ -288,7 +289,7 @@ def fit(records, plan):
         "node_band_rms_log": float(np.sqrt(np.mean(node_error[band] ** 2))),
         "node_band_worst_log": float(np.max(np.abs(node_error[band]))),
         "node_worst_log": float(np.max(np.abs(node_error))),
-        "c_house_pf": c_house, "c_rect_rf_pf": c_rect_rf, "c_rect_off_pf": c_rect_off, "c_node_pf": c_node,
+        "c_house_pf": c_house, "c_rect_rf_pf": c_rect_rf, "c_node_pf": c_node,
     })
     return params, residuals, dropped
 

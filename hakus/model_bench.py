@@ -9,11 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-# static points as pin_dbm and held volts, ramps as pin_dbm and the voltages at either end;
-# the ramps give the node's capacitance and are run in the low range only
+# static points as pin_dbm and held volts, ramps as pin_dbm and the voltages at either end; the
+# ramp gives the rectifier's share of the node's capacitance under rf and is run in the low range
 STATIC = [(-12, 0.1), (-12, 0.5), (-12, 0.95), (-17, 0.3), (-17, 1.0), (-17, 1.2), (-17, 1.3),
           (-20, 0.6), (-20, 1.1), (-14, 0.8)]
-RAMPS = [(-12, 0.3, 0.95), (-100, 0.3, 0.95)]
+RAMPS = [(-12, 0.3, 0.95)]
 STATIC_HIGH = [(-12, 0.3), (-12, 1.2), (-9, 0.6), (-9, 1.3), (-6, 0.3), (-6, 1.0), (-3, 0.5), (-3, 0.95),
                (-3, 1.3), (0, 0.6), (0, 1.2)]
 RAMP_PERIODS = 300
@@ -116,15 +116,29 @@ def compile_model(folder):
     spiceinit(folder, osdi)
 
 
+def top_less_rectifier(folder):
+    """Writes the top cell without its rectifier, for the fed charge of the other blocks."""
+    lines = (ROOT / "spice" / "hakus_top.spice").read_text().splitlines()
+    kept = [line for line in lines if not line.lower().startswith("xrect ")]
+    if len(kept) != len(lines) - 1:
+        raise BenchError("spice/hakus_top.spice: expected one rectifier instance 'xrect', found "
+                         f"{len(lines) - len(kept)}")
+    (folder / "top_less_rect.spice").write_text(
+        "* written by hakus/model_bench.py: spice/hakus_top.spice less its rectifier\n" + "\n".join(kept) + "\n")
+
+
 def fit_model(folder, header, netlist):
     """Runs the block runs and fits; returns the fit's residuals."""
     # block runs
     edit, plan = rect_plan()
+    top_less_rectifier(folder)
     rect = simulate("rect_points", "bench/model/rect_points.sp", folder, [header, netlist], edit)
     house = simulate("house", "bench/model/house.sp", folder, [header, netlist])
+    fed = simulate("house_charge", "bench/model/house_charge.sp", folder, [header, netlist])
     points = [" ".join(words) for keyword in ("rect", "rect_high") for words in records(rect, keyword, "rect_points")]
-    for keyword in ("node", "ramp", "trip", "delay"):
+    for keyword in ("node", "trip", "delay"):
         points += [" ".join(words) for words in records(house, keyword, "house")]
+    points += [" ".join(words) for words in records(fed, "ramp", "house_charge")]
     (folder / "points.txt").write_text("\n".join(points) + "\n")
     (folder / "plan.txt").write_text(plan)
 

@@ -19,7 +19,7 @@ RECT_HIGH = (165.0, 0.08, 0.09, 1.8, 0.02, 0.25)
 NODE = (0.25, 0.1, 0.1, 300.0, 1.265, 0.003, 0.6, 1.12)
 STATIC_PLAN = [(-12, 0.1), (-12, 0.5), (-12, 0.95), (-17, 0.3), (-17, 1.0), (-17, 1.2), (-17, 1.3),
                (-20, 0.6), (-20, 1.1), (-14, 0.8)]
-RAMP_PLAN = [(-12, 0.625, 1.9825), (-100, 0.625, 1.9825)]
+RAMP_PLAN = [(-12, 0.625, 1.9825)]
 HIGH_PLAN = [(-12, 0.3), (-12, 1.2), (-9, 0.6), (-9, 1.3), (-6, 0.3), (-6, 1.0), (-3, 0.5), (-3, 0.95),
              (-3, 1.3), (0, 0.6), (0, 1.2)]
 SCALED_BY_RECTIFIER = ("k_lo", "g_loss_lo", "i_loss_lo", "k_hi", "g_loss_hi", "i_loss_hi")
@@ -47,17 +47,21 @@ def points_text(currents=None):
         currents = fit.rectifier_current(RECT, pins, volts)
     lines = [f"rect {pin:g} {vstore:g} 0 {current:.6g}" for pin, vstore, current in zip(pins, volts, currents)]
 
-    # ramps with 2 pF under rf and 1 pF with rf off
+    # the rectifier's ramp with 2 pF under rf
     static = fit.rectifier_current(RECT, -12.0, 0.625)
     lines.append(f"rect -12 0.625 1.9825 {static - 2.0 * 1.9825:.6g}")
-    lines.append(f"rect -100 0.625 1.9825 {-1.0 * 1.9825:.6g}")
     for pin, vstore in HIGH_PLAN:
         lines.append(f"rect_high {pin:g} {vstore:g} 0 {fit.rectifier_current(RECT_HIGH, pin, vstore):.6g}")
 
+    spanned = []
     for vstore in np.arange(0.1, 1.325, 0.01):
         enabled = 1.0 if vstore > 1.0 else 0.0
-        lines.append(f"node {vstore:.2f} {enabled:g} {fit.node_current(NODE, vstore):.6g} {40.0 if enabled else 1e9:g}")
-    lines += ["ramp 0.65 1.0 4.0", "trip 1.0 0.85", f"delay {1.2:g} {0.6:g}"]
+        current = fit.node_current(NODE, vstore)
+        lines.append(f"node {vstore:.2f} {enabled:g} {current:.6g} {40.0 if enabled else 1e9:g}")
+        if 0.3 <= round(vstore, 2) <= 0.95:
+            spanned.append(current)
+    # the other blocks' fed charge with 4 pF, on top of their static current
+    lines += [f"ramp 0.3 0.95 1.3 {4.0 * 1.3 + np.mean(spanned):.6g}", "trip 1.0 0.85", f"delay {1.2:g} {0.6:g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -85,7 +89,7 @@ def test_fit_recovers_known_rectifier(tmp_path, capsys):
         expected = fit.rectifier_current(known, pins, volts)
         assert np.max(np.abs(fit.rectifier_current(fitted, pins, volts) - expected)) < 0.05, suffix
 
-    assert params["c_node"] == pytest.approx(4.0e-12 + 2.0e-12 - 1.0e-12, rel=0.02)
+    assert params["c_node"] == pytest.approx(4.0e-12 + 2.0e-12, rel=0.02)
     assert params["tau_rise"] == pytest.approx(1.2e-6 / math.log(2), rel=1e-5)
     assert params["r_on"] == pytest.approx(40.0)
     assert instance_text_is_complete(out.read_text())

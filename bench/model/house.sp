@@ -1,4 +1,4 @@
-storage-node blocks without rf: node current, trips, delays, switch and node capacitance
+storage-node blocks without rf: node current, trips, delays and switch
 * the model bench puts the corner's header and cells in front
 .include spice/hakus_top.spice
 
@@ -14,8 +14,9 @@ vsense vout load 0
 rload load 0 100k
 cload load 0 1p
 
-* the transient: start-up, a fast ramp for the node's capacitance, both trips at 2 mV/us
-vhold vstore 0 pwl(0 0 20u 0.5 40u 0.5 40.3u 0.8 60u 0.8 61u 0.95 116u 1.06 117u 0.96 197u 0.80)
+* the transient: start-up and both trips at 2 mV/us; the node's capacitance comes from the fed
+* charge (house_charge.sp)
+vhold vstore 0 pwl(0 0 30u 0.8 60u 0.8 61u 0.95 116u 1.06 117u 0.96 197u 0.80)
 .save v(vstore) v(en) v(vout) i(vhold) i(vsense)
 
 * Points near the detector's trip need more than the default 50 iterations with the drawn
@@ -46,10 +47,6 @@ end
 
 * steps of at most 15 ns, since longer ones stall at the detector's trips
 tran 100n 197u 0 15n
-meas tran iramp avg i(vhold) from=40.075u to=40.225u
-meas tran istill avg i(vhold) from=55u to=60u
-let inode = -1e6 * (iramp - istill)
-echo "ramp 0.65 1.0 $&inode"
 let half = v(en) - v(vstore) / 2
 meas tran t_rise when half=0 rise=1 from=61u to=116u
 meas tran t_fall when half=0 fall=1 from=117u to=197u

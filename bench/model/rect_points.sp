@@ -31,10 +31,6 @@ let value = (hold_periods - window_periods) * period
 set hold_from = "$&value"
 let value = (hold_periods + ramp_periods) * period
 set ramp_stop = "$&value"
-let value = (hold_periods + ramp_periods / 4) * period
-set ramp_from = "$&value"
-let value = (hold_periods + 3 * ramp_periods / 4) * period
-set ramp_to = "$&value"
 let value = ramp_periods * period
 set ramp_time = "$&value"
 
@@ -44,14 +40,14 @@ foreach k 1 2
   alterparam vramp = $ramps[$k]
   alterparam range_high = $ranges[$k]
   reset
-  * a ramp point's current is the mean over the ramp's middle half, at its mean voltage
+  * a ramp point's current is the mean over the whole ramp, as a charge from its start, at its mean voltage
   if $ramps[$k] = $volts[$k]
     tran $tmax $hold_stop 0 $tmax
     meas tran held avg i(vhold) from=$hold_from to=$hold_stop
     let rate = 0
   else
     tran $tmax $ramp_stop 0 $tmax
-    meas tran held avg i(vhold) from=$ramp_from to=$ramp_to
+    meas tran held avg i(vhold) from=$hold_stop to=$ramp_stop
     let rate = 1e-6 * ($ramps[$k] - $volts[$k]) / $ramp_time
   end
   let iout_ua = 1e6 * held

@@ -143,7 +143,8 @@ Notes on the figures:
   clamp by level).
 - The cold start and the agreement at -17 dBm are met at every corner on the model. The own row
   `model_charge_time`, which compares the model's charging time of 10 pF with the whole macro's on
-  transistors, is met at tt and ff_70C and missed by 0.33% at ss_0C (known issues).
+  transistors, is met at every corner since the model's node capacitance comes from a fed charge
+  of the blocks (design notes, charging time at ss_0C with the drawn blocks).
 - The function row gives one burst at ss_0C in the 9 us that the burst bench runs (two before the
   regulator clamped by level), and two at tt and ff_70C. Its run time is a known issue (below).
 - Both planted circuit faults are caught: a miscounted falling tap in the divider by the own row
@@ -163,7 +164,6 @@ below stand in `signoff/pending`, each with its figure from that run.
 
 | item | figure | budget | cause |
 |---|---|---|---|
-| `model_charge_time` | 10.33% at ss_0C | 10% | with the regulator and divider drawn the transistors charge 10 pF 1% slower, which the model's node capacitance does not follow (design notes) |
 | `burst_run_time` | 733 s at tt, 1102 s at ss_0C | 3 minutes an RF run | the bench runs the whole macro under RF until EN has fallen twice, up to 9 us, and at ss_0C the detector's slow edges stretch each burst |
 | `clamp_run_time` | up to 395 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
 | `steady_run_time` | 183 s (low range), 235 s (high range) | 3 minutes an RF run | the drawn regulator, divider and bias add nodes to every whole-macro run (run times) |
@@ -248,9 +248,11 @@ parameter is an instance parameter, so one compiled file serves every corner.
 
 The `model` bench of `signoff/hakus.toml` (`python3 -m hakus.model_bench`) fits the model at the
 corner that signoff gives it, from its own block runs on the same netlists: the extracted
-rectifier core alone behind the match at 12 points in the low range (VSTORE held for 150 RF periods
-or ramped over 300) and 11 points in the high range (-12 to 0 dBm, VSTORE held, RANGE strapped to
-it), and a DC sweep and two transients of the other blocks with RF off. Both ranges are fitted
+rectifier core alone behind the match at 11 points in the low range (VSTORE held for 150 RF periods,
+or ramped over 300 at -12 dBm for the rectifier's share of the node's capacitance) and 11 points in
+the high range (-12 to 0 dBm, VSTORE held, RANGE strapped to it), a DC sweep and two transients of
+the other blocks with RF off, and a charge of those blocks alone with 10 pF from a 20 uA feed, from
+0.3 to 0.95 V, for their share of the node's capacitance. Both ranges are fitted
 with the same equation and their own parameters. `hakus/fit.py` prints its residuals and stops on
 a residual bound, on a planned point that is missing, on a line that does not parse and on a
 regulation band without records. The bench then runs the cold start, the steady state at -17 dBm
