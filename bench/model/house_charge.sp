@@ -6,7 +6,7 @@ storage-node blocks other than the rectifier, fed: their capacitance over the ch
 * ramp under rf. A forced ramp of the store does not give it: the regulator's draw depends on
 * the rate, through its Miller capacitor and shunt, and a source keeps its rate whatever the
 * blocks draw, where a fed store slows.
-.param feed=20u known=10p hold=5u span=1u
+.param feed=20u known=10p hold=0.5u span=1u
 * the model bench writes the top cell less its rectifier into the run folder
 .include top_less_rect.spice
 
@@ -21,7 +21,8 @@ vvref vref 0 {vref}
 rload vout 0 100k
 cload vout 0 1p
 
-* held at 0.3 V, then let go with the feed on for at most the span
+* held at 0.3 V from the operating point, as the charge deck holds its store, then let go with
+* the feed on for at most the span
 cknown vstore 0 {known}
 vhold held 0 0.3
 shold vstore held release 0 holdswitch
