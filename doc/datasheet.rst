@@ -146,13 +146,15 @@ Storage capacitor
    on VOUT must draw more than the harvest at the falling threshold for the burst to end, otherwise
    VSTORE stays on the regulator and the tag is supplied continuously.
 
-   Below its set point the regulator holds its shunt off against a rise of any rate, so the store
-   charges at the rate the rectifier allows. With 10 pF at -12 dBm the whole macro charges from
-   0.3 to 0.95 V in 0.453 us at tt against the model's 0.449 us (model bench, transistors with the
-   four drawn blocks extracted, CI run of commit 8d8daac). Once VSTORE has passed the regulator's
+   Below its set point the regulator holds its shunt off against a rise of any rate. Once its
+   steering pair conducts, above about 0.6 V at ss_0C, it holds the shunt gate down against the
+   Miller capacitor, which then loads a fast rise (about 4 uA at 1 V/us, ss_0C, probed run of the
+   model bench's charge deck); the model carries that load in its node capacitance. With 10 pF at -12 dBm the whole macro charges from 0.3 to 0.95 V in 0.453 us
+   at tt against the model's 0.454 us (model bench, transistors with the four drawn blocks
+   extracted, CI run of commit a30bfa5). Once VSTORE has passed the regulator's
    arming level, 1.105 to 1.196 V over the corners on a 10 mV/us ramp, the regulator's armed rest
    holds the shunt near conduction, which lowers the steady state at weak fields. At ff_70C a feed
-   of 2 uA settles near 1.16 V.
+   of 2 uA settles at 1.161 V (light-feed bench, CI run of commit a30bfa5).
 
 Reference
    VREF sets the regulator's set point and both enable thresholds. It must not be derived from

@@ -598,10 +598,9 @@ Charging time at ss_0C with the drawn blocks
    -12 dBm, and takes the blocks' charge per volt up to 0.95 V less their static current there;
    the rectifier's share is the mean shortfall over its whole ramp under RF, and the RF-off ramp
    is gone. The model bench then gives 3.98, 3.86 and 4.14 pF for the blocks and 5.77, 5.80 and
-   6.16 pF in all at ss_0C, tt and ff_70C, and the model's charge lies within 0.10, 0.20 and
-   0.77% of the transistors' (``signoff sim signoff/hakus.toml model`` at each corner, drawn
-   regulator, divider, bias and core). The model's cold start to EN moved from 12.45 to 12.54 us
-   at ss_0C.
+   6.16 pF in all at ss_0C, tt and ff_70C, and the model's charge lies within 0.09, 0.21 and
+   0.78% of the transistors' (model bench, CI run of a30bfa5, drawn regulator, divider, bias and
+   core). The model's cold start to EN moved from 12.45 to 12.54 us at ss_0C.
 
 Armed rest in the node current
    The regulator's armed rest puts a step into the node sweep where it arms (0.40 to 0.99 uA at

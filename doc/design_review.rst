@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, and again later by reading t
 specification alone. Each finding below names the failing case, its severity, the fix taken and
 the bench or test that answers it. Status is as of the CI run of commit 79ce972, before the
 regulator, divider and bias were drawn, unless a finding names a later run. With those blocks
-drawn, the README's results (CI run of 8d8daac) meet every row but ``model_charge_time``, which
-stands in the pending list.
+drawn, the README's results (CI run of a30bfa5) meet every row; ``model_charge_time`` was met
+again once the model's node capacitance came from a fed charge.
 
 Plan review
 -----------
@@ -173,7 +173,7 @@ Review after the first whole macro
        rectifier core, the regulator, the divider and the bias are drawn, and their extracted
        netlists replace the schematics in every whole-macro row.
      - Every row; ``highrange`` on the extracted core.
-     - Met: every high-range point at least 16.49% with the four drawn blocks extracted (CI run of 8d8daac), 4.5 points above the limit.
+     - Met: every high-range point at least 16.49% with the four drawn blocks extracted (CI runs of 8d8daac and a30bfa5), 4.5 points above the limit.
    * - R16
      - A fast path that wakes only above the set point has 45 to 55 ns to move 0.4 to 0.6 pC.
      - High
@@ -186,13 +186,13 @@ Review after the first whole macro
      - Medium
      - Threshold windows, range comparison moved to ``make pce-sweep``, burst run in slices.
      - ``doc/run_times.rst``; CI prints its wall time.
-     - Not met since the blocks were drawn: the CI run of 8d8daac took 2057 s on 8 cores against 1800 s (1444 s on 79ce972), and the high-range runs now exceed the 3-minute budget of an RF run beside the burst runs and the clamp runs from 0.86 and 1.05 V (run times; README, known issues).
+     - Not met since the blocks were drawn: the CI run of a30bfa5 took 2000 s on 8 cores against 1800 s (1444 s on 79ce972), and the high-range runs now exceed the 3-minute budget of an RF run beside the burst runs and the clamp runs from 0.86 and 1.05 V (run times; README, known issues).
    * - R18
      - The model's agreement row cannot see a factor of two in the model's current.
      - Medium
      - Own row on the charging time of 10 pF from 0.3 to 0.95 V.
      - Model bench, own row ``model_charge_time``; model tests halve the fitted current.
-     - Met once the regulator clamped by level: the model's charging time lay within 0.5, 9.1 and 5.3% of the whole macro's at tt, ss_0C and ff_70C (model bench). With the regulator, divider and bias drawn ss_0C reached 10.3%, until the other blocks' capacitance came from a fed charge instead of a forced ramp; the model bench then gave 0.20, 0.10 and 0.77% (design notes, charging time at ss_0C with the drawn blocks). With half the fitted current the model still agrees with the transistors within 1.2% at -17 dBm (tt) while its charge time doubles (model tests).
+     - Met once the regulator clamped by level: the model's charging time lay within 0.5, 9.1 and 5.3% of the whole macro's at tt, ss_0C and ff_70C (model bench). With the regulator, divider and bias drawn ss_0C reached 10.3%, until the other blocks' capacitance came from a fed charge instead of a forced ramp; the model bench then gave 0.21, 0.09 and 0.78% (CI run of a30bfa5; design notes, charging time at ss_0C with the drawn blocks). With half the fitted current the model still agrees with the transistors within 1.2% at -17 dBm (tt) while its charge time doubles (model tests).
 
 Fast-path trial runs
 --------------------

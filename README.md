@@ -46,12 +46,11 @@ simulated in ngspice. All are hand-written except the divider, `spice/hakus_div.
 ## Results
 
 Every row of the specification's locked limits and of the project's own rows, from one run of
-`bash .ci/run` on a clean clone of commit 8d8daac. `signoff run signoff/hakus.toml` ended
-SIGNOFF OPEN with 34 of the 35 items met and both planted circuit faults caught. The missed row,
-`model_charge_time` at ss_0C, stands in the pending list (known issues). The whole CI run took
-2057 s of wall time on 8 cores. The rectifier core, the regulator, the
-divider and the bias reference are drawn, and every row whose bench holds them simulates their
-extracted netlists. The detector and the switch are transistor schematics with junction areas and
+`bash .ci/run` on a clean clone of commit a30bfa5. `signoff run signoff/hakus.toml` ended
+SIGNOFF PASS with all 35 items met and both planted circuit faults caught. The whole CI run took
+2000 s of wall time on 8 cores, past its aim of 1800 s (known issues). The rectifier core, the
+regulator, the divider and the bias reference are drawn, and every row whose bench holds them
+simulates their extracted netlists. The detector and the switch are transistor schematics with junction areas and
 estimated wire loads, and so are the wires between blocks (`spice/hakus_top.spice`). Each cell is
 marked ext where every block its bench holds is extracted, ext+sch where some are schematics, and
 model for the Verilog-A model, fitted at the same corner from the model bench's own block runs.
@@ -79,9 +78,9 @@ judge.
 | regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 73.52 (73.52 to 89.47) ext | 77.87 (77.87 to 89.53) ext | 84.96 (84.96 to 91.93) ext | met |
 | bias_startup | startup.ibias_na | ≥ 5 nA | 19.89 (19.89 to 19.89) ext+sch | 11.62 (11.62 to 11.68) ext+sch | 38.01 (38.01 to 38.01) ext+sch | met |
 | switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.119 (0.02245 to 7.119) ext+sch | 5.374 (0.005704 to 5.374) ext+sch | 8.631 (1.071 to 8.631) ext+sch | met |
-| cold_start | model.t_enable_us | ≤ 40 us | 11.16 model | 12.45 model | 10.07 model | met |
+| cold_start | model.t_enable_us | ≤ 40 us | 11.17 model | 12.54 model | 10.12 model | met |
 | model_agreement | model.agree_pct | ≤ 6 % | 0.36 model | 0.5656 model | 2.141 model | met |
-| model_charge_time | model.charge_err_pct | ≤ 10 % | 0.7998 model | 10.33 model | 6.543 model | not met, open |
+| model_charge_time | model.charge_err_pct | ≤ 10 % | 0.2106 model | 0.09196 model | 0.7797 model | met |
 | model_agreement_high_range | model.agree_high_pct | ≤ 6 % | 0.8235 model | 0.9751 model | 0.2938 model | met |
 | clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.271 ext+sch | 1.287 ext+sch | 1.215 ext+sch | met |
 | clamp_device_voltage | clamp.device_max_v | ≤ 1.32 V | 1.129 ext+sch | 1.177 ext+sch | 1.088 ext+sch | met |
@@ -159,15 +158,16 @@ Notes on the figures:
 
 ## Known issues
 
-Every row of the specification and every own row but one is met in the CI run above. The items
-below stand in `signoff/pending`, each with its figure from that run.
+Every row of the specification and every own row is met in the CI run above. The items below are
+run times, which no row of signoff judges; they stand in `signoff/pending`, each with its figure
+from that run.
 
 | item | figure | budget | cause |
 |---|---|---|---|
-| `burst_run_time` | 733 s at tt, 1102 s at ss_0C | 3 minutes an RF run | the bench runs the whole macro under RF until EN has fallen twice, up to 9 us, and at ss_0C the detector's slow edges stretch each burst |
-| `clamp_run_time` | up to 395 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
-| `steady_run_time` | 183 s (low range), 235 s (high range) | 3 minutes an RF run | the drawn regulator, divider and bias add nodes to every whole-macro run (run times) |
-| `ci_wall_time` | 2057 s | 1800 s | the same runs, and the burst and clamp runs above (run times) |
+| `burst_run_time` | 713 s at tt, 1111 s at ss_0C | 3 minutes an RF run | the bench runs the whole macro under RF until EN has fallen twice, up to 9 us, and at ss_0C the detector's slow edges stretch each burst |
+| `clamp_run_time` | up to 380 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
+| `steady_run_time` | 210 s (high range) | 3 minutes an RF run | the drawn regulator, divider and bias add nodes to every whole-macro run; the low-range runs took 157 s here and 183 s in the CI run of 8d8daac on the same netlists (run times) |
+| `ci_wall_time` | 2000 s | 1800 s | the same runs, and the burst and clamp runs above (run times) |
 
 Weaknesses that no row catches:
 
@@ -214,7 +214,7 @@ and switch as schematics): EN asserts at 0.988 V and releases at 0.847 V. The pl
 The model's cold start from an empty 220 pF at -12 dBm and its charge of the same store at -3 dBm
 in the high range with 20 kohm on VOUT, both at every corner, and its response to a reader's
 amplitude modulation at tt (a 10 nF store, 33 kohm on VOUT, and from 1.5 to 2.5 ms a notch of
-100% depth for 6 us every 25 us), from `make coldstart` on a clean clone of commit 8d8daac
+100% depth for 6 us every 25 us), from `make coldstart` on a clean clone of commit a30bfa5
 (`runs/coldstart_*.csv`, `runs/strong_field_*.csv`, `runs/modulated.csv`), each corner's model
 fitted from its own block runs. The curves are drawn by `make datasheet`, and
 `doc/datasheet.rst` holds them all.
@@ -265,12 +265,13 @@ extracted, the detector and switch schematic):
 
 | corner | rectifier fit rms, low / high range (uA) | node capacitance (pF) | EN after a cold start (us) | VSTORE at -17 dBm, model / transistors (V) | VSTORE at -3 dBm, high range, model / transistors (V) | 10 pF charge, model / transistors (us) |
 |---|---|---|---|---|---|---|
-| tt | 0.285 / 0.296 | 5.64 | 11.17 | 1.255 / 1.250 | 0.958 / 0.950 | 0.449 / 0.453 |
-| ss_0C | 0.309 / 0.352 | 4.05 | 12.45 | 1.257 / 1.250 | 0.924 / 0.915 | 0.480 / 0.535 |
-| ff_70C | 0.242 / 0.314 | 5.06 | 10.07 | 1.157 / 1.182 | 0.976 / 0.973 | 0.377 / 0.404 |
+| tt | 0.285 / 0.296 | 5.80 | 11.17 | 1.255 / 1.250 | 0.958 / 0.950 | 0.454 / 0.453 |
+| ss_0C | 0.309 / 0.352 | 5.77 | 12.54 | 1.257 / 1.250 | 0.924 / 0.915 | 0.535 / 0.535 |
+| ff_70C | 0.242 / 0.314 | 6.16 | 10.12 | 1.157 / 1.182 | 0.976 / 0.973 | 0.407 / 0.404 |
 
-The whole macro charges 10 pF from 0.3 to 0.95 V at -12 dBm within 10% of the model at tt and
-ff_70C, and 10.3% slower at ss_0C (known issues). A model with half the fitted current, which still agrees with the transistors at
+The whole macro charges 10 pF from 0.3 to 0.95 V at -12 dBm within 0.8% of the model at every
+corner. The node capacitance holds the other blocks' share from their fed charge (3.86 to
+4.14 pF) and the rectifier's from its ramp under RF (1.79 to 2.02 pF). A model with half the fitted current, which still agrees with the transistors at
 -17 dBm while its charge time doubles (`tests/test_model.py`), would fail that row. In the high
 range at -3 dBm into 10 kohm the store sits below the regulator's set point and the rectifier's
 current barely depends on VSTORE, so there the storage voltage follows the fitted current and a
