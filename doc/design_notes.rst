@@ -602,6 +602,18 @@ Charging time at ss_0C with the drawn blocks
    0.78% of the transistors' (model bench, CI run of a30bfa5, drawn regulator, divider, bias and
    core). The model's cold start to EN moved from 12.45 to 12.54 us at ss_0C.
 
+   On the way, the fed charge was first put into the node-current deck, with a hold switch
+   between its source and VSTORE. The DC sweep then stopped at 1.0 V (timestep too small at a
+   node of the rectifier) with the switch and also with a behavioural conductance in its place,
+   while a plain 1 ohm resistor swept through. The fed charge therefore has its own deck, whose
+   switch is closed only at its operating point at 0.3 V.
+
+   Not mended: the static current taken off the fed charge is the node sweep's mean over 0.3 to
+   0.95 V, and that sweep holds the rectifier with RF off, while the fed charge does not. At
+   ff_70C the sweep's mean is 0.684 uA, against 0.538 uA for the blocks alone (a DC sweep of the
+   fed deck's netlist, scratch run), so the blocks' capacitance comes out about 0.1 pF low there,
+   under 1% of the charging time.
+
 Armed rest in the node current
    The regulator's armed rest puts a step into the node sweep where it arms (0.40 to 0.99 uA at
    1.12 V at tt), which the housekeeping and shunt terms could not follow: the fit stopped with a

@@ -5,7 +5,9 @@ storage-node blocks other than the rectifier, fed: their capacitance over the ch
 * order at -12 dBm charges 10 pF from 0.3 to 0.95 V; the rectifier's own share comes from its
 * ramp under rf. A forced ramp of the store does not give it: the regulator's draw depends on
 * the rate, through its Miller capacitor and shunt, and a source keeps its rate whatever the
-* blocks draw, where a fed store slows.
+* blocks draw, where a fed store slows. The feed is a current source in the rectifier's place,
+* since the rectifier at -12 dBm gives 20.0 to 21.0 uA over 0.3 to 0.95 V held (ss_0C), nearly
+* a current source itself; the rectifier is not used here, as the charge it is held to is its own.
 .param feed=20u known=10p hold=0.5u span=1u
 * the model bench writes the top cell less its rectifier into the run folder
 .include top_less_rect.spice

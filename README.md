@@ -158,9 +158,10 @@ Notes on the figures:
 
 ## Known issues
 
-Every row of the specification and every own row is met in the CI run above. The items below are
-run times, which no row of signoff judges; they stand in `signoff/pending`, each with its figure
-from that run.
+Every row of the specification and every own row is met in the CI run above. The items below
+stand in `signoff/pending`; no row of signoff judges them. The first four are run times, each
+with its figure from that run; the others are parts of the plan and the specification not built
+yet.
 
 | item | figure | budget | cause |
 |---|---|---|---|
@@ -168,6 +169,10 @@ from that run.
 | `clamp_run_time` | up to 380 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
 | `steady_run_time` | 210 s (high range) | 3 minutes an RF run | the drawn regulator, divider and bias add nodes to every whole-macro run; the low-range runs took 157 s here and 183 s in the CI run of 8d8daac on the same netlists (run times) |
 | `ci_wall_time` | 2000 s | 1800 s | the same runs, and the burst and clamp runs above (run times) |
+| `layout_hakus_det` | schematic | drawn and extracted | the detector is not drawn yet (a later issue) |
+| `layout_hakus_sw` | schematic | drawn and extracted | the switch is not drawn yet (a later issue) |
+| `layout_hakus_top` | estimated wire loads between blocks | the macro drawn and signed off whole | the six cells are not yet placed and wired, and `signoff/hakus_top.toml` does not exist |
+| `fault_model_figure` | no fault caught by a model figure | one circuit fault caught by a figure of the model | the regulator on the falling tap stops the model bench's fit, which signoff counts as no catch, so it is registered against `quiescent_current` (design notes) |
 
 Weaknesses that no row catches:
 
