@@ -1,9 +1,9 @@
 CONFIG := signoff/hakus.toml
 CORNER ?= tt
 JOBS ?= 1
-BENCHES := lowrange highrange clamp threshold iq burst loop light_feed arrival startup wake model arming
+BENCHES := lowrange highrange clamp threshold iq burst loop light_feed arrival startup wake fill model arming
 CROSSINGS := ss_70C ff_0C ff_70C_0v6 ff_wcs ss_bcs
-CROSSING_BENCHES := threshold loop startup lowrange
+CROSSING_BENCHES := threshold loop startup lowrange fill
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/hakus_*.py))

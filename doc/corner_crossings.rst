@@ -112,3 +112,12 @@ ff_0C (0.133 V) and the loop's phase margin at ss_bcs and ff_0C (73.1 and 73.9 d
 point at ss_70C and 2 uA settled the arming latch half way at 1.050 V, and at ff_0C it gave
 -51 degrees at the 10 pF point. A transient at the same points with the regulator left free
 regulated at 1.250 V (ss_70C) and 1.238 V (ff_0C) with under 3.5 mV of ripple (design notes).
+
+The fill bench (whole macro, RF off, an empty 220 pF filled by 2 and 20 uA, the rectifier core,
+regulator, divider and bias extracted) was added later and run at ss_70C alone, on 2026-12-26,
+with ``signoff sim tools/crossings.toml fill --corner ss_70C``. With the detector's second
+bias-ready flag (design notes, early EN on a store filled by a current) VOUT stays within 6.21 mV
+below 0.92 V (``crossing_fill_switch_off``), and EN first rises at 1.009 V on the 2 uA fill
+(``crossing_fill_enable``) and at 1.111 V on the 20 uA fill (``crossing_fill_enable_fast``). The
+detector before that flag gave 1.009 and 1.060 V there, with no early EN. The other crossings
+were not run on the fill bench.

@@ -156,6 +156,15 @@ Storage capacitor
    holds the shunt near conduction, which lowers the steady state at weak fields. At ff_70C a feed
    of 2 uA settles at 1.161 V (light-feed bench, CI run of commit a30bfa5).
 
+Start-up
+   From an empty store, EN and VOUT stay off until VSTORE passes the rising threshold, whatever
+   current fills the store, because the detector holds EN low until the bias reference runs. On
+   a slow fill EN first rises at the threshold. On a fast fill the bias reference starts late and
+   EN first rises above the threshold: with 20 uA into 220 pF, about the current of a cold start
+   at -12 dBm, at 1.062 V at tt and 1.295 V at ss_0C (rows ``fill_enable`` and
+   ``fill_enable_fast``, ``signoff sim`` with the four drawn blocks extracted). The model's cold
+   start takes EN at the threshold at every rate.
+
 Reference
    VREF sets the regulator's set point and both enable thresholds. It must not be derived from
    VOUT, since VOUT is off until EN is asserted, and it must be valid once VSTORE passes 0.5 V.

@@ -462,3 +462,23 @@ five faults. Nothing was simulated for the review. Each finding was then run on 
      - ``quiescent_current`` and ``iq_peak`` at tt.
      - Met without change: 294.7 nA at 1.0 V and 308.9 nA at the peak (tt, extracted core and
        schematics).
+
+Findings after landing
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 26 20 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Status
+   * - R32
+     - Empty 220 pF filled by 2 or 20 uA, ss_0C: EN rose at 0.51 and 0.61 V.
+     - High
+     - The bias-ready flag also waits for PB to conduct.
+     - ``fill`` bench: ``fill_switch_off``, ``fill_enable``, ``fill_enable_fast``.
+     - Met at every corner (schematic detector).

@@ -38,6 +38,12 @@ XM20 ready2 PB ready1 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u p
 XM21 ready3 PB ready2 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XM22 unready PB ready3 VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XM23 unready NB VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit
+* A fast fill can leave PB at VSTORE while the kick lifts NB, so unready
+* also waits for a PB unit to outrun a thirty-second of NB. A larger share
+* holds EN past the threshold at tt while the kick still runs.
+XM28 pb_ready PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; unit
+XM30 pb_ready NB VSS VSS sg13_lv_nmos w=0.5u l=16u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; a thirty-second of a unit
+XM31 unready pb_ready VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; outruns an NB unit
 
 * output
 XM24 enable_bar third VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; balanced, so a floating third does not read high
@@ -66,4 +72,5 @@ CW7 enable_bar VSS 3f
 CW8 EN VSS 6f
 CW9 unready VSS 2f
 CW10 starve VSS 1f
+CW11 pb_ready VSS 2f
 .ends hakus_det
