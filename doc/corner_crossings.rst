@@ -116,8 +116,9 @@ regulated at 1.250 V (ss_70C) and 1.238 V (ff_0C) with under 3.5 mV of ripple (d
 The fill bench (whole macro, RF off, an empty 220 pF filled by 2 and 20 uA, the rectifier core,
 regulator, divider and bias extracted) was added later and run at ss_70C alone, on 2026-12-26,
 with ``signoff sim tools/crossings.toml fill --corner ss_70C``. With the detector's second
-bias-ready flag (design notes, early EN on a store filled by a current) VOUT stays within 6.21 mV
-below 0.92 V (``crossing_fill_switch_off``), and EN first rises at 1.009 V on the 2 uA fill
-(``crossing_fill_enable``) and at 1.111 V on the 20 uA fill (``crossing_fill_enable_fast``). The
+bias-ready flag and its tap switches on the first inverter (design notes, early EN on a store
+filled by a current, and EN chatter on a slow ramp over mismatch) VOUT stays within 6.20 mV below
+0.92 V (``crossing_fill_switch_off``), and EN first rises at 1.009 V on the 2 uA fill
+(``crossing_fill_enable``) and at 1.114 V on the 20 uA fill (``crossing_fill_enable_fast``). The
 detector before that flag gave 1.009 and 1.060 V there, with no early EN. The other crossings
 were not run on the fill bench.

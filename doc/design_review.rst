@@ -466,6 +466,8 @@ five faults. Nothing was simulated for the review. Each finding was then run on 
 Findings after landing
 ----------------------
 
+Faults that later benches found in the landed macro, each with the row that now answers it.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 26 7 26 20 16
@@ -482,3 +484,9 @@ Findings after landing
      - The bias-ready flag also waits for PB to conduct.
      - ``fill`` bench: ``fill_switch_off``, ``fill_enable``, ``fill_enable_fast``.
      - Met at every corner (schematic detector).
+   * - R33
+     - Store ramped through the trips at 1 mV/us, 30 samples a corner: EN chattered at the rising trip in 9 of 90.
+     - Low
+     - Half of each tap switch follows the first inverter.
+     - ``threshold_slow_ramp``.
+     - Met in all 90 samples (schematic detector).

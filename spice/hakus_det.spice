@@ -3,9 +3,12 @@
 * PB and NB set 20 nA in a unit device, pmos or nmos w=4u l=4u
 
 * tap select, t_fall while EN is high
+* Half of each gate follows third, so the tap starts for t_fall as the first
+* inverter turns, before the starved enable_bar and the switch's crowbar and
+* charge dip the store under a comparator with a millivolt of overdrive.
 XM1 tap enable_bar T_RISE VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; small, only gate charge passes
-XM2 tap EN T_RISE VSTORE sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM3 tap EN T_FALL VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM2 tap third T_RISE VSTORE sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XM3 tap third T_FALL VSS sg13_lv_nmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XM4 tap enable_bar T_FALL VSTORE sg13_lv_pmos w=0.5u l=0.5u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * input pair in its own well on the common source
