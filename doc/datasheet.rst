@@ -161,8 +161,8 @@ Start-up
    current fills the store, because the detector holds EN low until the bias reference runs. On
    a slow fill EN first rises at the threshold. On a fast fill the bias reference starts late and
    EN first rises above the threshold: with 20 uA into 220 pF, about the current of a cold start
-   at -12 dBm, at 1.066 V at tt and 1.293 V at ss_0C (rows ``fill_enable`` and
-   ``fill_enable_fast``, ``signoff sim`` with the four drawn blocks extracted). The model's cold
+   at -12 dBm, at 1.065 V at tt and 1.292 V at ss_0C (rows ``fill_enable`` and
+   ``fill_enable_fast``, CI run of commit f4bf76b, with the four drawn blocks extracted). The model's cold
    start takes EN at the threshold at every rate.
 
 Reference

@@ -425,8 +425,8 @@ Early EN on a store filled by a current
    still sees the starved state, where NB ran 480 to 7200 times PB at a store of 0.5 to 0.6 V. With
    the fix and the tap change below, the first EN comes at 1.011, 1.017 and 1.001 V on the 2 uA fill
    (tt, ss_0C, ff_70C), and from 0.993 to 1.045 V over 30 mismatch samples at tt and at ss_0C. The
-   quiescent current at tt is 295.5 nA (iq bench, ``signoff sim``), against 294.2 nA in the CI run
-   of a30bfa5.
+   quiescent current at tt is 295.5 nA in the CI run of f4bf76b, against 294.2 nA in that of
+   a30bfa5.
 
    On the 20 uA fill at ss_0C the bias core runs only from about 1.1 V, so EN first rises at 1.293 V
    (1.249 to 1.318 V over 30 samples), where the regulator's clamp slows the store. That is set by
@@ -456,9 +456,9 @@ EN chatter on a slow ramp over mismatch
    already turned back before enable_bar fell. The kept fix drives the tap switches' pMOS half
    to t_rise and nMOS half to t_fall from ``third``, so the tap starts for t_fall as soon as the
    first inverter turns, about 0.4 us before EN at ss_0C. All 90 samples at 1 mV/us and all 90 at
-   2 mV/us then give one edge each way. At ff_70C without mismatch the rising trip of the 2 mV/us
-   bench moved from 0.981 to 0.979 V and the hysteresis from 0.137 to 0.133 V, since EN now
-   follows the trip sooner.
+   2 mV/us then give one edge each way (CI run of f4bf76b). At ff_70C without mismatch the rising
+   trip of the 2 mV/us bench moved from 0.981 to 0.979 V and the hysteresis from 0.137 to 0.133 V
+   against the CI run of 58a4779, since EN now follows the trip sooner.
 
 Drawn core
 ----------

@@ -3,10 +3,10 @@ Run times
 
 Each RF run must finish within 3 minutes on one thread. Every ngspice run is single-threaded
 (``num_threads=1``), and ``signoff run`` starts several at once. The times below are wall times of
-single runs in the CI run of ``bash .ci/run`` on a clean clone of commit a30bfa5, taken from each
-run's files (first to last file written), beside the time of all its runs in the CI run of 79ce972, before the regulator,
-divider and bias were drawn. The run had 8 cores and eight runs at a time, and more processes
-while the model bench ran, since each of its runs starts four. The times are therefore upper
+single runs in the CI run of ``bash .ci/run`` on a clean clone of commit f4bf76b, taken from each
+run's files (first to last file written), beside the time of all its runs in the CI run of
+a30bfa5. The run had 8 cores and eight runs at a time, and more processes while the model bench
+ran, since each of its runs starts four. The times are therefore upper
 bounds of a run alone. Every whole-macro run simulates the extracted rectifier core, regulator,
 divider and bias, and the detector's and switch's schematics with wire loads.
 
@@ -18,124 +18,135 @@ divider and bias, and the detector's and switch's schematics with wire loads.
      - Longest run at tt (s)
      - Longest run at any corner (s)
      - Time of all its runs (s)
-     - The same on 79ce972 (s)
+     - The same on a30bfa5 (s)
    * - lowrange
      - 6
-     - 155
-     - 157
+     - 248
+     - 252
+     - 1361
      - 861
-     - 649
    * - highrange
      - 9
-     - 202
-     - 210
+     - 338
+     - 367
+     - 2564
      - 1447
-     - 1167
    * - clamp
      - 12 (both ranges, and from 0.86 and 1.05 V)
-     - 380
-     - 380
+     - 598
+     - 598
+     - 5191
      - 3269
-     - 2351
    * - burst
      - 3
-     - 713
-     - 1111
+     - 1083
+     - 1735
+     - 3653
      - 2345
-     - 1631
    * - model
      - 3 (one a corner, four ngspice processes each)
-     - 287
-     - 287
+     - 396
+     - 409
+     - 1157
      - 791
-     - 516
    * - arrival
      - 12
-     - 11
-     - 11
+     - 14
+     - 15
+     - 147
      - 106
-     - 74
    * - threshold
      - 90 (30 mismatch samples a corner) and 3 nominal
-     - 33
-     - 35
+     - 57
+     - 57
+     - 4275
      - 2752
-     - 2320
+   * - threshold_slow
+     - 90 (30 mismatch samples a corner, 1 mV/us)
+     - 65
+     - 65
+     - 5088
+     - -
    * - iq
      - 1
+     - 264
+     - 264
+     - 264
      - 161
-     - 161
-     - 161
-     - 114
    * - loop
      - 12
-     - 16
-     - 16
+     - 25
+     - 25
+     - 282
      - 181
-     - 130
    * - light_feed
      - 6
-     - 9
-     - 9
+     - 13
+     - 13
+     - 54
      - 32
-     - 27
    * - arming
      - 3
-     - 5
-     - 5
+     - 6
+     - 7
+     - 19
      - 14
-     - 8
    * - startup
      - 6
-     - 321
-     - 333
+     - 480
+     - 532
+     - 1519
      - 978
-     - 680
    * - wake
      - 3
-     - 12
-     - 13
+     - 17
+     - 17
+     - 49
      - 38
+   * - fill
+     - 6
      - 27
+     - 27
+     - 98
+     - -
    * - rect (hakus_rect.toml)
      - 3
-     - 22
-     - 22
+     - 25
+     - 30
+     - 84
      - 64
-     - 67
    * - reg (hakus_reg.toml)
      - 3
-     - 1
      - 2
+     - 2
+     - 6
      - 4
-     - -
    * - div (hakus_div.toml)
      - 3
      - under 1
      - under 1
      - 1
-     - -
+     - 1
    * - bias (hakus_bias.toml)
      - 6
      - 1
      - 1
+     - 5
      - 4
-     - -
 
 The whole CI run (tests, the drawing, the model's compilation, then ``signoff run`` on every
-configuration) took 2000 s of wall time, past the aim of 1800 s on 8 cores (1444 s on 79ce972).
-The rows of ``signoff/hakus.toml`` took 1790 s and its two planted faults 125 s more, and the four
-block configurations together about a minute. Every whole-macro bench grew, by 19% (threshold) to
-53% (model) in the time of all its runs. The drawn blocks bring their extracted nodes and
-capacitors into every run: the divider 77 resistor units and 181 unit capacitors in place of six
-plates, the regulator and the bias their wiring capacitance. The divider's resistor bodies first
-doubled the threshold runs (design notes), which ``rshunt=1e13`` undid, and what remains is the
-larger netlist. The high-range runs (210 s at ff_70C) now pass the 3-minute budget of an RF run,
-beside the clamp runs from 0.86 and 1.05 V (up to 380 s) and the burst runs (713 s at tt, 1111 s
-at ss_0C), which passed it before. These items, and the CI run's wall time, stand in the pending
-list. The low-range runs took up to 157 s, against 183 s in the CI run of 8d8daac on the same
-netlists on a machine started anew, so a run's time moves by some 15% from one CI run to the next,
-and a run near its budget may pass it in the next.
+configuration) took 3519 s of wall time, past the aim of 1800 s on 8 cores (2000 s on a30bfa5). The
+rows of ``signoff/hakus.toml`` took 3241 s and its two planted faults 168 s more. Every bench of
+``signoff/hakus.toml`` took 29% (wake) to 77% (highrange) longer than on a30bfa5 in the time of all
+its runs. The loop and arming benches, whose netlists did not change, took 56% and 36% longer, and
+the other whole-macro benches differ from a30bfa5 only in the detector's three added devices and two
+tap switches driven from another node, so the machine ran slower than in that run. The new rows add
+the 90 runs of ``threshold_slow_ramp`` (5088 s of run time) and the six fill runs (98 s). The
+high-range runs (up to 367 s), the clamp runs (up to 598 s) and the burst runs (1083 s at tt, 1735 s
+at ss_0C) pass the 3-minute budget of an RF run. These items, and the CI run's wall time, stand in
+the pending list. The burst bench simulates until EN has fallen twice, and its simulated length
+moved from 5.2 to 4.8 us at tt and from 3.2 to 3.6 us at ff_70C against the CI run of 58a4779,
+before the tap switches followed the first inverter, and stayed at 9 us at ss_0C.
 
 The model bench runs its three whole-macro transistor runs (the steady states at -17 dBm in the
 low range and at -3 dBm in the high range, and the 10 pF charge) beside its block runs, each a

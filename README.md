@@ -46,9 +46,9 @@ simulated in ngspice. All are hand-written except the divider, `spice/hakus_div.
 ## Results
 
 Every row of the specification's locked limits and of the project's own rows, from one run of
-`bash .ci/run` on a clean clone of commit a30bfa5. `signoff run signoff/hakus.toml` ended
-SIGNOFF PASS with all 35 items met and both planted circuit faults caught. The whole CI run took
-2000 s of wall time on 8 cores, past its aim of 1800 s (known issues). The rectifier core, the
+`bash .ci/run` on a clean clone of commit f4bf76b. `signoff run signoff/hakus.toml` ended
+SIGNOFF PASS with all 39 items met and both planted circuit faults caught. The whole CI run took
+3519 s of wall time on 8 cores, past its aim of 1800 s (known issues). The rectifier core, the
 regulator, the divider and the bias reference are drawn, and every row whose bench holds them
 simulates their extracted netlists. The detector and the switch are transistor schematics with junction areas and
 estimated wire loads, and so are the wires between blocks (`spice/hakus_top.spice`). Each cell is
@@ -65,41 +65,45 @@ judge.
 | row | figure | limit | tt | ss_0C | ff_70C | verdict |
 |---|---|---|---|---|---|---|
 | low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.25 ext+sch | 1.25 ext+sch | 1.182 ext+sch | met |
-| low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.045 ext+sch | 1.034 ext+sch | 0.9326 ext+sch | met on the schematic, stretch |
+| low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.045 ext+sch | 1.034 ext+sch | 0.9324 ext+sch | met on the schematic, stretch |
 | high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 31.21 ext+sch | 31.01 ext+sch | 30.04 ext+sch | met |
-| high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.11 ext+sch | 25.23 ext+sch | 27.19 ext+sch | met |
+| high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.1 ext+sch | 25.23 ext+sch | 27.19 ext+sch | met |
 | high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 17.81 ext+sch | 16.49 ext+sch | 18.68 ext+sch | met |
 | storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.269 ext+sch | 1.286 ext+sch | 1.213 ext+sch | met |
-| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9728 (0.9728 to 1.009) ext+sch | 0.9777 (0.9777 to 1.021) ext+sch | 0.9646 (0.9646 to 1) ext+sch | met |
-| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.1395 (0.1395 to 0.143) ext+sch | 0.1482 (0.1482 to 0.1526) ext+sch | 0.1331 (0.1331 to 0.1391) ext+sch | met |
-| quiescent_current | iq.iq_na | ≤ 350 nA | 294.2 ext+sch | not run | not run | met |
+| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9711 (0.9711 to 1.011) ext+sch | 0.977 (0.977 to 1.022) ext+sch | 0.9623 (0.9623 to 1) ext+sch | met |
+| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.1385 (0.1385 to 0.1435) ext+sch | 0.1476 (0.1476 to 0.1526) ext+sch | 0.1304 (0.1304 to 0.1363) ext+sch | met |
+| quiescent_current | iq.iq_na | ≤ 350 nA | 295.5 ext+sch | not run | not run | met |
 | function_typical | burst.bursts | ≥ 1  | 2 ext+sch | not run | not run | met |
 | function | burst.bursts | ≥ 1  | 2 ext+sch | 1 ext+sch | 2 ext+sch | met |
 | regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 73.52 (73.52 to 89.47) ext | 77.87 (77.87 to 89.53) ext | 84.96 (84.96 to 91.93) ext | met |
-| bias_startup | startup.ibias_na | ≥ 5 nA | 19.89 (19.89 to 19.89) ext+sch | 11.62 (11.62 to 11.68) ext+sch | 38.01 (38.01 to 38.01) ext+sch | met |
-| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.119 (0.02245 to 7.119) ext+sch | 5.374 (0.005704 to 5.374) ext+sch | 8.631 (1.071 to 8.631) ext+sch | met |
-| cold_start | model.t_enable_us | ≤ 40 us | 11.17 model | 12.54 model | 10.12 model | met |
-| model_agreement | model.agree_pct | ≤ 6 % | 0.36 model | 0.5656 model | 2.141 model | met |
-| model_charge_time | model.charge_err_pct | ≤ 10 % | 0.2106 model | 0.09196 model | 0.7797 model | met |
-| model_agreement_high_range | model.agree_high_pct | ≤ 6 % | 0.8235 model | 0.9751 model | 0.2938 model | met |
-| clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.271 ext+sch | 1.287 ext+sch | 1.215 ext+sch | met |
+| bias_startup | startup.ibias_na | ≥ 5 nA | 19.89 (19.89 to 19.89) ext+sch | 11.61 (11.61 to 11.68) ext+sch | 38 (38 to 38) ext+sch | met |
+| switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.107 (0.02245 to 7.107) ext+sch | 5.368 (0.005689 to 5.368) ext+sch | 8.616 (1.071 to 8.616) ext+sch | met |
+| cold_start | model.t_enable_us | ≤ 40 us | 11.24 model | 12.6 model | 10.17 model | met |
+| model_agreement | model.agree_pct | ≤ 6 % | 0.36 model | 0.5632 model | 2.148 model | met |
+| model_charge_time | model.charge_err_pct | ≤ 10 % | 0.2174 model | 0.07925 model | 0.7844 model | met |
+| model_agreement_high_range | model.agree_high_pct | ≤ 6 % | 0.8222 model | 0.9741 model | 0.2938 model | met |
+| clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.271 ext+sch | 1.286 ext+sch | 1.215 ext+sch | met |
 | clamp_device_voltage | clamp.device_max_v | ≤ 1.32 V | 1.129 ext+sch | 1.177 ext+sch | 1.088 ext+sch | met |
 | clamp_device_voltage_low_range | clamp.device_max_v | ≤ 1.32 V | 1.291 ext+sch | 1.31 ext+sch | 1.251 ext+sch | met |
-| clamp_after_notch | clamp.vstore_max_v | ≤ 1.32 V | 1.226 ext+sch | 1.219 ext+sch | 1.228 ext+sch | met |
+| clamp_after_notch | clamp.vstore_max_v | ≤ 1.32 V | 1.222 ext+sch | 1.218 ext+sch | 1.223 ext+sch | met |
 | clamp_from_low_range_level | clamp.vstore_max_v | ≤ 1.32 V | 1.263 ext+sch | 1.276 ext+sch | 1.235 ext+sch | met |
+| threshold_slow_ramp | threshold_slow.vth_rise_v | 0.92 to 1.08 V | 0.9682 (0.9682 to 1.008) ext+sch | 0.9734 (0.9734 to 1.018) ext+sch | 0.9605 (0.9605 to 0.9985) ext+sch | met |
 | loop_feed_ramp | loop.ramp_peak_v | ≤ 1.32 V | 1.305 (1.292 to 1.305) ext | 1.314 (1.287 to 1.314) ext | 1.244 (1.231 to 1.244) ext | met |
-| light_feed_phase_margin | light_feed.pm_light_deg | ≥ 45 deg | 81.96 (81.96 to 101.4) ext+sch | 79.12 (79.12 to 100.7) ext+sch | 91.8 (91.8 to 102.7) ext+sch | met |
-| arrival | arrival.vstore_max_v | ≤ 1.32 V | 1.284 (1.243 to 1.284) ext+sch | 1.294 (1.248 to 1.294) ext+sch | 1.239 (1.239 to 1.239) ext+sch | met |
-| arrival_cold_start | arrival.t_enable_us | ≤ 60 us | 40.94 ext+sch | 41.82 ext+sch | 43.36 ext+sch | met |
-| arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.256 ext+sch | 1.242 ext+sch | 1.224 ext+sch | met |
+| light_feed_phase_margin | light_feed.pm_light_deg | ≥ 45 deg | 81.91 (81.91 to 101.4) ext+sch | 79.12 (79.12 to 100.8) ext+sch | 91.86 (91.86 to 102.7) ext+sch | met |
+| arrival | arrival.vstore_max_v | ≤ 1.32 V | 1.284 (1.243 to 1.284) ext+sch | 1.294 (1.248 to 1.294) ext+sch | 1.239 (1.238 to 1.239) ext+sch | met |
+| arrival_cold_start | arrival.t_enable_us | ≤ 60 us | 41.28 ext+sch | 43.16 ext+sch | 43.56 ext+sch | met |
+| arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.253 ext+sch | 1.239 ext+sch | 1.223 ext+sch | met |
 | arrival_undershoot | arrival.vstore_low_after_peak_v | ≥ 1.15 V | 1.19 ext+sch | 1.195 ext+sch | 1.213 ext+sch | met |
-| arrival_settling | arrival.settling_error_mv | ≤ 20 mV | 2.291 ext+sch | 1.761 ext+sch | 1.485 ext+sch | met |
+| arrival_settling | arrival.settling_error_mv | ≤ 20 mV | 2.297 ext+sch | 1.871 ext+sch | 1.484 ext+sch | met |
 | regulator_arming | arming.arm_v | 1.1 to 1.2 V | 1.13 ext | 1.105 ext | 1.196 ext | met |
-| iq_peak | iq.iq_peak_na | ≤ 350 nA | 309.7 ext+sch | not run | not run | met |
-| wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1098 ext+sch | 4.074 ext+sch | 1.121 ext+sch | met |
-| wake_enable | wake.vth_rise_v | 0.92 to 1.08 V | 1.021 (1.021 to 1.021) ext+sch | 1.025 (1.025 to 1.025) ext+sch | 1.013 ext+sch | met |
-| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.988 ext+sch | 0.9961 ext+sch | 0.9812 ext+sch | met |
-| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1415 ext+sch | 0.1499 ext+sch | 0.1365 ext+sch | met |
+| iq_peak | iq.iq_peak_na | ≤ 350 nA | 311.1 ext+sch | not run | not run | met |
+| wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1094 ext+sch | 0.1339 ext+sch | 1.121 ext+sch | met |
+| wake_enable | wake.vth_rise_v | 0.92 to 1.08 V | 1.021 (1.021 to 1.021) ext+sch | 1.026 (1.026 to 1.026) ext+sch | 1.013 (1.013 to 1.013) ext+sch | met |
+| fill_switch_off | fill.vout_early_mv | ≤ 50 mV | 6.003 (0.7968 to 6.003) ext+sch | 6.417 (0.8636 to 6.417) ext+sch | 13.96 (10.79 to 13.96) ext+sch | met |
+| fill_enable | fill.vth_first_v | 0.92 to 1.08 V | 1.011 ext+sch | 1.017 ext+sch | 1.001 ext+sch | met |
+| fill_enable_fast | fill.vth_first_v | ≥ 0.92 V | 1.065 ext+sch | 1.292 ext+sch | 1.088 ext+sch | met |
+| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9882 ext+sch | 0.9963 ext+sch | 0.9789 ext+sch | met |
+| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1416 ext+sch | 0.1501 ext+sch | 0.1334 ext+sch | met |
 
 | bench | extracted layout | schematic |
 |---|---|---|
@@ -109,6 +113,7 @@ judge.
 | highrange | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
 | clamp | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
 | threshold | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
+| threshold_slow | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
 | iq | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
 | loop | hakus_div, hakus_reg, hakus_bias | - |
 | light_feed | hakus_div, hakus_reg, hakus_bias | hakus_det |
@@ -116,6 +121,7 @@ judge.
 | arming | hakus_div, hakus_reg, hakus_bias | - |
 | startup | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
 | wake | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
+| fill | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
 
 Each drawn block is also signed off alone in the same CI run, with DRC, LVS and one row of its own
 on the extracted block, and each ends SIGNOFF PASS:
@@ -153,6 +159,11 @@ Notes on the figures:
   LVS still matches and the whole macro simulates the extracted divider with the wrong tap. The
   model bench's fit stops on the regulator fault as well, with its regulation band empty, but
   signoff counts a bench that stops as no catch.
+- The fill rows start the whole macro from 0 V on every node and fill an empty 220 pF with a
+  constant 2 or 20 uA, RF off. EN and VOUT stay off below the rising threshold at every corner,
+  and on the 20 uA fill EN comes late at ss_0C (known issues). `threshold_slow_ramp` runs the
+  threshold bench at 1 mV/us with 30 mismatch samples at each corner, and every sample gives one
+  EN edge each way (design notes, EN chatter on a slow ramp over mismatch).
 - The corner crossings (slow and hot, fast and cold, fast and hot at 0.6 V, passives against
   devices) are in `doc/corner_crossings.rst`.
 
@@ -165,10 +176,10 @@ yet.
 
 | item | figure | budget | cause |
 |---|---|---|---|
-| `burst_run_time` | 713 s at tt, 1111 s at ss_0C | 3 minutes an RF run | the bench runs the whole macro under RF until EN has fallen twice, up to 9 us, and at ss_0C the detector's slow edges stretch each burst |
-| `clamp_run_time` | up to 380 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
-| `steady_run_time` | 210 s (high range) | 3 minutes an RF run | the drawn regulator, divider and bias add nodes to every whole-macro run; the low-range runs took 157 s here and 183 s in the CI run of 8d8daac on the same netlists (run times) |
-| `ci_wall_time` | 2000 s | 1800 s | the same runs, and the burst and clamp runs above (run times) |
+| `burst_run_time` | 1083 s at tt, 1735 s at ss_0C | 3 minutes an RF run | the bench runs the whole macro under RF until EN has fallen twice, up to 9 us, and at ss_0C the detector's slow edges stretch each burst |
+| `clamp_run_time` | up to 598 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
+| `steady_run_time` | 367 s (high range) | 3 minutes an RF run | the drawn regulator, divider and bias add nodes to every whole-macro run; the low-range runs took up to 252 s here against 157 s in the CI run of a30bfa5, on a machine that ran every bench slower (run times) |
+| `ci_wall_time` | 3519 s | 1800 s | the same runs, the burst and clamp runs above and the 90 runs of `threshold_slow_ramp`; the loop bench, whose netlist did not change, took 56% longer than in the CI run of a30bfa5 (run times) |
 | `layout_hakus_det` | schematic | drawn and extracted | the detector is not drawn yet (a later issue) |
 | `layout_hakus_sw` | schematic | drawn and extracted | the switch is not drawn yet (a later issue) |
 | `layout_hakus_top` | estimated wire loads between blocks | the macro drawn and signed off whole | the six cells are not yet placed and wired, and `signoff/hakus_top.toml` does not exist |
@@ -191,7 +202,7 @@ Weaknesses that no row catches:
 - On a fast fill the bias reference starts late, because its eight-unit branch, held to about
   45 nA by its resistor, must pull PB's gate load of about 1.3 pF some 0.3 V below VSTORE. EN
   stays low until then, so with 20 uA into 220 pF, about the current of a cold start at -12 dBm,
-  EN first rises at 1.293 V at ss_0C and 1.114 V at ss_70C (design notes). The own row
+  EN first rises at 1.292 V at ss_0C (CI run above) and 1.114 V at ss_70C (design notes). The own row
   `fill_enable_fast` bounds only the low side. The model's cold start takes EN at the threshold,
   so its time to EN is short at the slow corner.
 - The PCE sweeps and the corner crossings were not run again
@@ -277,9 +288,9 @@ extracted, the detector and switch schematic):
 
 | corner | rectifier fit rms, low / high range (uA) | node capacitance (pF) | EN after a cold start (us) | VSTORE at -17 dBm, model / transistors (V) | VSTORE at -3 dBm, high range, model / transistors (V) | 10 pF charge, model / transistors (us) |
 |---|---|---|---|---|---|---|
-| tt | 0.285 / 0.296 | 5.80 | 11.17 | 1.255 / 1.250 | 0.958 / 0.950 | 0.454 / 0.453 |
-| ss_0C | 0.309 / 0.352 | 5.77 | 12.54 | 1.257 / 1.250 | 0.924 / 0.915 | 0.535 / 0.535 |
-| ff_70C | 0.242 / 0.314 | 6.16 | 10.12 | 1.157 / 1.182 | 0.976 / 0.973 | 0.407 / 0.404 |
+| tt | 0.285 / 0.296 | 5.80 | 11.24 | 1.255 / 1.250 | 0.958 / 0.950 | 0.454 / 0.453 |
+| ss_0C | 0.309 / 0.352 | 5.77 | 12.60 | 1.257 / 1.250 | 0.924 / 0.915 | 0.535 / 0.535 |
+| ff_70C | 0.242 / 0.314 | 6.16 | 10.17 | 1.157 / 1.182 | 0.976 / 0.973 | 0.407 / 0.404 |
 
 The whole macro charges 10 pF from 0.3 to 0.95 V at -12 dBm within 0.8% of the model at every
 corner. The node capacitance holds the other blocks' share from their fed charge (3.86 to
