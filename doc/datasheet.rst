@@ -157,13 +157,13 @@ Storage capacitor
    of 2 uA settles at 1.161 V (light-feed bench, CI run of commit a30bfa5).
 
 Start-up
-   From an empty store, EN and VOUT stay off until VSTORE passes the rising threshold, whatever
-   current fills the store, because the detector holds EN low until the bias reference runs. On
-   a slow fill EN first rises at the threshold. On a fast fill the bias reference starts late and
-   EN first rises above the threshold: with 20 uA into 220 pF, about the current of a cold start
-   at -12 dBm, at 1.065 V at tt and 1.292 V at ss_0C (rows ``fill_enable`` and
-   ``fill_enable_fast``, CI run of commit f4bf76b, with the four drawn blocks extracted). The model's cold
-   start takes EN at the threshold at every rate.
+   From an empty store, EN and VOUT stay off until VSTORE passes the rising threshold, because
+   the detector holds EN low until the bias reference runs. The fills run are 2 and 20 uA into
+   220 pF at every corner. On the 2 uA fill EN first rises at the threshold. On a fast fill the
+   bias reference starts late and EN first rises above the threshold: with 20 uA, about the
+   current of a cold start at -12 dBm, at 1.065 V at tt and 1.292 V at ss_0C (rows
+   ``fill_enable`` and ``fill_enable_fast``, CI run of commit f4bf76b, with the four drawn blocks
+   extracted). The model's cold start takes EN at the threshold at every rate.
 
 Reference
    VREF sets the regulator's set point and both enable thresholds. It must not be derived from

@@ -202,8 +202,8 @@ Weaknesses that no row catches:
 - On a fast fill the bias reference starts late, because its eight-unit branch, held to about
   45 nA by its resistor, must pull PB's gate load of about 1.3 pF some 0.3 V below VSTORE. EN
   stays low until then, so with 20 uA into 220 pF, about the current of a cold start at -12 dBm,
-  EN first rises at 1.292 V at ss_0C (CI run above) and 1.114 V at ss_70C (design notes). The own row
-  `fill_enable_fast` bounds only the low side. The model's cold start takes EN at the threshold,
+  EN first rises at 1.292 V at ss_0C (CI run above) and 1.114 V at ss_70C
+  (`doc/corner_crossings.rst`). The own row `fill_enable_fast` bounds only the low side. The model's cold start takes EN at the threshold,
   so its time to EN is short at the slow corner.
 - The PCE sweeps and the corner crossings were not run again
   with the drawn regulator, divider and bias, except the fill bench at ss_70C
