@@ -70,8 +70,8 @@ Ports
    * - VREF
      - input
      - 0.40 V
-     - Reference from the tag. It must not be derived from VOUT, and it must be valid once VSTORE
-       passes 0.5 V.
+     - Reference from the tag. It must not be derived from VOUT. It must be at 0.40 V, or rise
+       with VSTORE up to 0.40 V, from the moment VSTORE starts to rise.
    * - VSS
      - ground
      - 0 V
@@ -110,10 +110,12 @@ Absolute limits
 
 The project gives no absolute maximum ratings apart from the device voltage. The storage node must
 stay at or below 1.32 V. The highest drain-source, gate-source or gate-drain voltage of any
-rectifier device is held to 1.32 V over a field that arrives at 0 dBm (rows
-``clamp_device_voltage`` and ``clamp_device_voltage_low_range``). Whether the regulator keeps VSTORE at or
-below 1.32 V when a field arrives is given by the rows ``storage_clamp``, ``clamp_low_range`` and
-``arrival``, which are met at every corner. The project has no figure for the highest input power above
+rectifier device is held to 1.32 V over a 0 dBm field whose envelope rises in 1 us or more, as a
+reader's carrier does (rows ``clamp_device_voltage`` and ``clamp_device_voltage_low_range``).
+Whether the regulator keeps VSTORE at or below 1.32 V when such a field arrives is given by the rows
+``storage_clamp``, ``clamp_low_range`` and ``arrival``, which are met at every corner. A faster
+arrival, such as a carrier switched on at full amplitude, lifts a 10 pF store and the rectifier's
+devices above 1.32 V. The project has no figure for the highest input power above
 0 dBm, for ESD, for latch-up current or for storage temperature.
 
 Electrical characteristics
@@ -167,7 +169,10 @@ Start-up
 
 Reference
    VREF sets the regulator's set point and both enable thresholds. It must not be derived from
-   VOUT, since VOUT is off until EN is asserted, and it must be valid once VSTORE passes 0.5 V.
+   VOUT, since VOUT is off until EN is asserted. It must be at 0.40 V, or rise with VSTORE up to
+   0.40 V, from the moment VSTORE starts to rise; the benches use 0.40 V and half of VSTORE up to
+   0.40 V. A VREF held at 0 V while VSTORE rises stalls the cold start below 0.5 V: the regulator
+   turns its shunt on and the detector asserts EN.
 
 Range selection
    RANGE is pulled low inside, so an open pin selects the low range. The low range gives

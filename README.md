@@ -40,7 +40,7 @@ simulated in ngspice. All are hand-written except the divider, `spice/hakus_div.
 | VOUT | output | VSTORE when on | switched supply of the tag's logic |
 | EN | output | VSTORE logic | asserted while the burst is released |
 | RANGE | input | VSTORE logic | 0 low range (sensitivity), 1 high range; pulled low inside |
-| VREF | input | 0.40 V | reference from the tag; it must not be derived from VOUT, and must be valid once VSTORE passes 0.5 V |
+| VREF | input | 0.40 V | reference from the tag; it must not be derived from VOUT, and must be at 0.40 V, or rise with VSTORE up to 0.40 V, from the moment VSTORE starts to rise (the benches use 0.40 V and half of VSTORE up to 0.40 V); a VREF held at 0 V while VSTORE rises stalls the cold start below 0.5 V |
 | VSS | ground | 0 V | substrate and ground |
 
 ## Results
