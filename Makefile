@@ -1,7 +1,7 @@
 CONFIG := signoff/hakus.toml
 CORNER ?= tt
 JOBS ?= 1
-BENCHES := lowrange highrange clamp threshold iq burst loop light_feed arrival startup wake fill model arming
+BENCHES := lowrange highrange clamp threshold iq iq_armed burst loop light_feed arrival startup wake fill model arming
 CROSSINGS := ss_70C ff_0C ff_70C_0v6 ff_wcs ss_bcs
 CROSSING_BENCHES := threshold loop startup lowrange fill
 PYTHON ?= python3

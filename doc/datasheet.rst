@@ -154,8 +154,10 @@ Storage capacitor
    model bench's charge deck); the model carries that load in its node capacitance. With 10 pF at -12 dBm the whole macro charges from 0.3 to 0.95 V in 0.453 us
    at tt against the model's 0.454 us (model bench, transistors with the four drawn blocks
    extracted, CI run of commit a30bfa5). Once VSTORE has passed the regulator's
-   arming level, 1.105 to 1.196 V over the corners on a 10 mV/us ramp, the regulator's armed rest
-   holds the shunt near conduction, which lowers the steady state at weak fields. At ff_70C a feed
+   arming level, 1.119 to 1.165 V over the corners on a 10 mV/us ramp, the regulator's armed rest
+   holds the shunt near conduction, which lowers the steady state at weak fields. It disarms
+   below 1.023 to 1.089 V, so a store that falls to 1.0 V at tt draws the quiescent current of one
+   that rises there. At ff_70C a feed
    of 2 uA settles at 1.161 V (light-feed bench, CI run of commit a30bfa5).
 
 Start-up
@@ -237,7 +239,7 @@ Rectifier core (137.5 by 129.8 um):
 
 .. image:: hakus_rect_layout.png
 
-Regulator (161.2 by 87.8 um):
+Regulator (165.2 by 87.8 um):
 
 .. image:: hakus_reg_layout.png
 

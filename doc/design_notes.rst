@@ -547,6 +547,28 @@ Arming level of the drawn regulator
    signoff/hakus.toml arming`` at each corner, regulator, divider and bias extracted), and arms at
    1.107 V at tt on a 0.2 mV/us ramp. The ramp falls on to 0.6 V, where the slow corner disarms.
 
+Armed rest at 1.0 V on a falling store
+   The quiescent-current row's bench approaches 1.0 V from below. Brought down from 1.30 V at
+   1 mV/us instead, the whole macro drew 552 nA at 1.0 V at tt against 350 nA (``iq_armed``
+   bench), since the regulator disarmed only at 0.942 V and kept its armed rest. A scratch copy
+   of the regulator with a 0 V source on each group's supply (schematic, with divider and bias,
+   tt) put the armed state's extra draw there at 254 nA: the shunt's rest 130 nA, the four armed
+   steering-rest units 72 nA, the follower 33 nA against the OTA's pull-down and the starved
+   inverter 20 nA. The disarmed macro draws 292 nA, so a leaner rest would have had to lose four
+   fifths of its draw at 1.0 V; the regulator now disarms above 1.0 V instead. The armed sink
+   XM50 grew from 0.05 to 0.1875 unit and XM51 shrank to 0.0375 unit, so arming stays at 0.225
+   unit. With XM51 at 4 um long, XM50 at 0.45, 0.55 and 0.65 um disarmed at 0.993, 1.013 and
+   1.031 V at tt, and XM50 at 0.75 um with XM51 at 0.15 um lifted the arming level at ff_70C to
+   1.218 V, above the own row's 1.20 V (scratch copies of the extracted regulator). XM51 at 0.3 by
+   8 um does not. The drawn regulator now arms at 1.131, 1.119 and 1.165 V and disarms at 1.047,
+   1.023 and 1.089 V at tt, ss_0C and ff_70C (``signoff sim signoff/hakus.toml arming``), and
+   disarms at 1.015 to 1.062 V over 30 mismatch samples at tt. At tt it still arms at 1.107 V on a
+   0.2 mV/us rise, and disarms at 1.063 V on a 1 mV/us fall (scratch copy of the arming bench).
+   ``iq_armed`` now gives 295.5 nA, the iq rows at tt did not move, and the clamp and arrival
+   rows at tt and ss_0C moved by at most 1.4 mV. At ff_70C, where the regulator now arms 31 mV
+   lower, the clamp's peaks from 0.86 and 1.05 V fell by 12 and 5 mV (``signoff sim`` of each
+   bench, with the regulator, divider and bias extracted).
+
 Light-feed operating point at ss_0C
    With the regulator, divider and bias all drawn, the light-feed bench's operating points solved
    from nothing failed at ss_0C: gmin and source stepping failed at some storage levels and left a
@@ -683,7 +705,7 @@ Armed rest in the node current
    and bounded below 1.21 V, where the regulator arms at every corner. The bands' worst residuals
    are then 0.037 to 0.057.
    The model's step has no hysteresis: it drops out at the same level, while the transistors
-   disarm only at 0.82 to 1.06 V, so a model record that falls back through the arming level
+   disarm only at 1.02 to 1.09 V, so a model record that falls back through the arming level
    loses the rest early. No model row runs there.
 
 High range not fitted

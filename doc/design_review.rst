@@ -490,3 +490,9 @@ Faults that later benches found in the landed macro, each with the row that now 
      - Half of each tap switch follows the first inverter.
      - ``threshold_slow_ramp``.
      - Met in all 90 samples (CI run of f4bf76b).
+   * - R34
+     - Store brought down from 1.30 to 1.0 V, tt: the regulator stayed armed, 552 against 350 nA.
+     - Medium
+     - The regulator disarms above 1.0 V (1.047 V at tt).
+     - ``quiescent_current_from_above``.
+     - STATUS34

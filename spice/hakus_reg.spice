@@ -91,15 +91,16 @@ XM44 unready NB VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.5
 
 * arming
 * A third pair on VREF and the tap arms once its reference side carries more
-* than 0.225 of its unit (1.11 V at tt on a slow ramp) and disarms below 0.05
-* of it (0.94 V). A starved pair reads disarmed.
+* than 0.225 of its unit and disarms below 0.1875 of it, above 1.0 V at tt, so
+* that a falling store does not carry the armed rest into the quiescent
+* current there. A starved pair reads disarmed.
 XM45 atail PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
 XM46 alarm VREF atail atail sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM47 VSS T_REG atail atail sg13_lv_pmos w=2u l=2u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM48 aref PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; bias unit
 XM49 aref aref VSS VSS sg13_lv_nmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM50 alarm aref VSS VSS sg13_lv_nmos w=0.2u l=4u as=0.058p ad=0.058p ps=0.98u pd=0.98u ; a twentieth, armed
-XM51 alarm aref hysteresis VSS sg13_lv_nmos w=0.70u l=4u as=0.203p ad=0.203p ps=1.98u pd=1.98u ; 0.175 more, disarmed
+XM50 alarm aref VSS VSS sg13_lv_nmos w=0.75u l=4u as=0.2175p ad=0.2175p ps=2.08u pd=2.08u ; 0.1875 of a unit, armed
+XM51 alarm aref hysteresis VSS sg13_lv_nmos w=0.3u l=8u as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 0.0375 more, disarmed; long, since a 0.15 um one lifts the arming level at ff_70C
 XM52 hysteresis armed_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XM53 alarm unready VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u ; held disarmed until the bias runs
 XM54 armed_bar PB VSTORE VSTORE sg13_lv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u ; starved inverter

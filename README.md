@@ -143,7 +143,9 @@ Notes on the figures:
 - The regulator clamps by level. A pair on VREF and the tap carries the current that the store's
   rise drives through a small capacitor and steers it by level: below the set point it holds the
   shunt gate down against the Miller capacitor, above it it pushes the gate up with a gain of 30.
-  Once the store has passed about 1.13 V an armed rest holds the gate near conduction. The clamp
+  Once the store has passed about 1.13 V an armed rest holds the gate near conduction, until it
+  falls below about 1.05 V (tt), so at 1.0 V the quiescent current is the same from above as
+  from below (`quiescent_current_from_above`). The clamp
   rows, the device-voltage rows and the arrival rows are met at every corner (design notes,
   clamp by level).
 - The cold start and the agreement at -17 dBm are met at every corner on the model. The own row
@@ -189,11 +191,11 @@ Weaknesses that no row catches:
 
 - At ff_70C the armed rest and the shunt's leakage hold the store below the set point: a feed of
   2 uA settles near 1.16 V (light-feed bench's sweep), about 90 mV under 1.25 V.
-- The regulator's arming levels span 92 mV of the own row's 100 mV window (1.105 V at ss_0C and
-  1.196 V at ff_70C on the 10 mV/us ramp), and at tt it arms at 1.107 V on the iq bench's
-  0.2 mV/us ramp, 7 mV above the end of that bench's sweep (design notes).
+- At tt the regulator arms at 1.107 V on a 0.2 mV/us ramp, 7 mV above the end of the iq bench's
+  sweep, and disarms at 1.015 to 1.062 V over 30 mismatch samples on the arming bench, 15 mV
+  above 1.0 V in the lowest sample (design notes, armed rest at 1.0 V on a falling store).
 - The regulator has no release path, and the plan's turn-off budget of 50 fC was not measured.
-- The clamp and arming rows were not run with mismatch samples.
+- The clamp rows were not run with mismatch samples, and the arming bench only at tt, outside CI.
 - `loop_feed_ramp` passes by 6 mV at ss_0C.
 - The model's load switch conducts as soon as the detector's state leaves zero, since its
   conductance is proportional to that state, while EN passes half of VSTORE about a time constant
