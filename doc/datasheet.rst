@@ -156,8 +156,9 @@ Storage capacitor
    extracted, CI run of commit a30bfa5). Once VSTORE has passed the regulator's
    arming level, 1.119 to 1.165 V over the corners on a 10 mV/us ramp, the regulator's armed rest
    holds the shunt near conduction, which lowers the steady state at weak fields. It disarms
-   below 1.023 to 1.089 V, so a store that falls to 1.0 V at tt draws the quiescent current of one
-   that rises there. At ff_70C a feed
+   below 1.023 to 1.089 V (arming bench, regulator, divider and bias extracted, CI run of commit
+   ae6bab7), so a store that falls to 1.0 V at tt draws the quiescent current of one that rises
+   there (``quiescent_current_from_above``). At ff_70C a feed
    of 2 uA settles at 1.161 V (light-feed bench, CI run of commit a30bfa5).
 
 Start-up
@@ -165,8 +166,8 @@ Start-up
    the detector holds EN low until the bias reference runs. The fills run are 2 and 20 uA into
    220 pF at every corner. On the 2 uA fill EN first rises at the threshold. On a fast fill the
    bias reference starts late and EN first rises above the threshold: with 20 uA, about the
-   current of a cold start at -12 dBm, at 1.065 V at tt and 1.292 V at ss_0C (rows
-   ``fill_enable`` and ``fill_enable_fast``, CI run of commit f4bf76b, with the four drawn blocks
+   current of a cold start at -12 dBm, at 1.065 V at tt and 1.290 V at ss_0C (rows
+   ``fill_enable`` and ``fill_enable_fast``, CI run of commit ae6bab7, with the four drawn blocks
    extracted). The model's cold start takes EN at the threshold at every rate.
 
 Reference

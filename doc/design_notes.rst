@@ -567,7 +567,9 @@ Armed rest at 1.0 V on a falling store
    ``iq_armed`` now gives 295.5 nA, the iq rows at tt did not move, and the clamp and arrival
    rows at tt and ss_0C moved by at most 1.4 mV. At ff_70C, where the regulator now arms 31 mV
    lower, the clamp's peaks from 0.86 and 1.05 V fell by 12 and 5 mV (``signoff sim`` of each
-   bench, with the regulator, divider and bias extracted).
+   bench, with the regulator, divider and bias extracted). Against the CI run of f4bf76b, that
+   of ae6bab7 moved the high-range PCE at -6 dBm at ff_70C from 27.19 to 26.98% and the model's
+   agreement at -17 dBm there from 2.15 to 3.84% (limit 6%); the cause was not analysed.
 
 Light-feed operating point at ss_0C
    With the regulator, divider and bias all drawn, the light-feed bench's operating points solved

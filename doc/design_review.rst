@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, and again later by reading t
 specification alone. Each finding below names the failing case, its severity, the fix taken and
 the bench or test that answers it. Status is as of the CI run of commit 79ce972, before the
 regulator, divider and bias were drawn, unless a finding names a later run. With those blocks
-drawn, the README's results (CI run of f4bf76b) meet every row; ``model_charge_time`` was met
+drawn, the README's results (CI run of ae6bab7) meet every row; ``model_charge_time`` was met
 again once the model's node capacitance came from a fed charge.
 
 Plan review
@@ -186,7 +186,7 @@ Review after the first whole macro
      - Medium
      - Threshold windows, range comparison moved to ``make pce-sweep``, burst run in slices.
      - ``doc/run_times.rst``; CI prints its wall time.
-     - Not met since the blocks were drawn: the CI run of f4bf76b took 3519 s on 8 cores against 1800 s (2000 s on a30bfa5, 1444 s on 79ce972), and the high-range runs now exceed the 3-minute budget of an RF run beside the burst runs and the clamp runs from 0.86 and 1.05 V (run times; README, known issues).
+     - Not met since the blocks were drawn: the CI run of ae6bab7 took 3235 s on 8 cores against 1800 s (2000 s on a30bfa5, 1444 s on 79ce972), and the high-range runs now exceed the 3-minute budget of an RF run beside the burst runs and the clamp runs from 0.86 and 1.05 V (run times; README, known issues).
    * - R18
      - The model's agreement row cannot see a factor of two in the model's current.
      - Medium
@@ -495,4 +495,4 @@ Faults that later benches found in the landed macro, each with the row that now 
      - Medium
      - The regulator disarms above 1.0 V (1.047 V at tt).
      - ``quiescent_current_from_above``.
-     - STATUS34
+     - Met: 295.5 nA (CI run of ae6bab7).

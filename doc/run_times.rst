@@ -3,7 +3,7 @@ Run times
 
 Each RF run must finish within 3 minutes on one thread. Every ngspice run is single-threaded
 (``num_threads=1``), and ``signoff run`` starts several at once. The times below are wall times of
-single runs in the CI run of ``bash .ci/run`` on a clean clone of commit f4bf76b, taken from each
+single runs in the CI run of ``bash .ci/run`` on a clean clone of commit ae6bab7, taken from each
 run's files (first to last file written), beside the time of all its runs in the CI run of
 a30bfa5. The run had 8 cores and eight runs at a time, and more processes while the model bench
 ran, since each of its runs starts four. The times are therefore upper
@@ -21,99 +21,105 @@ divider and bias, and the detector's and switch's schematics with wire loads.
      - The same on a30bfa5 (s)
    * - lowrange
      - 6
-     - 248
-     - 252
-     - 1361
+     - 284
+     - 288
+     - 1585
      - 861
    * - highrange
      - 9
-     - 338
-     - 367
-     - 2564
+     - 353
+     - 353
+     - 2093
      - 1447
    * - clamp
      - 12 (both ranges, and from 0.86 and 1.05 V)
-     - 598
-     - 598
-     - 5191
+     - 420
+     - 420
+     - 3874
      - 3269
    * - burst
      - 3
-     - 1083
-     - 1735
-     - 3653
+     - 856
+     - 1430
+     - 3037
      - 2345
    * - model
      - 3 (one a corner, four ngspice processes each)
-     - 396
-     - 409
-     - 1157
+     - 363
+     - 363
+     - 970
      - 791
    * - arrival
      - 12
-     - 14
-     - 15
-     - 147
+     - 12
+     - 13
+     - 112
      - 106
    * - threshold
      - 90 (30 mismatch samples a corner) and 3 nominal
      - 57
      - 57
-     - 4275
+     - 4188
      - 2752
    * - threshold_slow
      - 90 (30 mismatch samples a corner, 1 mV/us)
-     - 65
-     - 65
-     - 5088
+     - 60
+     - 102
+     - 5639
      - -
    * - iq
      - 1
-     - 264
-     - 264
-     - 264
+     - 222
+     - 222
+     - 222
      - 161
+   * - iq_armed
+     - 1
+     - 81
+     - 81
+     - 81
+     - -
    * - loop
      - 12
-     - 25
-     - 25
-     - 282
+     - 21
+     - 24
+     - 256
      - 181
    * - light_feed
      - 6
-     - 13
-     - 13
-     - 54
+     - 10
+     - 10
+     - 42
      - 32
    * - arming
      - 3
-     - 6
-     - 7
-     - 19
+     - 4
+     - 5
+     - 13
      - 14
    * - startup
      - 6
-     - 480
-     - 532
-     - 1519
+     - 446
+     - 446
+     - 1324
      - 978
    * - wake
      - 3
+     - 14
      - 17
-     - 17
-     - 49
+     - 47
      - 38
    * - fill
      - 6
      - 27
      - 27
-     - 98
+     - 94
      - -
    * - rect (hakus_rect.toml)
      - 3
-     - 25
-     - 30
-     - 84
+     - 29
+     - 29
+     - 87
      - 64
    * - reg (hakus_reg.toml)
      - 3
@@ -131,22 +137,21 @@ divider and bias, and the detector's and switch's schematics with wire loads.
      - 6
      - 1
      - 1
-     - 5
+     - 4
      - 4
 
 The whole CI run (tests, the drawing, the model's compilation, then ``signoff run`` on every
-configuration) took 3519 s of wall time, past the aim of 1800 s on 8 cores (2000 s on a30bfa5). The
-rows of ``signoff/hakus.toml`` took 3241 s and its two planted faults 168 s more. Every bench of
-``signoff/hakus.toml`` took 29% (wake) to 77% (highrange) longer than on a30bfa5 in the time of all
-its runs. The loop and arming benches, whose netlists did not change, took 56% and 36% longer, and
-the other whole-macro benches differ from a30bfa5 only in the detector's three added devices and two
-tap switches driven from another node, so the machine ran slower than in that run. The new rows add
-the 90 runs of ``threshold_slow_ramp`` (5088 s of run time) and the six fill runs (98 s). The
-high-range runs (up to 367 s), the clamp runs (up to 598 s) and the burst runs (1083 s at tt, 1735 s
-at ss_0C) pass the 3-minute budget of an RF run. These items, and the CI run's wall time, stand in
-the pending list. The burst bench simulates until EN has fallen twice, and its simulated length
-moved from 5.2 to 4.8 us at tt and from 3.2 to 3.6 us at ff_70C against the CI run of 58a4779,
-before the tap switches followed the first inverter, and stayed at 9 us at ss_0C.
+configuration) took 3235 s of wall time, past the aim of 1800 s on 8 cores (2000 s on a30bfa5). The
+rows of ``signoff/hakus.toml`` took 2972 s and its two planted faults 153 s more. Against a30bfa5
+the time of all runs of each bench of ``signoff/hakus.toml`` changed by -7% (arming) to +84%
+(lowrange), on a machine whose speed varied between runs: in the CI run of f4bf76b the same
+benches took 29% to 77% longer than on a30bfa5, and here the clamp, burst and high-range benches
+took 17 to 25% less than there, with the regulator's two arming sinks resized as their only change. The rows added
+since a30bfa5 add the 90 runs of ``threshold_slow_ramp`` (5639 s of run time), the six fill runs
+(94 s) and the one ``iq_armed`` run (81 s). The high-range runs (up to 353 s), the clamp runs (up
+to 420 s) and the burst runs (856 s at tt, 1430 s at ss_0C) pass the 3-minute budget of an RF run.
+These items, and the CI run's wall time, stand in the pending list. The burst bench simulates until
+EN has fallen twice: 4.8 us at tt, 8.8 us at ss_0C and 3.6 us at ff_70C.
 
 The model bench runs its three whole-macro transistor runs (the steady states at -17 dBm in the
 low range and at -3 dBm in the high range, and the 10 pF charge) beside its block runs, each a

@@ -46,9 +46,9 @@ simulated in ngspice. All are hand-written except the divider, `spice/hakus_div.
 ## Results
 
 Every row of the specification's locked limits and of the project's own rows, from one run of
-`bash .ci/run` on a clean clone of commit f4bf76b. `signoff run signoff/hakus.toml` ended
-SIGNOFF PASS with all 39 items met and both planted circuit faults caught. The whole CI run took
-3519 s of wall time on 8 cores, past its aim of 1800 s (known issues). The rectifier core, the
+`bash .ci/run` on a clean clone of commit ae6bab7. `signoff run signoff/hakus.toml` ended
+SIGNOFF PASS with all 40 items met and both planted circuit faults caught. The whole CI run took
+3235 s of wall time on 8 cores, past its aim of 1800 s (known issues). The rectifier core, the
 regulator, the divider and the bias reference are drawn, and every row whose bench holds them
 simulates their extracted netlists. The detector and the switch are transistor schematics with junction areas and
 estimated wire loads, and so are the wires between blocks (`spice/hakus_top.spice`). Each cell is
@@ -65,45 +65,46 @@ judge.
 | row | figure | limit | tt | ss_0C | ff_70C | verdict |
 |---|---|---|---|---|---|---|
 | low_range_vstore | lowrange.vstore_v | ≥ 0.8 V | 1.25 ext+sch | 1.25 ext+sch | 1.182 ext+sch | met |
-| low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.045 ext+sch | 1.034 ext+sch | 0.9324 ext+sch | met on the schematic, stretch |
-| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 31.21 ext+sch | 31.01 ext+sch | 30.04 ext+sch | met |
-| high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.1 ext+sch | 25.23 ext+sch | 27.19 ext+sch | met |
+| low_range_vstore_stretch | lowrange.vstore_v | ≥ 0.8 V | 1.045 ext+sch | 1.034 ext+sch | 0.9323 ext+sch | met on the schematic, stretch |
+| high_range_pce_m9dbm | highrange.pce_pct | ≥ 12 % | 31.21 ext+sch | 31.01 ext+sch | 30.17 ext+sch | met |
+| high_range_pce_m6dbm | highrange.pce_pct | ≥ 12 % | 27.1 ext+sch | 25.23 ext+sch | 26.98 ext+sch | met |
 | high_range_pce_m3dbm | highrange.pce_pct | ≥ 12 % | 17.81 ext+sch | 16.49 ext+sch | 18.68 ext+sch | met |
 | storage_clamp | clamp.vstore_max_v | ≤ 1.32 V | 1.269 ext+sch | 1.286 ext+sch | 1.213 ext+sch | met |
-| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9711 (0.9711 to 1.011) ext+sch | 0.977 (0.977 to 1.022) ext+sch | 0.9623 (0.9623 to 1) ext+sch | met |
-| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.1385 (0.1385 to 0.1435) ext+sch | 0.1476 (0.1476 to 0.1526) ext+sch | 0.1304 (0.1304 to 0.1363) ext+sch | met |
+| enable_threshold_rising | threshold.vth_rise_v | 0.92 to 1.08 V | 0.971 (0.971 to 1.011) ext+sch | 0.977 (0.977 to 1.022) ext+sch | 0.9624 (0.9624 to 1) ext+sch | met |
+| enable_hysteresis | threshold.hyst_v | ≥ 0.12 V | 0.1386 (0.1386 to 0.1435) ext+sch | 0.148 (0.148 to 0.1526) ext+sch | 0.1306 (0.1306 to 0.1362) ext+sch | met |
 | quiescent_current | iq.iq_na | ≤ 350 nA | 295.5 ext+sch | not run | not run | met |
 | function_typical | burst.bursts | ≥ 1  | 2 ext+sch | not run | not run | met |
-| function | burst.bursts | ≥ 1  | 2 ext+sch | 1 ext+sch | 2 ext+sch | met |
+| function | burst.bursts | ≥ 1  | 2 ext+sch | 2 ext+sch | 2 ext+sch | met |
 | regulator_phase_margin | loop.pm_deg | ≥ 45 deg | 73.52 (73.52 to 89.47) ext | 77.87 (77.87 to 89.53) ext | 84.96 (84.96 to 91.93) ext | met |
 | bias_startup | startup.ibias_na | ≥ 5 nA | 19.89 (19.89 to 19.89) ext+sch | 11.61 (11.61 to 11.68) ext+sch | 38 (38 to 38) ext+sch | met |
 | switch_off_before_enable | startup.vout_early_mv | ≤ 50 mV | 7.107 (0.02245 to 7.107) ext+sch | 5.368 (0.005689 to 5.368) ext+sch | 8.616 (1.071 to 8.616) ext+sch | met |
-| cold_start | model.t_enable_us | ≤ 40 us | 11.24 model | 12.6 model | 10.17 model | met |
-| model_agreement | model.agree_pct | ≤ 6 % | 0.36 model | 0.5632 model | 2.148 model | met |
-| model_charge_time | model.charge_err_pct | ≤ 10 % | 0.2174 model | 0.07925 model | 0.7844 model | met |
-| model_agreement_high_range | model.agree_high_pct | ≤ 6 % | 0.8222 model | 0.9741 model | 0.2938 model | met |
+| cold_start | model.t_enable_us | ≤ 40 us | 11.23 model | 12.6 model | 10.17 model | met |
+| model_agreement | model.agree_pct | ≤ 6 % | 0.2136 model | 0.5632 model | 3.837 model | met |
+| model_charge_time | model.charge_err_pct | ≤ 10 % | 0.2188 model | 0.07701 model | 0.748 model | met |
+| model_agreement_high_range | model.agree_high_pct | ≤ 6 % | 0.8222 model | 0.974 model | 0.3317 model | met |
 | clamp_low_range | clamp.vstore_max_v | ≤ 1.32 V | 1.271 ext+sch | 1.286 ext+sch | 1.215 ext+sch | met |
 | clamp_device_voltage | clamp.device_max_v | ≤ 1.32 V | 1.129 ext+sch | 1.177 ext+sch | 1.088 ext+sch | met |
 | clamp_device_voltage_low_range | clamp.device_max_v | ≤ 1.32 V | 1.291 ext+sch | 1.31 ext+sch | 1.251 ext+sch | met |
-| clamp_after_notch | clamp.vstore_max_v | ≤ 1.32 V | 1.222 ext+sch | 1.218 ext+sch | 1.223 ext+sch | met |
-| clamp_from_low_range_level | clamp.vstore_max_v | ≤ 1.32 V | 1.263 ext+sch | 1.276 ext+sch | 1.235 ext+sch | met |
-| threshold_slow_ramp | threshold_slow.vth_rise_v | 0.92 to 1.08 V | 0.9682 (0.9682 to 1.008) ext+sch | 0.9734 (0.9734 to 1.018) ext+sch | 0.9605 (0.9605 to 0.9985) ext+sch | met |
+| clamp_after_notch | clamp.vstore_max_v | ≤ 1.32 V | 1.221 ext+sch | 1.219 ext+sch | 1.211 ext+sch | met |
+| clamp_from_low_range_level | clamp.vstore_max_v | ≤ 1.32 V | 1.263 ext+sch | 1.276 ext+sch | 1.23 ext+sch | met |
+| threshold_slow_ramp | threshold_slow.vth_rise_v | 0.92 to 1.08 V | 0.9682 (0.9682 to 1.008) ext+sch | 0.9734 (0.9734 to 1.018) ext+sch | 0.9606 (0.9606 to 0.9984) ext+sch | met |
+| quiescent_current_from_above | iq_armed.iq_na | ≤ 350 nA | 295.5 ext+sch | not run | not run | met |
 | loop_feed_ramp | loop.ramp_peak_v | ≤ 1.32 V | 1.305 (1.292 to 1.305) ext | 1.314 (1.287 to 1.314) ext | 1.244 (1.231 to 1.244) ext | met |
-| light_feed_phase_margin | light_feed.pm_light_deg | ≥ 45 deg | 81.91 (81.91 to 101.4) ext+sch | 79.12 (79.12 to 100.8) ext+sch | 91.86 (91.86 to 102.7) ext+sch | met |
+| light_feed_phase_margin | light_feed.pm_light_deg | ≥ 45 deg | 81.97 (81.97 to 101.5) ext+sch | 79.12 (79.12 to 100.8) ext+sch | 91.85 (91.85 to 102.7) ext+sch | met |
 | arrival | arrival.vstore_max_v | ≤ 1.32 V | 1.284 (1.243 to 1.284) ext+sch | 1.294 (1.248 to 1.294) ext+sch | 1.239 (1.238 to 1.239) ext+sch | met |
 | arrival_cold_start | arrival.t_enable_us | ≤ 60 us | 41.28 ext+sch | 43.16 ext+sch | 43.56 ext+sch | met |
-| arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.253 ext+sch | 1.239 ext+sch | 1.223 ext+sch | met |
+| arrival_field_return | arrival.vstore_end_v | ≥ 1.2 V | 1.253 ext+sch | 1.24 ext+sch | 1.223 ext+sch | met |
 | arrival_undershoot | arrival.vstore_low_after_peak_v | ≥ 1.15 V | 1.19 ext+sch | 1.195 ext+sch | 1.213 ext+sch | met |
-| arrival_settling | arrival.settling_error_mv | ≤ 20 mV | 2.297 ext+sch | 1.871 ext+sch | 1.484 ext+sch | met |
-| regulator_arming | arming.arm_v | 1.1 to 1.2 V | 1.13 ext | 1.105 ext | 1.196 ext | met |
-| iq_peak | iq.iq_peak_na | ≤ 350 nA | 311.1 ext+sch | not run | not run | met |
+| arrival_settling | arrival.settling_error_mv | ≤ 20 mV | 2.295 ext+sch | 1.869 ext+sch | 1.487 ext+sch | met |
+| regulator_arming | arming.arm_v | 1.1 to 1.2 V | 1.131 ext | 1.119 ext | 1.165 ext | met |
+| iq_peak | iq.iq_peak_na | ≤ 350 nA | 311.2 ext+sch | not run | not run | met |
 | wake_switch_off | wake.vout_early_mv | ≤ 50 mV | 0.1094 ext+sch | 0.1339 ext+sch | 1.121 ext+sch | met |
 | wake_enable | wake.vth_rise_v | 0.92 to 1.08 V | 1.021 (1.021 to 1.021) ext+sch | 1.026 (1.026 to 1.026) ext+sch | 1.013 (1.013 to 1.013) ext+sch | met |
-| fill_switch_off | fill.vout_early_mv | ≤ 50 mV | 6.003 (0.7968 to 6.003) ext+sch | 6.417 (0.8636 to 6.417) ext+sch | 13.96 (10.79 to 13.96) ext+sch | met |
+| fill_switch_off | fill.vout_early_mv | ≤ 50 mV | 6.003 (0.7968 to 6.003) ext+sch | 6.418 (0.8637 to 6.418) ext+sch | 13.95 (10.79 to 13.95) ext+sch | met |
 | fill_enable | fill.vth_first_v | 0.92 to 1.08 V | 1.011 ext+sch | 1.017 ext+sch | 1.001 ext+sch | met |
-| fill_enable_fast | fill.vth_first_v | ≥ 0.92 V | 1.065 ext+sch | 1.292 ext+sch | 1.088 ext+sch | met |
-| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9882 ext+sch | 0.9963 ext+sch | 0.9789 ext+sch | met |
-| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1416 ext+sch | 0.1501 ext+sch | 0.1334 ext+sch | met |
+| fill_enable_fast | fill.vth_first_v | ≥ 0.92 V | 1.065 ext+sch | 1.29 ext+sch | 1.088 ext+sch | met |
+| threshold_rising_corners | threshold.vth_rise_v | 0.92 to 1.08 V | 0.9882 ext+sch | 0.9963 ext+sch | 0.9788 ext+sch | met |
+| hysteresis_corners | threshold.hyst_v | ≥ 0.12 V | 0.1416 ext+sch | 0.1506 ext+sch | 0.1333 ext+sch | met |
 
 | bench | extracted layout | schematic |
 |---|---|---|
@@ -115,6 +116,7 @@ judge.
 | threshold | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
 | threshold_slow | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
 | iq | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
+| iq_armed | hakus_rect, hakus_div, hakus_reg, hakus_bias | hakus_det, hakus_sw |
 | loop | hakus_div, hakus_reg, hakus_bias | - |
 | light_feed | hakus_div, hakus_reg, hakus_bias | hakus_det |
 | arrival | hakus_div, hakus_reg, hakus_bias | hakus_det |
@@ -152,8 +154,9 @@ Notes on the figures:
   `model_charge_time`, which compares the model's charging time of 10 pF with the whole macro's on
   transistors, is met at every corner since the model's node capacitance comes from a fed charge
   of the blocks (design notes, charging time at ss_0C with the drawn blocks).
-- The function row gives one burst at ss_0C in the 9 us that the burst bench runs (two before the
-  regulator clamped by level), and two at tt and ff_70C. Its run time is a known issue (below).
+- The function row gives two bursts at every corner. At ss_0C EN falls the second time in the last
+  slice of the 9 us that the burst bench runs (by 8.8 us), so that count has no time to spare. Its
+  run time is a known issue (below).
 - Both planted circuit faults are caught: a miscounted falling tap in the divider by the own row
   `hysteresis_corners`, and the regulator wired to the falling tap by `quiescent_current`, since
   its shunt then sinks 7.8 mA at 1.0 V (iq bench at tt on a patched copy, design notes). The
@@ -178,10 +181,10 @@ yet.
 
 | item | figure | budget | cause |
 |---|---|---|---|
-| `burst_run_time` | 1083 s at tt, 1735 s at ss_0C | 3 minutes an RF run | the bench runs the whole macro under RF until EN has fallen twice, up to 9 us, and at ss_0C the detector's slow edges stretch each burst |
-| `clamp_run_time` | up to 598 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
-| `steady_run_time` | 367 s (high range) | 3 minutes an RF run | the drawn regulator, divider and bias add nodes to every whole-macro run; the low-range runs took up to 252 s here against 157 s in the CI run of a30bfa5, on a machine that ran every bench slower (run times) |
-| `ci_wall_time` | 3519 s | 1800 s | the same runs, the burst and clamp runs above and the 90 runs of `threshold_slow_ramp`; the loop bench, whose netlist did not change, took 56% longer than in the CI run of a30bfa5 (run times) |
+| `burst_run_time` | 856 s at tt, 1430 s at ss_0C | 3 minutes an RF run | the bench runs the whole macro under RF until EN has fallen twice, up to 9 us, and at ss_0C the detector's slow edges stretch each burst |
+| `clamp_run_time` | up to 420 s | 3 minutes an RF run | a store preset at 0.86 or 1.05 V, below the arming window, needs 2.2 us of RF to pass the set point |
+| `steady_run_time` | 353 s (high range) | 3 minutes an RF run | the drawn regulator, divider and bias add nodes to every whole-macro run; the low-range runs took up to 288 s here against 157 s in the CI run of a30bfa5, on a machine whose speed varies between runs (run times) |
+| `ci_wall_time` | 3235 s | 1800 s | the same runs, the burst and clamp runs above and the 90 runs of `threshold_slow_ramp`; the loop bench took 41% longer than in the CI run of a30bfa5, on a machine whose speed varies between runs (run times) |
 | `layout_hakus_det` | schematic | drawn and extracted | the detector is not drawn yet (a later issue) |
 | `layout_hakus_sw` | schematic | drawn and extracted | the switch is not drawn yet (a later issue) |
 | `layout_hakus_top` | estimated wire loads between blocks | the macro drawn and signed off whole | the six cells are not yet placed and wired, and `signoff/hakus_top.toml` does not exist |
@@ -204,7 +207,7 @@ Weaknesses that no row catches:
 - On a fast fill the bias reference starts late, because its eight-unit branch, held to about
   45 nA by its resistor, must pull PB's gate load of about 1.3 pF some 0.3 V below VSTORE. EN
   stays low until then, so with 20 uA into 220 pF, about the current of a cold start at -12 dBm,
-  EN first rises at 1.292 V at ss_0C (CI run above) and 1.114 V at ss_70C
+  EN first rises at 1.290 V at ss_0C (CI run above) and 1.114 V at ss_70C
   (`doc/corner_crossings.rst`). The own row `fill_enable_fast` bounds only the low side. The model's cold start takes EN at the threshold,
   so its time to EN is short at the slow corner.
 - The PCE sweeps and the corner crossings were not run again
@@ -290,9 +293,9 @@ extracted, the detector and switch schematic):
 
 | corner | rectifier fit rms, low / high range (uA) | node capacitance (pF) | EN after a cold start (us) | VSTORE at -17 dBm, model / transistors (V) | VSTORE at -3 dBm, high range, model / transistors (V) | 10 pF charge, model / transistors (us) |
 |---|---|---|---|---|---|---|
-| tt | 0.285 / 0.296 | 5.80 | 11.24 | 1.255 / 1.250 | 0.958 / 0.950 | 0.454 / 0.453 |
+| tt | 0.285 / 0.296 | 5.80 | 11.23 | 1.253 / 1.250 | 0.958 / 0.950 | 0.454 / 0.453 |
 | ss_0C | 0.309 / 0.352 | 5.77 | 12.60 | 1.257 / 1.250 | 0.924 / 0.915 | 0.535 / 0.535 |
-| ff_70C | 0.242 / 0.314 | 6.16 | 10.17 | 1.157 / 1.182 | 0.976 / 0.973 | 0.407 / 0.404 |
+| ff_70C | 0.242 / 0.314 | 6.16 | 10.17 | 1.137 / 1.182 | 0.977 / 0.973 | 0.407 / 0.404 |
 
 The whole macro charges 10 pF from 0.3 to 0.95 V at -12 dBm within 0.8% of the model at every
 corner. The node capacitance holds the other blocks' share from their fed charge (3.86 to
