@@ -569,7 +569,8 @@ Armed rest at 1.0 V on a falling store
    lower, the clamp's peaks from 0.86 and 1.05 V fell by 12 and 5 mV (``signoff sim`` of each
    bench, with the regulator, divider and bias extracted). Against the CI run of f4bf76b, that
    of ae6bab7 moved the high-range PCE at -6 dBm at ff_70C from 27.19 to 26.98% and the model's
-   agreement at -17 dBm there from 2.15 to 3.84% (limit 6%); the cause was not analysed.
+   agreement at -17 dBm there from 2.15 to 3.84% (limit 6%), where the model's steady state fell
+   from 1.157 to 1.137 V and the transistors' stayed at 1.182 V; the cause was not analysed.
 
 Light-feed operating point at ss_0C
    With the regulator, divider and bias all drawn, the light-feed bench's operating points solved

@@ -198,7 +198,8 @@ Weaknesses that no row catches:
   sweep, and disarms at 1.015 to 1.062 V over 30 mismatch samples on the arming bench, 15 mV
   above 1.0 V in the lowest sample (design notes, armed rest at 1.0 V on a falling store).
 - The regulator has no release path, and the plan's turn-off budget of 50 fC was not measured.
-- The clamp rows were not run with mismatch samples, and the arming bench only at tt, outside CI.
+- The clamp rows were not run with mismatch samples. The arming bench was, at tt only and outside
+  CI (`signoff sim`, 30 samples).
 - `loop_feed_ramp` passes by 6 mV at ss_0C.
 - The model's load switch conducts as soon as the detector's state leaves zero, since its
   conductance is proportional to that state, while EN passes half of VSTORE about a time constant
