@@ -16,6 +16,7 @@ vsupply vstore 0 pwl(0 0.9 100u 1.3 150u 1.3 450u 1.0 750u 1.0)
 .save v(vstore) v(en) i(vsupply) v(xtop.xreg.armed_bar)
 .control
 set num_threads=1
+* steps of at most 20 ns, as in the iq bench, since the rise crosses the detector's trip
 tran 200n 750u 0 20n
 meas tran iq_avg avg i(vsupply) from=650u to=750u
 * the regulator must have armed at 1.30 V, else the run gives no figure

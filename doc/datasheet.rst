@@ -174,8 +174,7 @@ Reference
    VREF sets the regulator's set point and both enable thresholds. It must not be derived from
    VOUT, since VOUT is off until EN is asserted. It must be at 0.40 V, or rise with VSTORE up to
    0.40 V, from the moment VSTORE starts to rise; the benches use 0.40 V and half of VSTORE up to
-   0.40 V. A VREF held at 0 V while VSTORE rises stalls the cold start below 0.5 V: the regulator
-   turns its shunt on and the detector asserts EN.
+   0.40 V. A VREF held at 0 V while VSTORE rises stalls the cold start below 0.5 V.
 
 Range selection
    RANGE is pulled low inside, so an open pin selects the low range. The low range gives

@@ -554,8 +554,8 @@ Armed rest at 1.0 V on a falling store
    of the regulator with a 0 V source on each group's supply (schematic, with divider and bias,
    tt) put the armed state's extra draw there at 254 nA: the shunt's rest 130 nA, the four armed
    steering-rest units 72 nA, the follower 33 nA against the OTA's pull-down and the starved
-   inverter 20 nA. The disarmed macro draws 292 nA, so a leaner rest would have had to lose four
-   fifths of its draw at 1.0 V; the regulator now disarms above 1.0 V instead. The armed sink
+   inverter 20 nA. The macro draws 295.5 nA at 1.0 V disarmed (iq bench, CI run of f4bf76b), so a
+   leaner rest would have had to lose four fifths of its draw at 1.0 V; the regulator now disarms above 1.0 V instead. The armed sink
    XM50 grew from 0.05 to 0.1875 unit and XM51 shrank to 0.0375 unit, so arming stays at 0.225
    unit. With XM51 at 4 um long, XM50 at 0.45, 0.55 and 0.65 um disarmed at 0.993, 1.013 and
    1.031 V at tt, and XM50 at 0.75 um with XM51 at 0.15 um lifted the arming level at ff_70C to

@@ -483,13 +483,13 @@ Faults that later benches found in the landed macro, each with the row that now 
      - High
      - The bias-ready flag also waits for PB to conduct.
      - ``fill`` bench: ``fill_switch_off``, ``fill_enable``, ``fill_enable_fast``.
-     - Met at every corner (CI run of f4bf76b).
+     - Met at every corner (CI run of ae6bab7).
    * - R33
      - Store ramped through the trips at 1 mV/us, 30 samples a corner: EN chattered at the rising trip in 9 of 90.
      - Low
      - Half of each tap switch follows the first inverter.
      - ``threshold_slow_ramp``.
-     - Met in all 90 samples (CI run of f4bf76b).
+     - Met in all 90 samples (CI run of ae6bab7).
    * - R34
      - Store brought down from 1.30 to 1.0 V, tt: the regulator stayed armed, 552 against 350 nA.
      - Medium
